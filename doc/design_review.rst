@@ -1,0 +1,90 @@
+Design review
+=============
+
+This table records the design review of the PIPLA architecture, which was held before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is being built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At code 1 (6 dB) the second stage drives about 2 pF, which is the 1 pF load plus 0.84 pF from Cf in series with Cs+Cp plus wiring, while gm2 is cut to 0.707 gm20. A gm2 sized for 1.5 beta*omega1 at code 5 into 1 pF gives omega2 of only 0.9 to 1.5 beta*omega1 at code 1. With the right-half-plane zero near 230 MHz the phase margin is 49 to 54 degrees, and settling at the slow corner stretches to 44 to 49 ns.
+     - blocker
+     - gm2 is sized at code 1 with its real load and the zero, so that omega2 is at least 2 beta*omega1 at every code and corner. That needs about 180 uA per side at codes 4 and 5 and 90 uA below, and about 0.75 mA in all at code 5. The Cc series switches act as the nulling resistance and are sized near 1/gm2. The hand analysis prints the load, omega2/(beta*omega1), the phase margin and the slewing time of every code.
+     - * ``unbuilt:pga:spec:phase_margin``
+       * ``unbuilt:pga:spec:phase_margin_mc``
+       * ``unbuilt:pga:spec:settling``
+       * ``unbuilt:pga:spec:settling_mc``
+       * ``unbuilt:hand_analysis``
+   * - 2
+     - An off Cc group stays tied to a stage output by one plate while its other plate is held at the output common mode. At code 5 the off groups add 13/3 Cc0 (0.65 pF) to the output, and the phase margin drops to about 49 degrees.
+     - major
+     - Every switchable Cc group has a series switch at both plates, and both plates of an off group are held at the output common mode. An off group then loads neither the first-stage output nor the output.
+     - * ``unbuilt:pga:spec:phase_margin`` (codes 3 to 5)
+       * ``unbuilt:pga:layout:cc_array``
+   * - 3
+     - The PGA stores no offset, so its output is G*Vin + Vos/beta. An input offset sigma of 1.4 mV for a 40 um2 pair becomes an output offset sigma of 47 mV at 30 dB. That is 12% of a 0.4 V step and about 1 dB of apparent gain error when the gain comes from a single step. A 70 dB open-loop gain and a 1% Cf ratio error would already use 0.18 dB of the 0.2 dB limit.
+     - blocker
+     - The gain is taken from a positive and a negative step as ``(Vout+ - Vout-)/(Vin+ - Vin-)``, in which the offset cancels. The offset is printed as a figure of its own in a stretch row without a limit. The open-loop DC gain must be at least 76 dB at every corner.
+     - * ``unbuilt:pga:spec:gain_error``
+       * ``unbuilt:pga:spec:gain_error_mc``
+       * ``unbuilt:pga:spec:output_offset``
+       * ``unbuilt:pga:spec:output_offset_mc``
+   * - 4
+     - The loop and noise benches have no true operating point. The gain code lives only in latches that a transient ROM read loads, and the summing nodes and SC CMFB nodes have no DC path. ngspice puts them at VDD/2 through gmin, or an offset of 0.13 mV drives the open differential loop to a rail. The .ac and .noise results then describe a bias that the circuit never has.
+     - blocker
+     - The GAIN_SEL and GAIN[2:0] inputs set the code statically, and CLK is held high for the amplify phase. Bench-only noiseless DC servos tie the labelled summing and CMFB nets to their references, and the benches print those operating points. A bench gives no margin figure when an operating point lies more than 5 mV from the held amplify phase of the step bench.
+     - * ``unbuilt:pga:spec:phase_margin``
+       * ``unbuilt:pga:spec:phase_margin_mc``
+       * ``unbuilt:pga:spec:phase_margin_crosscheck``
+       * ``unbuilt:pga:spec:output_noise``
+       * ``unbuilt:pga:spec:output_noise_mc``
+   * - 5
+     - The CMFB charge cannot be kept through power-down. PD takes the control gates to the rails, an off lvt pfet leaks 1.5 nA at 27 C and 26 nA at 85 C, and at the first power-up there is no charge at all. Converging from 0.5 V at a ratio of 0.8 per cycle takes 10 to 18 cycles, which is past 1 us. A wake bench built on the hold claim would not start from the state the circuit really has.
+     - major
+     - The hold claim is dropped. Every CMFB sense capacitor is preset across its references in the cycle after the ROM read, once the trimmed bias has settled. The wake bench starts from the PD-high operating point without .ic, and the wake sequence is budgeted step by step at about 500 ns.
+     - * ``unbuilt:pga:spec:wake_time``
+       * ``unbuilt:pga:spec:wake_time_mc``
+   * - 6
+     - PD is asynchronous to CLK, but the ROM read followed the CLK levels. A release 10 ns into a CLK high phase evaluates bit lines that were never precharged and reads 0xFFFF (code 7, trim 15). A release just before CLK rises gives a runt precharge and can leave the controller metastable.
+     - major
+     - Two flip-flops on the falling CLK edge synchronize PD, the ROM is read in the first whole low phase after that, and a parity error triggers one more read. The specification runs the wake row at PD offsets of 0.1, 49.9, 50.1 and 99.9 ns after a falling CLK edge.
+     - * ``unbuilt:pga:spec:wake_time`` (every pd_offset)
+   * - 7
+     - Only the op-amp outputs were shorted in phase 1. The open-loop first stage, with a unit gain near 350 and 1 to 2 mV of offset, rests against a rail. At code 0 Cc then carries 0.14 to 0.24 pC into the amplify phase, which adds 4 to 7 ns of slewing and pushes settling_mc at 0 dB to 40 ns or beyond.
+     - major
+     - The first-stage outputs are shorted together in phase 1 as well, so that Cc is discharged at the start of every amplify phase.
+     - * ``unbuilt:pga:spec:settling_mc`` (code 0)
+       * ``unbuilt:pga:spec:settling``
+   * - 8
+     - Two of the planted faults cannot fail their rows. The thermal output noise (4/3) nf kT/(beta Cc) does not depend on gm1, so a stuck-off unit raises the noise by about 1% rather than 9%. Dropping one Cc0/3 unit at 0 dB costs only about 1.5 degrees of phase margin. The gm2 fault scales gm2 by 0.707, not by 0.5.
+     - major
+     - The specified fault entries stay as they are, and the design is not weakened to catch them. The two predicted misses are listed as pending from the start with their predicted effect. A second stuck-unit entry (unit 2, which halves beta*omega1 at code 1) is added on the settling row, and the hand analysis predicts the effect of every fault.
+     - * ``unbuilt:pga:faults:cc_unit_dropped``
+       * ``unbuilt:pga:faults:gm2_mirror_half``
+       * ``unbuilt:pga:faults:unit6_stuck_off``
+       * ``unbuilt:pga:faults:unit2_stuck_off``
+       * ``unbuilt:hand_analysis``
+   * - 9
+     - The planned CI budget did not fit. The step bench ran six wake-ups and twelve 400 ns holds (about 78 clock periods), and ngspice needs 4 to 8 ms per time point for 650 to 1,000 lvt devices. That bench alone would take 2 to 4 minutes a run and more than 100 core-minutes in total, which is beyond 60 minutes on 2 cores.
+     - major
+     - The step bench sets the code through GAIN[2:0] without a wake-up and holds the measured amplify phase for 100 ns (a linear error near e^-19). Every bench is timed on the extracted netlist as soon as that netlist exists. The CI budget is the serial time plus the runs times their measured time, divided by the cores, with 25% slack, and the measured times are recorded in the CI budget document.
+     - * ``unbuilt:ci_budget_pga``
+
+The review found no fault in these parts of the plan:
+
+* the headroom of the telescopic first stage at ss, -40 C and 1.425 V
+* the Cc schedule, which keeps beta*omega1 constant over the gain codes
+* the decode of the feedback groups
+* the common-mode charge balance of the flip-around network
+* the noise budget (1.5 mVrms from the op-amp and 1.78 mVrms of kT/C at 85 C)
+* the supply current at code 5
+* the NOR bit lines, which discharge in under 1 ns and lose under 2 mV to leakage during evaluate
+* the CMOS switch at the crossing of ss and -40 C
+
+A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

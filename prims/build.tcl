@@ -1,0 +1,62 @@
+# Build primitive layouts in Magic batch mode
+#
+# Magic keeps its own command line, so the build takes its arguments from
+# PIPLA_KIT, PIPLA_SETS, PIPLA_OUT and PIPLA_CELLS (empty for every set).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach {name variable} {PIPLA_KIT kit PIPLA_SETS sets_path PIPLA_OUT outdir PIPLA_CELLS cells} {
+    set $variable [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+}
+
+foreach part {check draw mos guard_ring switch mim_array} {
+    source [file join $root prims $part.tcl]
+}
+
+# Draw one cell and stream it out, leaving no partial file
+proc build_cell {cell params outdir} {
+    set target [file join $outdir $cell.gds]
+    set partial [file join $outdir partial_$cell.gds]
+    file delete -force $target $partial
+    check::params $cell $params
+
+    load $cell -silent
+    set generator [dict get $params generator]
+    set drawn [${generator}::cell $params]
+    dict for {pin spec} [dict get $drawn pins] {
+        draw::pin $pin [lindex $spec 0] {*}[lindex $spec 1]
+    }
+
+    gds write $partial
+    file rename -force $partial $target
+    puts "build: wrote $target"
+}
+
+# Report a failure and remove what it left
+proc build_failed {cell outdir message} {
+    file delete -force [file join $outdir $cell.gds] [file join $outdir partial_$cell.gds]
+    puts stderr "build: $message"
+    quit -noprompt
+    exit 1
+}
+
+units microns
+snap internal
+if {[catch {
+    check::kit $root $kit
+    set sets [check::read_sets $sets_path]
+    if {[llength $cells] == 0} {
+        set cells [dict keys $sets]
+    }
+    file mkdir $outdir
+} message]} {
+    build_failed "" $outdir $message
+}
+foreach cell $cells {
+    if {![dict exists $sets $cell]} {
+        build_failed $cell $outdir "$cell: no such set in $sets_path"
+    }
+    if {[catch {build_cell $cell [dict get $sets $cell] $outdir} message]} {
+        build_failed $cell $outdir $message
+    }
+}
+quit -noprompt

@@ -1,0 +1,127 @@
+# Multi-finger MOS generator
+
+namespace eval mos {}
+
+# Draw a multi-finger device with its lower left diffusion corner at x0 y0
+proc mos::draw {params x0 y0} {
+    set type [dict get $params type]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    set dummies [dict get $params dummies]
+    set tap [dict get $params tap]
+
+    set sd [tech::r sd_length]
+    set gap [tech::r polycont_diff_space]
+    set cont [tech::r cont]
+    set enc [tech::r cont_diff_enc]
+    set pitch [expr {$l + $sd}]
+    set gates [expr {$nf + 2 * $dummies}]
+    set x1 [expr {$x0 + $gates * $l + ($gates + 1) * $sd}]
+    set y1 [expr {$y0 + $w}]
+
+    if {$type eq "nfet"} {
+        set diff ndiff; set gate nfet; set dc ndc; set well_tap ptap; set well_tapc ptapc
+    } else {
+        set diff pdiff; set gate pfet; set dc pdc; set well_tap ntap; set well_tapc ntapc
+    }
+
+    # Diffusion and gates
+    draw::rect $diff $x0 $y0 $x1 $y1
+    set gate_top [expr {$y1 + $gap + $cont + [tech::r cont_poly_enc]}]
+    set gate_bottom [expr {$y0 - [tech::r poly_endcap]}]
+    set dummy_bottom [expr {$y0 - $gap - $cont - [tech::r cont_poly_enc]}]
+    for {set i 0} {$i < $gates} {incr i} {
+        set gx [expr {$x0 + $sd + $i * $pitch}]
+        set dummy [expr {$i < $dummies || $i >= $dummies + $nf}]
+        if {$dummy} {
+            draw::rect poly $gx $dummy_bottom [expr {$gx + $l}] [expr {$y1 + [tech::r poly_endcap]}]
+            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y0 - $gap - $cont}] \
+                [expr {$gx + ($l + $cont) / 2}] [expr {$y0 - $gap}]
+        } else {
+            draw::rect poly $gx $gate_bottom [expr {$gx + $l}] $gate_top
+            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y1 + $gap}] \
+                [expr {$gx + ($l + $cont) / 2}] [expr {$y1 + $gap + $cont}]
+        }
+        draw::rect $gate $gx $y0 [expr {$gx + $l}] $y1
+    }
+
+    # Gate bus on li and metal1
+    set first [expr {$x0 + $sd + $dummies * $pitch}]
+    set last [expr {$first + ($nf - 1) * $pitch + $l}]
+    set gy0 [expr {$y1 + $gap}]
+    set gy1 [expr {$gy0 + $cont}]
+    draw::rect li [expr {$first + ($l - $cont) / 2 - [tech::r li_cont_enc]}] $gy0 \
+        [expr {$last - ($l - $cont) / 2 + [tech::r li_cont_enc]}] $gy1
+    for {set i 0} {$i < $nf} {incr i} {
+        set cx [expr {$first + $i * $pitch + $l / 2}]
+        draw::rect mcon [expr {$cx - $cont / 2}] $gy0 [expr {$cx + $cont / 2}] $gy1
+    }
+    set gate_pin [list [expr {$first + $l / 2 - $cont / 2 - [tech::r m1_mcon_enc]}] [expr {$gy0 - 0.03}] \
+        [expr {$last - $l / 2 + $cont / 2 + [tech::r m1_mcon_enc]}] [expr {$gy1 + 0.03}]]
+    draw::rect m1 {*}$gate_pin
+
+    # Dummy gate bus, tied to the source through the li stripes
+    set bus_bottom [expr {$y0 - $gap - $cont}]
+    if {$dummies > 0} {
+        draw::rect li $x0 $bus_bottom $x1 [expr {$y0 - $gap}]
+    }
+
+    # Source and drain stripes
+    set source_bus [list $x0 [expr {$y0 - 0.46}] $x1 [expr {$y0 - 0.15}]]
+    set drain_bus [list $x0 [expr {($y0 + $y1) / 2 - 0.16}] $x1 [expr {($y0 + $y1) / 2 + 0.16}]]
+    set drains 0
+    for {set j 0} {$j <= $gates} {incr j} {
+        set cx [expr {$x0 + $j * $pitch + $sd / 2}]
+        set k [expr {$j - $dummies}]
+        set is_drain [expr {$k >= 0 && $k <= $nf && $k % 2 == 1}]
+        draw::rect $dc [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
+        if {$is_drain} {
+            draw::rect li [expr {$cx - $cont / 2}] [expr {$y0 - 0.02}] [expr {$cx + $cont / 2}] [expr {$y1 + 0.02}]
+            draw::rect m1 [expr {$cx - 0.13}] $y0 [expr {$cx + 0.13}] $y1
+            draw::rect via1 [expr {$cx - 0.13}] [lindex $drain_bus 1] [expr {$cx + 0.13}] [lindex $drain_bus 3]
+            incr drains
+        } else {
+            draw::rect li [expr {$cx - $cont / 2}] $bus_bottom [expr {$cx + $cont / 2}] [expr {$y1 + 0.02}]
+            draw::rect m1 [expr {$cx - 0.13}] [lindex $source_bus 1] [expr {$cx + 0.13}] $y1
+        }
+        draw::rect mcon [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
+    }
+    draw::rect m1 {*}$source_bus
+    set drain_pin [list [expr {$x0 + $dummies * $pitch + $pitch + $sd / 2 - 0.16}] [lindex $drain_bus 1] \
+        [expr {$x0 + ($dummies + $nf - 1 + $nf % 2) * $pitch + $sd / 2 + 0.16}] [lindex $drain_bus 3]]
+    draw::rect m2 {*}$drain_pin
+
+    set pins [dict create D [list m2 $drain_pin] G [list m1 $gate_pin] S [list m1 $source_bus]]
+    set bbox [list $x0 [expr {min($dummy_bottom, [lindex $source_bus 1])}] $x1 $gate_top]
+
+    # Body tap strip under the source bus
+    if {$tap} {
+        set ty1 [expr {[lindex $source_bus 1] - 0.25}]
+        set ty0 [expr {$ty1 - $cont - 2 * $enc}]
+        draw::rect $well_tap $x0 $ty0 $x1 $ty1
+        set tenc [tech::r tap_cont_enc]
+        set tc [list [expr {$x0 + $tenc}] [expr {$ty0 + $enc}] [expr {$x1 - $tenc}] [expr {$ty1 - $enc}]]
+        draw::rect $well_tapc {*}$tc
+        draw::rect li {*}[draw::grow $tc [tech::r li_cont_enc]]
+        draw::rect mcon {*}$tc
+        set body [draw::grow $tc 0.06]
+        draw::rect m1 {*}$body
+        dict set pins B [list m1 $body]
+        set bbox [draw::union $bbox [list $x0 $ty0 $x1 $ty1]]
+    }
+
+    # N-well around a pfet
+    if {$type eq "pfet"} {
+        set well [draw::grow $bbox [tech::r nwell_pdiff_enc]]
+        draw::rect nwell {*}$well
+        set bbox $well
+    }
+
+    return [dict create bbox $bbox pins $pins diff [list $x0 $y0 $x1 $y1]]
+}
+
+# Draw a standalone transistor cell
+proc mos::cell {params} {
+    return [mos::draw $params 0 0]
+}

@@ -1,0 +1,1 @@
+namespace eval switch {}; namespace eval mim_array {}
