@@ -38,3 +38,15 @@ proc draw::union {a b} {
     lassign $b bx1 by1 bx2 by2
     return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
 }
+
+# Widen a box about its centre until it holds the least area of its layer
+proc draw::min_area {box area} {
+    lassign $box x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set need [expr {$area / ($y1 - $y0)}]
+    if {$width >= $need} {
+        return $box
+    }
+    set grow [expr {($need - $width) / 2 + $::tech::grid}]
+    return [list [expr {$x0 - $grow}] $y0 [expr {$x1 + $grow}] $y1]
+}

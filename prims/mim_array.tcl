@@ -1,1 +1,205 @@
-namespace eval switch {}; namespace eval mim_array {}
+# Common-centroid MIM array generator
+
+namespace eval mim_array {}
+
+# Assign every active site to a group, pairing sites that mirror through the centre
+proc mim_array::assign {rows cols groups} {
+    set sites {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set partner [list [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}]]
+            if {$r * $cols + $c > [lindex $partner 0] * $cols + [lindex $partner 1]} continue
+            set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($cols - 1) / 2.0)}]
+            lappend sites [list $distance $r $c {*}$partner]
+        }
+    }
+    set sites [lsort -real -index 0 $sites]
+
+    set left [dict create]
+    set index 0
+    foreach size $groups {
+        dict set left $index $size
+        incr index
+    }
+    set map [dict create]
+
+    # Centre site and split pairs for groups of odd size
+    set odd {}
+    dict for {group size} $left {
+        if {$size % 2} {lappend odd $group}
+    }
+    set first [lindex $sites 0]
+    if {[lindex $first 1] == [lindex $first 3] && [lindex $first 2] == [lindex $first 4]} {
+        set group [lindex $odd 0]
+        set odd [lrange $odd 1 end]
+        dict set map [lrange $first 1 2] $group
+        dict incr left $group -1
+        set sites [lrange $sites 1 end]
+    }
+    foreach {one two} $odd {
+        set site [lindex $sites 0]
+        set sites [lrange $sites 1 end]
+        dict set map [lrange $site 1 2] $one
+        dict set map [lrange $site 3 4] $two
+        dict incr left $one -1
+        dict incr left $two -1
+    }
+
+    # Remaining pairs go to the group that is furthest behind its share
+    set sizes [dict create]
+    dict for {group size} $left {dict set sizes $group [expr {max($size, 1)}]}
+    foreach site $sites {
+        set best ""
+        dict for {group size} $left {
+            if {$size == 0} continue
+            set share [expr {double($size) / [dict get $sizes $group]}]
+            if {$best eq "" || $share > $best_share} {
+                set best $group
+                set best_share $share
+            }
+        }
+        dict set map [lrange $site 1 2] $best
+        dict set map [lrange $site 3 4] $best
+        dict incr left $best -2
+    }
+    return $map
+}
+
+proc mim_array::cell {params} {
+    set unit [dict get $params unit]
+    set rows [dict get $params rows]
+    set cols [dict get $params cols]
+    set groups [dict get $params groups]
+    set count [llength $groups]
+    set map [assign $rows $cols $groups]
+
+    set enc [tech::r mim_m3_enc]
+    set plate [expr {$unit + 2 * $enc}]
+    set pitch_t [tech::r mim_track_pitch]
+    set track_w [tech::r m2_route]
+    set shield_x1 [expr {$enc - [tech::r mim_m3_space]}]
+    set track_x1 [expr {$shield_x1 - 0.1}]
+    set shield_x0 [expr {$track_x1 - ($count - 1) * $pitch_t - $track_w - 0.1}]
+    set channel [expr {[tech::r mim_plate_space] - $shield_x0}]
+    set px [expr {$plate + $channel}]
+    set py [expr {$plate + [tech::r mim_plate_space]}]
+    set total_r [expr {$rows + 2}]
+    set total_c [expr {$cols + 2}]
+    set top [expr {$total_r * $py - [tech::r mim_plate_space]}]
+    set strip [tech::r mim_strip]
+    set extension [tech::r mim_dummy_ext]
+
+    set tracks [dict create]
+    set strips [dict create]
+    for {set i 0} {$i < $total_r} {incr i} {
+        for {set j 0} {$j < $total_c} {incr j} {
+            set x0 [expr {$j * $px}]
+            set y0 [expr {$i * $py}]
+            set dummy [expr {$i == 0 || $j == 0 || $i == $total_r - 1 || $j == $total_c - 1}]
+
+            # Plate, cap and top contact
+            draw::rect m3 $x0 $y0 [expr {$x0 + $plate}] [expr {$y0 + $plate}]
+            set cap [list [expr {$x0 + $enc}] [expr {$y0 + $enc}] [expr {$x0 + $plate - $enc}] [expr {$y0 + $plate - $enc}]]
+            draw::rect mim {*}$cap
+            set contact [draw::grow $cap -0.2]
+            draw::rect mimc {*}$contact
+            set top_plate [draw::grow $contact 0.1]
+            draw::rect m4 {*}$top_plate
+
+            if {$dummy} {
+                mim_array::tie_dummy $i $j $total_r $total_c $x0 $y0 $plate $top_plate $extension
+                continue
+            }
+
+            # Bottom plate tab down to metal1, then over to the group track
+            set group [dict get $map [list [expr {$i - 1}] [expr {$j - 1}]]]
+            set ty [expr {$y0 + 0.3}]
+            draw::rect m3 [expr {$x0 - 0.5}] $ty $x0 [expr {$ty + 0.41}]
+            draw::rect via2 [expr {$x0 - 0.435}] [expr {$ty + 0.065}] [expr {$x0 - 0.155}] [expr {$ty + 0.345}]
+            draw::rect m2 [expr {$x0 - 1.0}] [expr {$ty - 0.02}] [expr {$x0 - 0.07}] [expr {$ty + 0.43}]
+            draw::rect via1 [expr {$x0 - 0.95}] [expr {$ty + 0.045}] [expr {$x0 - 0.69}] [expr {$ty + 0.365}]
+            set tx1 [expr {$x0 + $track_x1 - $group * $pitch_t}]
+            set tx0 [expr {$tx1 - $track_w}]
+            draw::rect m1 $tx0 [expr {$ty + 0.045}] [expr {$x0 - 0.69}] [expr {$ty + 0.365}]
+            draw::rect via1 [expr {$tx0 + 0.03}] [expr {$ty + 0.045}] [expr {$tx1 - 0.03}] [expr {$ty + 0.365}]
+            set key [list $j $group]
+            set reach [expr {$ty + 0.365}]
+            if {![dict exists $tracks $key] || [dict get $tracks $key] < $reach} {
+                dict set tracks $key $reach
+            }
+            dict lappend strips $i $top_plate
+        }
+    }
+
+    # Shields over every channel, joined to the dummy plates
+    for {set j 1} {$j < $total_c} {incr j} {
+        set sx0 [expr {$j * $px + $shield_x0}]
+        set sx1 [expr {$j * $px + $shield_x1}]
+        draw::rect m3 $sx0 0 $sx1 $top
+        foreach i [list 0 [expr {$total_r - 1}]] {
+            set by [expr {$i * $py + $plate / 2}]
+            draw::rect m3 [expr {($j - 1) * $px + $plate}] [expr {$by - $strip / 2}] $sx0 [expr {$by + $strip / 2}]
+            draw::rect m3 $sx1 [expr {$by - $strip / 2}] [expr {$j * $px}] [expr {$by + $strip / 2}]
+        }
+    }
+    for {set i 1} {$i < $total_r - 1} {incr i} {
+        set by [expr {$i * $py + $plate / 2}]
+        draw::rect m3 $plate [expr {$by - $strip / 2}] [expr {$px + $shield_x0}] [expr {$by + $strip / 2}]
+        set last [expr {($total_c - 1) * $px}]
+        draw::rect m3 [expr {$last + $shield_x1}] [expr {$by - $strip / 2}] $last [expr {$by + $strip / 2}]
+    }
+
+    # Common top plate: a metal4 strip along each row into a spine over the last channel
+    set spine_x [expr {($total_c - 1) * $px + ($shield_x0 + $shield_x1) / 2}]
+    dict for {i plates} $strips {
+        set by [expr {$i * $py + $plate / 2}]
+        set first [lindex [lsort -real -index 0 $plates] 0]
+        draw::rect m4 [lindex $first 2] [expr {$by - $strip / 2}] [expr {$spine_x + $strip / 2}] [expr {$by + $strip / 2}]
+    }
+    set spine_top [expr {$top + $extension + 1.5}]
+    draw::rect m4 [expr {$spine_x - $strip / 2}] [expr {$py + $plate / 2 - $strip / 2}] [expr {$spine_x + $strip / 2}] $spine_top
+    set pins [dict create TOP [list m4 [list [expr {$spine_x - $strip / 2}] [expr {$spine_top - 1.0}] [expr {$spine_x + $strip / 2}] $spine_top]]]
+
+    # Group tracks down to one metal1 bus a group under the array
+    set left_edge [expr {-$extension - 1.0}]
+    set bus_right [dict create]
+    dict for {key reach} $tracks {
+        lassign $key j group
+        set tx1 [expr {$j * $px + $track_x1 - $group * $pitch_t}]
+        set tx0 [expr {$tx1 - $track_w}]
+        set bus_y1 [expr {-$extension - 0.6 - $group * 0.6}]
+        set bus_y0 [expr {$bus_y1 - $track_w}]
+        draw::rect m2 $tx0 $bus_y0 $tx1 $reach
+        draw::rect via1 [expr {$tx0 + 0.03}] $bus_y0 [expr {$tx1 - 0.03}] $bus_y1
+        if {![dict exists $bus_right $group] || [dict get $bus_right $group] < $tx1} {
+            dict set bus_right $group $tx1
+        }
+    }
+    for {set group 0} {$group < $count} {incr group} {
+        set bus_y1 [expr {-$extension - 0.6 - $group * 0.6}]
+        set bus [list $left_edge [expr {$bus_y1 - $track_w}] [dict get $bus_right $group] $bus_y1]
+        draw::rect m1 {*}$bus
+        dict set pins C$group [list m1 [list $left_edge [lindex $bus 1] [expr {$left_edge + 1.0}] $bus_y1]]
+    }
+    dict set pins VSS [list m3 [list 0 0 $plate $plate]]
+    set bottom [expr {-$extension - 0.6 - $count * 0.6}]
+    return [dict create bbox [list $left_edge $bottom [expr {$total_c * $px + $extension}] $spine_top] \
+        pins $pins map $map]
+}
+
+# Tie a dummy unit's top plate to its own bottom plate, outside the array
+proc mim_array::tie_dummy {i j total_r total_c x0 y0 plate top_plate extension} {
+    lassign $top_plate tx0 ty0 tx1 ty1
+    if {$i == 0} {
+        set pad [list $tx0 [expr {$y0 - $extension}] $tx1 $y0]
+    } elseif {$i == $total_r - 1} {
+        set pad [list $tx0 [expr {$y0 + $plate}] $tx1 [expr {$y0 + $plate + $extension}]]
+    } elseif {$j == 0} {
+        set pad [list [expr {$x0 - $extension}] $ty0 $x0 $ty1]
+    } else {
+        set pad [list [expr {$x0 + $plate}] $ty0 [expr {$x0 + $plate + $extension}] $ty1]
+    }
+    draw::rect m3 {*}$pad
+    draw::rect m4 {*}[draw::union $top_plate $pad]
+    draw::rect via3 {*}[draw::grow $pad -0.25]
+}

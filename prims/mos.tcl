@@ -59,6 +59,7 @@ proc mos::draw {params x0 y0} {
     }
     set gate_pin [list [expr {$first + $l / 2 - $cont / 2 - [tech::r m1_mcon_enc]}] [expr {$gy0 - 0.03}] \
         [expr {$last - $l / 2 + $cont / 2 + [tech::r m1_mcon_enc]}] [expr {$gy1 + 0.03}]]
+    set gate_pin [draw::min_area $gate_pin [tech::r m1_area]]
     draw::rect m1 {*}$gate_pin
 
     # Dummy gate bus, tied to the source through the li stripes

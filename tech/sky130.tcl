@@ -21,7 +21,7 @@ namespace eval tech {
         mim sky130_fd_pr__cap_mim_m3_1]
 
     # Device limits of the project
-    variable limit [dict create l_min 0.35 w_min 0.42 mim_min 2.0 mim_max 30.0]
+    variable limit [dict create l_min 0.35 w_min 0.42 mim_min 3.0 mim_max 30.0]
 
     # Rule values in um
     variable rule [dict create \
@@ -32,7 +32,7 @@ namespace eval tech {
         polycont_diff_space 0.24 tap_cont_enc 0.12 \
         li_width 0.17 li_space 0.17 li_cont_enc 0.08 \
         mcon 0.17 mcon_space 0.19 m1_mcon_enc 0.06 \
-        m1_width 0.14 m1_space 0.14 \
+        m1_width 0.14 m1_space 0.14 m1_area 0.083 \
         via1 0.26 via1_space 0.06 m1_via1_enc 0.03 \
         m2_width 0.14 m2_space 0.14 \
         via2 0.28 via2_space 0.12 m3_via2_enc 0.065 \
@@ -42,7 +42,9 @@ namespace eval tech {
         nwell_pdiff_enc 0.18 nwell_ndiff_space 0.34 nwell_ntap_enc 0.18 nwell_ptap_space 0.13 \
         nwell_width 0.84 nwell_space 1.27 \
         mim_m3_enc 0.14 mim_space 0.84 mim_via3_enc 0.14 mim_m3_space 0.5 \
-        ring_width 0.34 ring_pitch 0.36 ring_space 0.3]
+        ring_width 0.34 ring_pitch 0.36 ring_space 0.3 ring_gap 0.6 \
+        ring_pitch_default 0.5 m2_route 0.32 \
+        mim_m3_space 1.34 mim_plate_space 1.2 mim_track_pitch 0.52 mim_strip 1.0 mim_dummy_ext 1.0]
 }
 
 # Look up a rule value

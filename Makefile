@@ -1,0 +1,56 @@
+# PIPLA build and test
+
+KIT ?= sky130
+PDK_ROOT ?= /opt/pdk
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SETS := prims/sets.txt
+CELLS := $(shell tclsh prims/cells.tcl $(SETS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATORS := tech/$(KIT).tcl prims/check.tcl prims/draw.tcl prims/mos.tcl prims/guard_ring.tcl \
+	prims/switch.tcl prims/mim_array.tcl prims/build.tcl
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=prims/spice/%.spice)
+BENCHES := benches/mim.sp benches/switch.sp
+
+.PHONY: all test unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(SPICE) $(BENCHES)
+
+# Layouts, one Magic run a cell
+build/gds/%.gds: $(SETS) $(GENERATORS)
+	@mkdir -p build/gds build/logs
+	@echo "make: drawing $*"
+	@PIPLA_KIT=$(KIT) PIPLA_SETS=$(SETS) PIPLA_OUT=build/gds PIPLA_CELLS=$* \
+		magic -dnull -noconsole -rcfile $(MAGICRC) prims/build.tcl >build/logs/$*.build.log 2>&1 \
+		|| { grep '^build:' build/logs/$*.build.log; exit 1; }
+	@test -f $@ || { echo "make: $* drew no layout, see build/logs/$*.build.log"; exit 1; }
+
+# Schematics, written from the same sets
+prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
+	@tclsh prims/netlist.tcl -kit $(KIT) $*
+
+$(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
+	@tclsh benches/write.tcl
+
+# Own tests, then every sign-off configuration whole, then the open items
+test: all
+	@tclsh tests/run.tcl
+	@$(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build
