@@ -35,7 +35,6 @@ proc build_cell {cell params outdir} {
 proc build_failed {cell outdir message} {
     file delete -force [file join $outdir $cell.gds] [file join $outdir partial_$cell.gds]
     puts stderr "build: $message"
-    quit -noprompt
     exit 1
 }
 

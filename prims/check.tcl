@@ -189,4 +189,5 @@ proc check::params {cell params} {
         fail $cell generator "a $generator cell is named ${generator}_SET"
     }
     check::$generator $cell $params
+    return
 }
