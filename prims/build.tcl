@@ -55,6 +55,9 @@ foreach cell $cells {
         build_failed $cell $outdir "$cell: no such set in $sets_path"
     }
     if {[catch {build_cell $cell [dict get $sets $cell] $outdir} message]} {
+        if {![string match "$cell: *" $message]} {
+            set message "$cell: $message"
+        }
         build_failed $cell $outdir $message
     }
 }
