@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the PIPLA architecture, which was held before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is being built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
+This table records the design review of the PIPLA architecture, made before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is being built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -86,5 +86,31 @@ The review found no fault in these parts of the plan:
 * the supply current at code 5
 * the NOR bit lines, which discharge in under 1 ns and lose under 2 mV to leakage during evaluate
 * the CMOS switch at the crossing of ss and -40 C
+
+Second review of the plan
+-------------------------
+
+Two more cases were found later by reading the plan and the specification. Both hold for the plan as written. Neither part exists yet, so each case stands on signoff/pending with the rule that the part must follow when it is designed, and the fix gets its own design review then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The loop and noise benches tie each summing node through 10 Gohm to a fixed bias, and the capacitors pass no DC, so the op-amp is open loop at DC. With a mismatch sample of 1.4 mV input offset at code 5, an open-loop gain of at least 6300 asks for 8.8 V and both outputs rail. The summing nodes then sit within about 1.4 mV of the held phase, so the 5 mV guard accepts the point, and the noise, the phase margin and its open-loop cross-check are all taken in that false state.
+     - blocker
+     - Return each summing-node servo to the sampled bias plus a noiseless copy of the output error, in negative feedback, and do the same for the CMFB nets. The operating-point guard also compares both output voltages with the held amplify phase.
+     - * ``unbuilt:pga:case:servo_feedback``
+   * - 11
+     - The PGA is awake, and the client raises PD and stops CLK before two more falling edges, as a sleeping chip may do. Raw PD turns the bias off, but the two synchronizer flip-flops still hold the awake state. The client changes PROFILE, restarts CLK and releases PD. No synchronized release is seen, so no ROM read and no CMFB preset take place, and the PGA keeps the old gain and trim with leaked CMFB charge. A PD pulse shorter than a clock period does the same.
+     - major
+     - Let PD high set the synchronizer and reset the wake sequencer asynchronously, and synchronize only the release. The wake bench adds a case with CLK stopped right after PD rises and a case with a PD pulse shorter than a clock period.
+     - * ``unbuilt:pga:case:pd_stopped_clock``
+       * ``unbuilt:pga:case:pd_short_pulse``
 
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.
