@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Primitive bench decks from the parameter sets
-#
-# Usage: tclsh benches/write.tcl ?-sets FILE? ?-out DIR?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root prims netlist.tcl]
@@ -78,11 +76,7 @@ proc bench::main {argv} {
         check::params $cell $params
     }
     foreach name {mim switch} {
-        set path [file join $dir $name.sp]
-        set handle [open $path.partial w]
-        puts $handle [join [bench::deck_$name $sets] \n]
-        close $handle
-        file rename -force $path.partial $path
+        set path [check::write_file [file join $dir $name.sp] [join [bench::deck_$name $sets] \n]]
         puts "bench: wrote $path"
     }
 }

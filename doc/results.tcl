@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Primitive results table from a sign-off report
-#
-# Usage: tclsh doc/results.tcl ?-report DIR? ?-crossings DIR? ?-sets FILE? ?-out FILE? ?-run TEXT?
 
 package require json
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -62,6 +60,25 @@ proc results::check_count {what corner values labels} {
     }
 }
 
+# One table row an item, one column a corner
+proc results::corner_rows {row values labels corners digits} {
+    foreach corner $corners {
+        if {![dict exists $values $corner]} {error "no $row values at $corner"}
+        check_count $row $corner [dict get $values $corner] $labels
+    }
+    set rows {}
+    set index 0
+    foreach label $labels {
+        set line "| [join $label " | "] |"
+        foreach corner $corners {
+            append line " [number [lindex [dict get $values $corner] $index] $digits] |"
+        }
+        lappend rows $line
+        incr index
+    }
+    return $rows
+}
+
 proc results::number {value {digits 3}} {
     return [format %.${digits}f $value]
 }
@@ -116,36 +133,12 @@ proc results::main {argv} {
     # MIM groups
     lappend out "" "## MIM ratio error" "" "Ratio error of each group in percent (limit -1 to 1)." ""
     lappend out "| Cell | Group | Units | tt | ss | ff |" "|---|---|---|---|---|---|"
-    foreach corner $corners {
-        if {![dict exists $mim $corner]} {error "$csv: no mim_ratio values at $corner"}
-        check_count mim_ratio $corner [dict get $mim $corner] $mim_labels
-    }
-    set index 0
-    foreach label $mim_labels {
-        set row "| [join $label " | "] |"
-        foreach corner $corners {
-            append row " [number [lindex [dict get $mim $corner] $index]] |"
-        }
-        lappend out $row
-        incr index
-    }
+    lappend out {*}[corner_rows mim_ratio $mim $mim_labels $corners 3]
 
     # Switch on-resistance
     lappend out "" "## Switch on-resistance" "" "Largest on-resistance in ohm over a 0.25 V to 1.25 V signal (stretch row, no limit)." ""
     lappend out "| Cell | tt | ss | ff |" "|---|---|---|---|"
-    foreach corner $corners {
-        if {![dict exists $ron $corner]} {error "$csv: no switch_ron values at $corner"}
-        check_count switch_ron $corner [dict get $ron $corner] $switch_labels
-    }
-    set index 0
-    foreach label $switch_labels {
-        set row "| $label |"
-        foreach corner $corners {
-            append row " [number [lindex [dict get $ron $corner] $index] 0] |"
-        }
-        lappend out $row
-        incr index
-    }
+    lappend out {*}[corner_rows switch_ron $ron $switch_labels $corners 0]
 
     # Crossings, where they were run
     set cross_mim [file join [dict get $options -crossings] prims-crossings.sim.mim spec values.csv]
@@ -170,12 +163,7 @@ proc results::main {argv} {
         lappend out "The crossings have not been run in this build."
     }
 
-    set path [dict get $options -out]
-    set handle [open $path.partial w]
-    puts $handle [join $out \n]
-    close $handle
-    file rename -force $path.partial $path
-    puts "results: wrote $path"
+    puts "results: wrote [check::write_file [dict get $options -out] [join $out \n]]"
 }
 
 if {[catch {results::main $argv} message]} {

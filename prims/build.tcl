@@ -1,9 +1,8 @@
 # Build primitive layouts in Magic batch mode
-#
-# Magic keeps its own command line, so the build takes its arguments from
-# PIPLA_KIT, PIPLA_SETS, PIPLA_OUT and PIPLA_CELLS (empty for every set).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Take the arguments from the environment, because Magic keeps its own command line
 foreach {name variable} {PIPLA_KIT kit PIPLA_SETS sets_path PIPLA_OUT outdir PIPLA_CELLS cells} {
     set $variable [expr {[info exists ::env($name)] ? $::env($name) : ""}]
 }

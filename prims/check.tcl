@@ -53,6 +53,15 @@ proc check::read_sets {path} {
     return $sets
 }
 
+# Write a whole file through a partial copy, so that a failure leaves none behind
+proc check::write_file {path text} {
+    set handle [open $path.partial w]
+    puts $handle $text
+    close $handle
+    file rename -force $path.partial $path
+    return $path
+}
+
 # Fail with a message that names the cell and the parameter
 proc check::fail {cell key message} {
     error "$cell: $key: $message"

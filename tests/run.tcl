@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # PIPLA test runner
-#
-# Usage: tclsh tests/run.tcl ?FILE ...?  (default: every tests/test_*.tcl)
 
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 set ::passed 0
