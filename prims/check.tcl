@@ -2,11 +2,10 @@
 
 namespace eval check {
     variable keys [dict create \
-        mos {type w l nf dummies tap} \
-        guard_ring {type box width pitch} \
+        mos {type w l nf dummies} \
+        guard_ring {type box width pitch device} \
         switch {wn wp l nf} \
         mim_array {unit groups rows cols}]
-    variable optional [dict create guard_ring {device}]
 }
 
 # Load the technology file of a kit
@@ -96,16 +95,14 @@ proc check::count {cell params key least {most ""}} {
 
 proc check::keys {cell params generator} {
     variable keys
-    variable optional
     set known [dict get $keys $generator]
-    set extra [expr {[dict exists $optional $generator] ? [dict get $optional $generator] : {}}]
     foreach key $known {
         if {![dict exists $params $key]} {
             fail $cell $key "missing"
         }
     }
     foreach key [dict keys $params] {
-        if {$key ni $known && $key ni $extra && $key ne "generator"} {
+        if {$key ni $known && $key ne "generator"} {
             fail $cell $key "unknown parameter of $generator"
         }
     }
@@ -122,7 +119,6 @@ proc check::mos {cell params} {
     number $cell $params l [dict get $::tech::limit l_min]
     count $cell $params nf 1 64
     count $cell $params dummies 0 2
-    count $cell $params tap 0 1
 }
 
 proc check::guard_ring {cell params} {
@@ -139,16 +135,21 @@ proc check::guard_ring {cell params} {
         if {![string is double -strict $value] || $value <= 0} {
             fail $cell box "'$box' is not a positive width and height"
         }
+        set steps [expr {$value / $::tech::grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail $cell box "$value is off the $::tech::grid um grid"
+        }
     }
     number $cell $params width [tech::r ring_width]
     number $cell $params pitch [tech::r ring_pitch]
-    if {[dict exists $params device]} {
-        set device [dict merge [dict get $params device] {tap 0}]
-        check::mos $cell $device
-        set wanted [expr {$type eq "p" ? "nfet" : "pfet"}]
-        if {[dict get $device type] ne $wanted} {
-            fail $cell device "a $type ring takes an $wanted"
-        }
+    set device [dict get $params device]
+    if {![string is list $device] || [llength $device] % 2 != 0} {
+        fail $cell device "'$device' is not a list of mos parameters"
+    }
+    check::mos $cell $device
+    set wanted [expr {$type eq "p" ? "nfet" : "pfet"}]
+    if {[dict get $device type] ne $wanted} {
+        fail $cell device "a $type ring takes an $wanted"
     }
 }
 

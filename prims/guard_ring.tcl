@@ -7,7 +7,7 @@ proc guard_ring::contacts {layer x1 y1 x2 y2 pitch} {
     set size [tech::r cont]
     set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
     set length [expr {$horizontal ? $x2 - $x1 : $y2 - $y1}]
-    set count [expr {int(floor(($length - $size - 0.24) / $pitch)) + 1}]
+    set count [expr {int(floor(($length - $size - 2 * [tech::r ring_cont_end]) / $pitch)) + 1}]
     set start [expr {($length - ($count - 1) * $pitch - $size) / 2}]
     set cx [expr {($x1 + $x2 - $size) / 2}]
     set cy [expr {($y1 + $y2 - $size) / 2}]
@@ -50,8 +50,9 @@ proc guard_ring::draw {type box width pitch} {
     }
     foreach side [list $left $right] {
         lassign $side sx0 sy0 sx1 sy1
-        set inner [list $sx0 [expr {$sy0 + 0.12}] $sx1 [expr {$sy1 - 0.12}]]
-        if {[lindex $inner 3] - [lindex $inner 1] >= [tech::r cont] + 0.24} {
+        set end [tech::r ring_cont_end]
+        set inner [list $sx0 [expr {$sy0 + $end}] $sx1 [expr {$sy1 - $end}]]
+        if {[lindex $inner 3] - [lindex $inner 1] >= [tech::r cont] + 2 * $end} {
             contacts $tapc {*}$inner $pitch
             contacts mcon {*}$inner $pitch
         }
@@ -69,13 +70,9 @@ proc guard_ring::draw {type box width pitch} {
 proc guard_ring::cell {params} {
     lassign [dict get $params box] width height
     set type [dict get $params type]
-    set pins [dict create]
-    set inner [list 0 0 $width $height]
-    if {[dict exists $params device]} {
-        set device [mos::draw [dict merge [dict get $params device] {tap 0}] 0 0]
-        set inner [guard_ring::around [dict get $device bbox] $width $height]
-        set pins [dict get $device pins]
-    }
+    set device [mos::draw [dict merge [dict get $params device] {tap 0}] 0 0]
+    set inner [guard_ring::around [dict get $device bbox] $width $height]
+    set pins [dict get $device pins]
     set ring [guard_ring::draw $type $inner [dict get $params width] [dict get $params pitch]]
     return [dict create bbox [dict get $ring bbox] pins [dict merge $pins [dict get $ring pins]]]
 }

@@ -57,8 +57,8 @@ proc mos::draw {params x0 y0} {
         set cx [expr {$first + $i * $pitch + $l / 2}]
         draw::rect mcon [expr {$cx - $cont / 2}] $gy0 [expr {$cx + $cont / 2}] $gy1
     }
-    set gate_pin [list [expr {$first + $l / 2 - $cont / 2 - [tech::r m1_mcon_enc]}] [expr {$gy0 - 0.03}] \
-        [expr {$last - $l / 2 + $cont / 2 + [tech::r m1_mcon_enc]}] [expr {$gy1 + 0.03}]]
+    set gate_pin [list [expr {$first + $l / 2 - $cont / 2 - [tech::r m1_mcon_enc]}] [expr {$gy0 - [tech::r m1_mcon_side]}] \
+        [expr {$last - $l / 2 + $cont / 2 + [tech::r m1_mcon_enc]}] [expr {$gy1 + [tech::r m1_mcon_side]}]]
     set gate_pin [draw::min_area $gate_pin [tech::r m1_area]]
     draw::rect m1 {*}$gate_pin
 
@@ -69,28 +69,31 @@ proc mos::draw {params x0 y0} {
     }
 
     # Source and drain stripes
-    set source_bus [list $x0 [expr {$y0 - 0.46}] $x1 [expr {$y0 - 0.15}]]
-    set drain_bus [list $x0 [expr {($y0 + $y1) / 2 - 0.16}] $x1 [expr {($y0 + $y1) / 2 + 0.16}]]
-    set drains 0
+    set bus_top [expr {$y0 - [tech::r source_bus_gap]}]
+    set source_bus [list $x0 [expr {$bus_top - [tech::r source_bus_width]}] $x1 $bus_top]
+    set half_via [expr {[tech::r via1] / 2}]
+    set half_long [expr {[tech::r via1_long] / 2}]
+    set drain_bus [list $x0 [expr {($y0 + $y1) / 2 - $half_long}] $x1 [expr {($y0 + $y1) / 2 + $half_long}]]
+    set li_end [expr {[tech::r li_cont_enc] - $enc}]
     for {set j 0} {$j <= $gates} {incr j} {
         set cx [expr {$x0 + $j * $pitch + $sd / 2}]
         set k [expr {$j - $dummies}]
         set is_drain [expr {$k >= 0 && $k <= $nf && $k % 2 == 1}]
         draw::rect $dc [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
         if {$is_drain} {
-            draw::rect li [expr {$cx - $cont / 2}] [expr {$y0 - 0.02}] [expr {$cx + $cont / 2}] [expr {$y1 + 0.02}]
-            draw::rect m1 [expr {$cx - 0.13}] $y0 [expr {$cx + 0.13}] $y1
-            draw::rect via1 [expr {$cx - 0.13}] [lindex $drain_bus 1] [expr {$cx + 0.13}] [lindex $drain_bus 3]
-            incr drains
+            draw::rect li [expr {$cx - $cont / 2}] [expr {$y0 - $li_end}] [expr {$cx + $cont / 2}] [expr {$y1 + $li_end}]
+            draw::rect m1 [expr {$cx - $half_via}] $y0 [expr {$cx + $half_via}] $y1
+            draw::rect via1 [expr {$cx - $half_via}] [lindex $drain_bus 1] [expr {$cx + $half_via}] [lindex $drain_bus 3]
         } else {
-            draw::rect li [expr {$cx - $cont / 2}] $bus_bottom [expr {$cx + $cont / 2}] [expr {$y1 + 0.02}]
-            draw::rect m1 [expr {$cx - 0.13}] [lindex $source_bus 1] [expr {$cx + 0.13}] $y1
+            draw::rect li [expr {$cx - $cont / 2}] $bus_bottom [expr {$cx + $cont / 2}] [expr {$y1 + $li_end}]
+            draw::rect m1 [expr {$cx - $half_via}] [lindex $source_bus 1] [expr {$cx + $half_via}] $y1
         }
         draw::rect mcon [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
     }
     draw::rect m1 {*}$source_bus
-    set drain_pin [list [expr {$x0 + $dummies * $pitch + $pitch + $sd / 2 - 0.16}] [lindex $drain_bus 1] \
-        [expr {$x0 + ($dummies + $nf - 1 + $nf % 2) * $pitch + $sd / 2 + 0.16}] [lindex $drain_bus 3]]
+    set drain_end [expr {$half_via + [tech::r m1_via1_end]}]
+    set drain_pin [list [expr {$x0 + $dummies * $pitch + $pitch + $sd / 2 - $drain_end}] [lindex $drain_bus 1] \
+        [expr {$x0 + ($dummies + $nf - 1 + $nf % 2) * $pitch + $sd / 2 + $drain_end}] [lindex $drain_bus 3]]
     draw::rect m2 {*}$drain_pin
 
     set pins [dict create D [list m2 $drain_pin] G [list m1 $gate_pin] S [list m1 $source_bus]]
@@ -98,7 +101,7 @@ proc mos::draw {params x0 y0} {
 
     # Body tap strip under the source bus
     if {$tap} {
-        set ty1 [expr {[lindex $source_bus 1] - 0.25}]
+        set ty1 [expr {[lindex $source_bus 1] - [tech::r tap_gap]}]
         set ty0 [expr {$ty1 - $cont - 2 * $enc}]
         draw::rect $well_tap $x0 $ty0 $x1 $ty1
         set tenc [tech::r tap_cont_enc]
@@ -106,7 +109,7 @@ proc mos::draw {params x0 y0} {
         draw::rect $well_tapc {*}$tc
         draw::rect li {*}[draw::grow $tc [tech::r li_cont_enc]]
         draw::rect mcon {*}$tc
-        set body [draw::grow $tc 0.06]
+        set body [draw::grow $tc [tech::r m1_mcon_enc]]
         draw::rect m1 {*}$body
         dict set pins B [list m1 $body]
         set bbox [draw::union $bbox [list $x0 $ty0 $x1 $ty1]]
@@ -124,5 +127,5 @@ proc mos::draw {params x0 y0} {
 
 # Draw a standalone transistor cell
 proc mos::cell {params} {
-    return [mos::draw $params 0 0]
+    return [mos::draw [dict merge $params {tap 1}] 0 0]
 }

@@ -16,13 +16,15 @@ proc switch::via_on {bus side} {
     lassign $bus x0 y0 x1 y1
     set size [tech::r via1]
     set cy [expr {($y0 + $y1) / 2}]
+    set inset [tech::r via1_inset]
     if {$side eq "right"} {
-        set vx [expr {$x1 - 0.06 - $size}]
+        set vx [expr {$x1 - $inset - $size}]
     } else {
-        set vx [expr {$x0 + 0.06}]
+        set vx [expr {$x0 + $inset}]
     }
     draw::rect via1 $vx [expr {$cy - $size / 2}] [expr {$vx + $size}] [expr {$cy + $size / 2}]
-    return [list $vx [expr {$cy - 0.16}] [expr {$vx + $size}] [expr {$cy + 0.16}]]
+    set half_long [expr {[tech::r via1_long] / 2}]
+    return [list $vx [expr {$cy - $half_long}] [expr {$vx + $size}] [expr {$cy + $half_long}]]
 }
 
 proc switch::cell {params} {

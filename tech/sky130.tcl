@@ -25,33 +25,33 @@ namespace eval tech {
 
     # Rule values in um
     variable rule [dict create \
-        diff_width 0.15 diff_space 0.27 tap_diff_space 0.13 \
-        poly_width 0.15 poly_space 0.21 poly_endcap 0.13 poly_diff_space 0.075 \
-        sd_length 0.29 sd_end 0.29 \
-        cont 0.17 cont_space 0.17 cont_diff_enc 0.06 cont_poly_enc 0.08 \
-        polycont_diff_space 0.24 tap_cont_enc 0.12 \
-        li_width 0.17 li_space 0.17 li_cont_enc 0.08 \
-        mcon 0.17 mcon_space 0.19 m1_mcon_enc 0.06 \
-        m1_width 0.14 m1_space 0.14 m1_area 0.083 \
-        via1 0.26 via1_space 0.06 m1_via1_enc 0.03 \
-        m2_width 0.14 m2_space 0.14 \
-        via2 0.28 via2_space 0.12 m3_via2_enc 0.065 \
-        m3_width 0.3 m3_space 0.3 \
-        via3 0.32 via3_space 0.08 m4_via3_enc 0.065 \
-        m4_width 0.3 m4_space 0.3 \
-        nwell_pdiff_enc 0.18 nwell_ndiff_space 0.34 nwell_ntap_enc 0.18 nwell_ptap_space 0.13 \
-        nwell_width 0.84 nwell_space 1.27 \
-        mim_m3_enc 0.14 mim_space 0.84 mim_via3_enc 0.14 mim_m3_space 0.5 \
-        ring_width 0.34 ring_pitch 0.36 ring_space 0.3 ring_gap 0.6 \
-        ring_pitch_default 0.5 m2_route 0.32 \
-        mim_m3_space 1.34 mim_plate_space 1.2 mim_track_pitch 0.52 mim_strip 1.0 mim_dummy_ext 1.0]
+        grid 0.005 \
+        sd_length 0.29 poly_endcap 0.13 \
+        cont 0.17 cont_diff_enc 0.06 cont_poly_enc 0.08 polycont_diff_space 0.24 tap_cont_enc 0.12 \
+        li_cont_enc 0.08 \
+        m1_mcon_enc 0.06 m1_mcon_side 0.03 m1_area 0.083 \
+        via1 0.26 via1_long 0.32 m1_via1_end 0.03 via1_inset 0.06 \
+        via2 0.28 m3_via2_enc 0.065 m2_via2_enc 0.085 \
+        m2_route 0.32 \
+        nwell_pdiff_enc 0.18 nwell_ntap_enc 0.18]
+
+    # Placement values of the generators in um, each clear of the rules above
+    variable place [dict create \
+        source_bus_gap 0.15 source_bus_width 0.31 tap_gap 0.25 \
+        ring_width 0.34 ring_pitch 0.36 ring_cont_end 0.12 ring_space 0.3 ring_gap 0.6 ring_pitch_default 0.5 \
+        mim_m3_enc 0.14 mim_m3_space 1.34 mim_plate_space 1.2 mim_cont_inset 0.2 mim_m4_enc 0.1 \
+        mim_tab_y 0.3 mim_tab_w 0.5 mim_tab_h 0.41 mim_via_step 0.255 mim_pad_end 0.05 \
+        mim_track_pitch 0.52 mim_shield_over 0.1 mim_strip 1.0 mim_dummy_ext 1.0 mim_dummy_via_inset 0.25 \
+        mim_bus_pitch 0.6 mim_pin_length 1.0 mim_spine_ext 1.5]
 }
 
-# Look up a rule value
+# Look up a rule or placement value
 proc tech::r {key} {
     variable rule
-    if {![dict exists $rule $key]} {error "tech: no rule named $key"}
-    return [dict get $rule $key]
+    variable place
+    if {[dict exists $rule $key]} {return [dict get $rule $key]}
+    if {[dict exists $place $key]} {return [dict get $place $key]}
+    error "tech: no rule named $key"
 }
 
 # Look up a layer name

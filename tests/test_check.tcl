@@ -3,7 +3,7 @@
 source [file join $::root prims check.tcl]
 check::kit $::root sky130
 
-set mos {generator mos type nfet w 1.0 l 0.35 nf 2 dummies 1 tap 1}
+set mos {generator mos type nfet w 1.0 l 0.35 nf 2 dummies 1}
 set mim {generator mim_array unit 5.0 groups {1 1 2} rows 2 cols 2}
 set ring {generator guard_ring type p box {4.0 3.5} width 0.34 pitch 0.5 device {type nfet w 1.0 l 0.35 nf 2 dummies 1}}
 set switch {generator switch wn 1.0 wp 2.0 l 0.35 nf 2}
@@ -30,6 +30,8 @@ test "an unknown type is refused" {check::params mos_t [dict replace $mos type x
 test "a missing key is refused" {check::params mos_t [dict remove $mos nf]} -error "mos_t: nf: missing"
 test "an unknown key is refused" {check::params mos_t [dict replace $mos fingers 2]} \
     -error "mos_t: fingers: unknown parameter of mos"
+test "a tap key is refused, because every mos cell has its tap" {check::params mos_t [dict replace $mos tap 0]} \
+    -error "mos_t: tap: unknown parameter of mos"
 test "an unknown generator is refused" {check::params mos_t [dict replace $mos generator fet]} \
     -error "mos_t: generator: unknown generator 'fet'"
 test "a cell named for another generator is refused" {check::params switch_t $mos} \
@@ -58,6 +60,10 @@ test "a ring width of 0.335 um is refused" {check::params guard_ring_t [dict rep
 test "a p ring around a pfet is refused" \
     {check::params guard_ring_t [dict replace $ring device {type pfet w 1.0 l 0.35 nf 2 dummies 1}]} \
     -error "guard_ring_t: device: a p ring takes an nfet"
+test "a ring without a device is refused" {check::params guard_ring_t [dict remove $ring device]} \
+    -error "guard_ring_t: device: missing"
+test "a ring box off the grid is refused" {check::params guard_ring_t [dict replace $ring box {4.0 3.5025}]} \
+    -error "guard_ring_t: box: 3.5025 is off the 0.005 um grid"
 test "a ring device with L of 0.34 um is refused" \
     {check::params guard_ring_t [dict replace $ring device {type nfet w 1.0 l 0.34 nf 2 dummies 1}]} \
     -error "guard_ring_t: l: 0.34 is under*"

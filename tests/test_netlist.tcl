@@ -73,3 +73,13 @@ test "the committed bench decks equal freshly written ones" {
     if {$status != 0} {error $output}
     lmap name {mim switch} {expr {[exec cat [file join $fresh $name.sp]] eq [exec cat [file join $::root benches $name.sp]]}}
 } -result {1 1}
+
+# Sign-off configuration
+test "signoff/prims.toml lists exactly the cells of prims/sets.txt, in order" {
+    set handle [open [file join $::root signoff prims.toml]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {cells = \[([^\]]*)\]} $text -> listed]} {error "no cells list in signoff/prims.toml"}
+    set listed [lmap name [split $listed ,] {string trim $name " \n\""}]
+    expr {$listed eq [dict keys [check::read_sets [file join $::root prims sets.txt]]]}
+} -result 1
