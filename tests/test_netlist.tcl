@@ -1,5 +1,6 @@
 # Schematic writer
 
+source [file join $::root prims check.tcl]
 set netlist [file join $::root prims netlist.tcl]
 set small [file join $::root tests cases small_sets.txt]
 set out [file join $::scratch netlist]
