@@ -15,7 +15,7 @@ foreach part {check draw mos guard_ring switch mim_array} {
 proc build_cell {cell params outdir} {
     set target [file join $outdir $cell.gds]
     set partial [file join $outdir partial_$cell.gds]
-    file delete -force $target $partial
+    file delete -force $target $partial [file join $outdir $cell.json]
     check::params $cell $params
 
     load $cell -silent
@@ -27,12 +27,26 @@ proc build_cell {cell params outdir} {
 
     gds write $partial
     file rename -force $partial $target
+    check::write_file [file join $outdir $cell.json] [promise_json $cell $generator [${generator}::promise $params]]
     puts "build: wrote $target"
+}
+
+# Describe what the generator promises about rings and dummies, for the structure check
+proc promise_json {cell generator promise} {
+    set fields [list "\"cell\": \"$cell\"" "\"generator\": \"$generator\""]
+    dict for {key value} $promise {
+        if {[string is integer -strict $value]} {
+            lappend fields "\"$key\": $value"
+        } else {
+            lappend fields "\"$key\": \"$value\""
+        }
+    }
+    return "{[join $fields {, }]}"
 }
 
 # Report a failure and remove what it left
 proc build_failed {cell outdir message} {
-    file delete -force [file join $outdir $cell.gds] [file join $outdir partial_$cell.gds]
+    file delete -force [file join $outdir $cell.gds] [file join $outdir partial_$cell.gds] [file join $outdir $cell.json]
     puts stderr "build: $message"
     exit 1
 }

@@ -91,3 +91,8 @@ proc guard_ring::around {bbox width height} {
     return [list [draw::snap [expr {$cx - $width / 2}]] [draw::snap [expr {$cy - $height / 2}]] \
         [draw::snap [expr {$cx + $width / 2}]] [draw::snap [expr {$cy + $height / 2}]]]
 }
+
+# What the structure check may hold this cell to
+proc guard_ring::promise {params} {
+    return {matched 0}
+}

@@ -219,3 +219,8 @@ proc mim_array::tie_dummy {i j total_r total_c x0 y0 plate top_plate extension} 
     draw::rect m4 {*}[draw::union $top_plate $pad]
     draw::rect via3 {*}[draw::grow $pad -[tech::r mim_dummy_via_inset]]
 }
+
+# What the structure check may hold this cell to
+proc mim_array::promise {params} {
+    return {matched 1 ring none end_dummies 0 dummy_rows 0 dummy_ring 1}
+}

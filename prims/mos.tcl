@@ -2,6 +2,59 @@
 
 namespace eval mos {}
 
+# Layer names of one device type
+proc mos::layers {type} {
+    if {$type eq "nfet"} {
+        return {diff ndiff gate nfet dc ndc tap ptap tapc ptapc}
+    }
+    return {diff pdiff gate pfet dc pdc tap ntap tapc ntapc}
+}
+
+# Draw one diffusion row of gates with its contacts, dummies contacted below and
+# active gates above, lower left diffusion corner at x0 y0
+proc mos::fingers {type w l dummy x0 y0} {
+    set sd [tech::r sd_length]
+    set gap [tech::r polycont_diff_space]
+    set cont [tech::r cont]
+    set enc [tech::r cont_diff_enc]
+    set pitch [expr {$l + $sd}]
+    set gates [llength $dummy]
+    set x1 [expr {$x0 + $gates * $l + ($gates + 1) * $sd}]
+    set y1 [expr {$y0 + $w}]
+    set names [mos::layers $type]
+
+    # Diffusion and gates
+    draw::rect [dict get $names diff] $x0 $y0 $x1 $y1
+    set gate_top [expr {$y1 + $gap + $cont + [tech::r cont_poly_enc]}]
+    set dummy_bottom [expr {$y0 - $gap - $cont - [tech::r cont_poly_enc]}]
+    set gate_x {}
+    for {set i 0} {$i < $gates} {incr i} {
+        set gx [expr {$x0 + $sd + $i * $pitch}]
+        lappend gate_x $gx
+        if {[lindex $dummy $i]} {
+            draw::rect poly $gx $dummy_bottom [expr {$gx + $l}] [expr {$y1 + [tech::r poly_endcap]}]
+            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y0 - $gap - $cont}] \
+                [expr {$gx + ($l + $cont) / 2}] [expr {$y0 - $gap}]
+        } else {
+            draw::rect poly $gx [expr {$y0 - [tech::r poly_endcap]}] [expr {$gx + $l}] $gate_top
+            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y1 + $gap}] \
+                [expr {$gx + ($l + $cont) / 2}] [expr {$y1 + $gap + $cont}]
+        }
+        draw::rect [dict get $names gate] $gx $y0 [expr {$gx + $l}] $y1
+    }
+
+    # Contacts down every source and drain region
+    set region_x {}
+    for {set j 0} {$j <= $gates} {incr j} {
+        set cx [expr {$x0 + $j * $pitch + $sd / 2}]
+        lappend region_x $cx
+        draw::rect [dict get $names dc] [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
+        draw::rect mcon [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
+    }
+    return [dict create x1 $x1 y1 $y1 gate_x $gate_x region_x $region_x \
+        gate_top $gate_top dummy_bottom $dummy_bottom]
+}
+
 # Draw a multi-finger device with its lower left diffusion corner at x0 y0
 proc mos::draw {params x0 y0} {
     set type [dict get $params type]
@@ -17,34 +70,16 @@ proc mos::draw {params x0 y0} {
     set enc [tech::r cont_diff_enc]
     set pitch [expr {$l + $sd}]
     set gates [expr {$nf + 2 * $dummies}]
-    set x1 [expr {$x0 + $gates * $l + ($gates + 1) * $sd}]
-    set y1 [expr {$y0 + $w}]
-
-    if {$type eq "nfet"} {
-        set diff ndiff; set gate nfet; set dc ndc; set well_tap ptap; set well_tapc ptapc
-    } else {
-        set diff pdiff; set gate pfet; set dc pdc; set well_tap ntap; set well_tapc ntapc
-    }
-
-    # Diffusion and gates
-    draw::rect $diff $x0 $y0 $x1 $y1
-    set gate_top [expr {$y1 + $gap + $cont + [tech::r cont_poly_enc]}]
-    set gate_bottom [expr {$y0 - [tech::r poly_endcap]}]
-    set dummy_bottom [expr {$y0 - $gap - $cont - [tech::r cont_poly_enc]}]
+    set dummy {}
     for {set i 0} {$i < $gates} {incr i} {
-        set gx [expr {$x0 + $sd + $i * $pitch}]
-        set dummy [expr {$i < $dummies || $i >= $dummies + $nf}]
-        if {$dummy} {
-            draw::rect poly $gx $dummy_bottom [expr {$gx + $l}] [expr {$y1 + [tech::r poly_endcap]}]
-            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y0 - $gap - $cont}] \
-                [expr {$gx + ($l + $cont) / 2}] [expr {$y0 - $gap}]
-        } else {
-            draw::rect poly $gx $gate_bottom [expr {$gx + $l}] $gate_top
-            draw::rect pc [expr {$gx + ($l - $cont) / 2}] [expr {$y1 + $gap}] \
-                [expr {$gx + ($l + $cont) / 2}] [expr {$y1 + $gap + $cont}]
-        }
-        draw::rect $gate $gx $y0 [expr {$gx + $l}] $y1
+        lappend dummy [expr {$i < $dummies || $i >= $dummies + $nf}]
     }
+    set row [mos::fingers $type $w $l $dummy $x0 $y0]
+    set x1 [dict get $row x1]
+    set y1 [dict get $row y1]
+    set gate_top [dict get $row gate_top]
+    set dummy_bottom [dict get $row dummy_bottom]
+    set names [mos::layers $type]
 
     # Gate bus on li and metal1
     set first [expr {$x0 + $sd + $dummies * $pitch}]
@@ -76,10 +111,9 @@ proc mos::draw {params x0 y0} {
     set drain_bus [list $x0 [expr {($y0 + $y1) / 2 - $half_long}] $x1 [expr {($y0 + $y1) / 2 + $half_long}]]
     set li_end [expr {[tech::r li_cont_enc] - $enc}]
     for {set j 0} {$j <= $gates} {incr j} {
-        set cx [expr {$x0 + $j * $pitch + $sd / 2}]
+        set cx [lindex [dict get $row region_x] $j]
         set k [expr {$j - $dummies}]
         set is_drain [expr {$k >= 0 && $k <= $nf && $k % 2 == 1}]
-        draw::rect $dc [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
         if {$is_drain} {
             draw::rect li [expr {$cx - $cont / 2}] [expr {$y0 - $li_end}] [expr {$cx + $cont / 2}] [expr {$y1 + $li_end}]
             draw::rect m1 [expr {$cx - $half_via}] $y0 [expr {$cx + $half_via}] $y1
@@ -88,7 +122,6 @@ proc mos::draw {params x0 y0} {
             draw::rect li [expr {$cx - $cont / 2}] $bus_bottom [expr {$cx + $cont / 2}] [expr {$y1 + $li_end}]
             draw::rect m1 [expr {$cx - $half_via}] [lindex $source_bus 1] [expr {$cx + $half_via}] $y1
         }
-        draw::rect mcon [expr {$cx - $cont / 2}] [expr {$y0 + $enc}] [expr {$cx + $cont / 2}] [expr {$y1 - $enc}]
     }
     draw::rect m1 {*}$source_bus
     set drain_end [expr {$half_via + [tech::r m1_via1_end]}]
@@ -103,10 +136,10 @@ proc mos::draw {params x0 y0} {
     if {$tap} {
         set ty1 [expr {[lindex $source_bus 1] - [tech::r tap_gap]}]
         set ty0 [expr {$ty1 - $cont - 2 * $enc}]
-        draw::rect $well_tap $x0 $ty0 $x1 $ty1
+        draw::rect [dict get $names tap] $x0 $ty0 $x1 $ty1
         set tenc [tech::r tap_cont_enc]
         set tc [list [expr {$x0 + $tenc}] [expr {$ty0 + $enc}] [expr {$x1 - $tenc}] [expr {$ty1 - $enc}]]
-        draw::rect $well_tapc {*}$tc
+        draw::rect [dict get $names tapc] {*}$tc
         draw::rect li {*}[draw::grow $tc [tech::r li_cont_enc]]
         draw::rect mcon {*}$tc
         set body [draw::grow $tc [tech::r m1_mcon_enc]]
@@ -128,4 +161,9 @@ proc mos::draw {params x0 y0} {
 # Draw a standalone transistor cell
 proc mos::cell {params} {
     return [mos::draw [dict merge $params {tap 1}] 0 0]
+}
+
+# What the structure check may hold this cell to
+proc mos::promise {params} {
+    return {matched 0}
 }

@@ -62,3 +62,8 @@ proc switch::cell {params} {
         VSS [dict get $pring pins B] VDD [dict get $nring pins B]]
     return [dict create bbox [draw::union [dict get $pring bbox] [dict get $nring bbox]] pins $pins]
 }
+
+# What the structure check may hold this cell to
+proc switch::promise {params} {
+    return {matched 0}
+}
