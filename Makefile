@@ -3,17 +3,18 @@
 KIT ?= sky130
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 SETS := prims/sets.txt
 CELLS := $(shell tclsh prims/cells.tcl $(SETS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATORS := tech/$(KIT).tcl prims/check.tcl prims/draw.tcl prims/mos.tcl prims/guard_ring.tcl \
-	prims/switch.tcl prims/mim_array.tcl prims/build.tcl
+	prims/switch.tcl prims/mim_array.tcl prims/rows.tcl prims/pair.tcl prims/mirror.tcl prims/build.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=prims/spice/%.spice)
-BENCHES := benches/mim.sp benches/switch.sp
+BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
 
-.PHONY: all test unit signoff pending clean
+.PHONY: all test structure signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE) $(BENCHES)
@@ -34,10 +35,15 @@ prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
 $(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
 	@tclsh benches/write.tcl
 
-# Own tests, then every sign-off configuration whole, then the open items
+# Own tests and the structure check, then every sign-off configuration whole, then the open items
 test: all
 	@tclsh tests/run.tcl
+	@$(MAKE) --no-print-directory structure
 	@$(MAKE) --no-print-directory signoff
+
+# Rings and dummies of every matched cell
+structure: $(GDS)
+	@$(PYTHON_EXE) rules/structure.py $(GDS)
 
 signoff:
 	@status=0; \

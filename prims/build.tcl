@@ -7,7 +7,7 @@ foreach {name variable} {PIPLA_KIT kit PIPLA_SETS sets_path PIPLA_OUT outdir PIP
     set $variable [expr {[info exists ::env($name)] ? $::env($name) : ""}]
 }
 
-foreach part {check draw mos guard_ring switch mim_array} {
+foreach part {check draw mos guard_ring switch mim_array rows pair mirror} {
     source [file join $root prims $part.tcl]
 }
 

@@ -5,7 +5,9 @@ namespace eval check {
         mos {type w l nf dummies} \
         guard_ring {type box width pitch device} \
         switch {wn wp l nf} \
-        mim_array {unit groups rows cols}]
+        mim_array {unit groups rows cols} \
+        pair {type w l nf rows} \
+        mirror {type w l ratios}]
 }
 
 # Load the technology file of a kit
@@ -111,14 +113,48 @@ proc check::keys {cell params generator} {
 # Check one transistor's parameters
 proc check::mos {cell params} {
     check::keys $cell $params mos
+    check::device $cell $params
+    count $cell $params nf 1 64
+    count $cell $params dummies 0 2
+}
+
+# Check a device type and its finger size, shared by the matched generators
+proc check::device {cell params} {
     set type [dict get $params type]
     if {$type ni {nfet pfet}} {
         fail $cell type "unknown type '$type' (nfet or pfet)"
     }
     number $cell $params w [dict get $::tech::limit w_min]
     number $cell $params l [dict get $::tech::limit l_min]
-    count $cell $params nf 1 64
-    count $cell $params dummies 0 2
+}
+
+proc check::pair {cell params} {
+    check::keys $cell $params pair
+    check::device $cell $params
+    set nf [count $cell $params nf 4 64]
+    if {$nf % 4 != 0} {
+        fail $cell nf "$nf is not a multiple of 4, so the pair cannot be placed in common centroid"
+    }
+    count $cell $params rows 1 2
+}
+
+proc check::mirror {cell params} {
+    check::keys $cell $params mirror
+    check::device $cell $params
+    set ratios [dict get $params ratios]
+    if {![string is list $ratios] || [llength $ratios] < 2 || [llength $ratios] > 6} {
+        fail $cell ratios "'$ratios' is not a reference and one to five outputs"
+    }
+    set total 0
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 16} {
+            fail $cell ratios "'$ratio' is not a whole number from 1 to 16"
+        }
+        incr total $ratio
+    }
+    if {$total > 64} {
+        fail $cell ratios "the ratios add up to $total slots, more than 64"
+    }
 }
 
 proc check::guard_ring {cell params} {

@@ -71,6 +71,55 @@ proc netlist::devices_mim_array {params} {
     return [list $ports $lines]
 }
 
+# End dummies tie to the ring on one side and sit beside a source on the other
+proc netlist::end_dummies {prefix model size rows} {
+    set lines {}
+    for {set i 1} {$i <= 2 * $rows} {incr i} {
+        lappend lines [device $prefix$i {S B B B} $model {*}$size]
+    }
+    return $lines
+}
+
+proc netlist::devices_pair {params} {
+    dict with params {
+        set model [dict get $::tech::device $type]
+        set size [list w=$w l=$l]
+        set lines {}
+        foreach {side drain gate} {A DA GA B DB GB} {
+            for {set i 1} {$i <= $nf} {incr i} {
+                lappend lines [device $side$i [list $drain $gate S B] $model {*}$size]
+            }
+        }
+        lappend lines {*}[end_dummies E $model $size $rows]
+
+        # Two dummy rows of as many gates as an active row, shorted to the ring
+        set gates [expr {2 * ($nf / $rows) + 2}]
+        for {set i 1} {$i <= 2 * $gates} {incr i} {
+            lappend lines [device R$i {B B B B} $model {*}$size]
+        }
+        return [list {DA DB GA GB S B} $lines]
+    }
+}
+
+proc netlist::devices_mirror {params} {
+    dict with params {
+        set model [dict get $::tech::device $type]
+        set size [list w=$w l=$l]
+        set lines {}
+        set ports {}
+        set index 0
+        foreach ratio $ratios {
+            lappend ports D$index
+            for {set i 1} {$i <= 2 * $ratio} {incr i} {
+                lappend lines [device M${index}_$i [list D$index G S B] $model {*}$size]
+            }
+            incr index
+        }
+        lappend lines {*}[end_dummies E $model $size 1]
+        return [list [list {*}$ports G S B] $lines]
+    }
+}
+
 # Write one cell's schematic
 proc netlist::write {cell params dir} {
     check::params $cell $params

@@ -42,7 +42,8 @@ namespace eval tech {
         mim_m3_enc 0.14 mim_m3_space 1.34 mim_plate_space 1.2 mim_cont_inset 0.2 mim_m4_enc 0.1 \
         mim_tab_y 0.3 mim_tab_w 0.5 mim_tab_h 0.41 mim_via_step 0.255 mim_pad_end 0.05 \
         mim_track_pitch 0.52 mim_shield_over 0.1 mim_strip 1.0 mim_dummy_ext 1.0 mim_dummy_via_inset 0.25 \
-        mim_bus_pitch 0.6 mim_pin_length 1.0 mim_spine_ext 1.5]
+        mim_bus_pitch 0.6 mim_pin_length 1.0 mim_spine_ext 1.5 \
+        row_bus_pitch 0.46 row_bus_clear 0.3 row_gap 0.4 strap_gap 0.6 strap_pitch 0.71 strap_width 0.41]
 }
 
 # Look up a rule or placement value

@@ -1,11 +1,11 @@
 # MIM array placement and capacitance against a hand calculation
 
-source [file join $::root prims mim_array.tcl]
+source [file join $::root prims draw.tcl]
 
 # Centroid of each group's sites, as row and column offsets from the array centre
 proc centroids {rows cols groups} {
     set sums [dict create]
-    dict for {site group} [mim_array::assign $rows $cols $groups] {
+    dict for {site group} [draw::centroid $rows $cols $groups] {
         lassign $site r c
         dict lappend sums $group [list [expr {$r - ($rows - 1) / 2.0}] [expr {$c - ($cols - 1) / 2.0}]]
     }
@@ -27,7 +27,7 @@ test "the two single units of the PGA array mirror each other through the centre
     list [lindex $one 0] [lindex $two 0] [expr {[lindex $one 1] + [lindex $two 1]}] [expr {[lindex $one 2] + [lindex $two 2]}]
 } -result {1 1 0.0 0.0}
 test "an odd array gives its centre site to a group of odd size" {
-    dict get [mim_array::assign 3 3 {2 1 6}] {1 1}
+    dict get [draw::centroid 3 3 {2 1 6}] {1 1}
 } -result 1
 test "the Cc array gives each group its own number of units" {
     lmap item [centroids 4 4 {3 2 3 4 4}] {lindex $item 0}

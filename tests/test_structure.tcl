@@ -1,0 +1,137 @@
+# Structure check of matched cells
+
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set check [file join $::root rules structure.py]
+set cases [file join $::scratch structure]
+
+# Draw the case layouts
+lassign [run $python [file join $::root tests cases structure_cases.py] $cases] status output
+puts $output
+if {$status != 0} {
+    error "the structure cases were not drawn"
+}
+
+# Run the check, returning its status and every line that is not a pass, without the prefix
+proc structure {args} {
+    lassign [run $::python $::check {*}$args] status output
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^structure: [^:]+: (.*)$} $line -> rest] && ![string match pass* $rest]} {
+            lappend lines $rest
+        }
+    }
+    return [list $status $lines]
+}
+
+proc case {name} {
+    return [file join $::cases $name.gds]
+}
+
+# Copy a case layout under a new name with a sidecar of its own
+proc sidecar_case {name source sidecar} {
+    file copy -force [case $source] [case $name]
+    scratch_file structure/$name.json $sidecar
+    return [case $name]
+}
+
+# Check rings and end dummies
+test "a closed ring with tied end gates passes" {
+    structure [case ring_pass]
+} -result {0 {}}
+test "a ring cut on one side fails at the gap" {
+    structure [case ring_cut]
+} -result {1 {{ring: ring is not closed at (4.22, 0.5)}}}
+test "diffusion outside the ring fails" {
+    structure [case ring_outside]
+} -result {1 {{ring: diffusion outside the ring at (5.55, 0.5)} {end_dummies: row has no gate at (5.55, 0.5)}}}
+test "an untied right end gate fails" {
+    structure [case ring_untied]
+} -result {1 {{end_dummies: end gate is not a dummy at (2.375, 0.5)}}}
+test "a dummy one finger in from the left end fails" {
+    structure [case ring_inward]
+} -result {1 {{end_dummies: end gate is not a dummy at (0.675, 0.5)}}}
+test "an n ring in its n-well passes" {
+    structure [case ring_n_pass]
+} -result {0 {}}
+test "an n ring without its n-well fails" {
+    structure [sidecar_case ring_n ring_pass {{"cell": "ring_pass", "matched": 1, "ring": "n", "end_dummies": 1, "dummy_rows": 0, "dummy_ring": 0}}]
+} -result {1 {{ring: n ring tap outside the n-well at (1.525, 0.5)}}}
+test "a p ring in an n-well fails" {
+    structure [sidecar_case ring_p_wet ring_n_pass {{"cell": "ring_n_pass", "matched": 1, "ring": "p", "end_dummies": 1, "dummy_rows": 0, "dummy_ring": 0}}]
+} -result {1 {{ring: p ring tap inside the n-well at (1.525, 0.5)}}}
+test "a ring promise without device diffusion fails" {
+    structure [sidecar_case no_diffusion mim_pass {{"cell": "mim_pass", "matched": 1, "ring": "p", "end_dummies": 1, "dummy_rows": 0, "dummy_ring": 0}}]
+} -result {1 {{ring: no device diffusion at (5.35, 5)}}}
+
+# Check dummy rows
+test "a pair with dummy rows above and below passes" {
+    structure [case pair_pass]
+} -result {0 {}}
+test "a pair without its upper dummy row fails at the active row" {
+    structure [case pair_no_upper]
+} -result {1 {{dummy_rows: no dummy row above at (1.95, 3.5)}}}
+test "a pair without its lower dummy row fails at the active row" {
+    structure [case pair_no_lower]
+} -result {1 {{dummy_rows: no dummy row below at (1.95, 0.5)}}}
+
+# Check the MIM dummy ring
+test "a MIM grid with a ring of shorted units passes" {
+    structure [case mim_pass]
+} -result {0 {}}
+test "a MIM grid without one outer dummy fails at its site" {
+    structure [case mim_missing]
+} -result {1 {{dummy_ring: missing unit at (9, 9)}}}
+test "a MIM grid with one outer unit not shorted fails" {
+    structure [case mim_open]
+} -result {1 {{dummy_ring: outer unit is not a dummy at (5, 1)}}}
+test "a dummy ring promise without capm fails" {
+    structure [sidecar_case no_capm ring_pass {{"cell": "ring_pass", "matched": 1, "ring": "none", "end_dummies": 0, "dummy_rows": 0, "dummy_ring": 1}}]
+} -result {1 {{dummy_ring: no MIM units (capm) at (1.525, 0.5)}}}
+
+# Refuse missing and garbled inputs
+test "a missing layout fails" {
+    lassign [structure [case no_such_cell]] status lines
+    list $status [string match "error: no layout *no_such_cell.gds" [lindex $lines 0]]
+} -result {1 1}
+test "an unreadable layout fails" {
+    scratch_file structure/unreadable.gds "not a layout\n"
+    scratch_file structure/unreadable.json {{"cell": "unreadable", "matched": 0}}
+    lassign [structure [case unreadable]] status lines
+    list $status [string match "error: cannot read *unreadable.gds*" [lindex $lines 0]]
+} -result {1 1}
+test "a missing sidecar fails" {
+    file copy -force [case ring_pass] [case lone]
+    lassign [structure [case lone]] status lines
+    list $status [string match "error: no sidecar *lone.json" [lindex $lines 0]]
+} -result {1 1}
+test "a garbled sidecar fails" {
+    lassign [structure [sidecar_case garbled ring_pass {{"cell": "ring_pass", "matched": 1,}}]] status lines
+    list $status [string match "error: cannot read sidecar *garbled.json*" [lindex $lines 0]]
+} -result {1 1}
+test "a sidecar without a kind fails" {
+    lassign [structure [sidecar_case kindless ring_pass {{"cell": "ring_pass", "ring": "p"}}]] status lines
+    list $status [string match "error: sidecar *kindless.json declares no kind*" [lindex $lines 0]]
+} -result {1 1}
+test "a matched sidecar without end_dummies fails" {
+    lassign [structure [sidecar_case short ring_pass {{"cell": "ring_pass", "matched": 1, "ring": "p", "dummy_rows": 0, "dummy_ring": 0}}]] status lines
+    list $status [string match "error: sidecar *short.json of a matched cell lacks end_dummies" [lindex $lines 0]]
+} -result {1 1}
+test "a top cell that the sidecar does not name fails" {
+    structure [sidecar_case renamed ring_pass {{"cell": "pair_pass", "matched": 1, "ring": "p", "end_dummies": 1, "dummy_rows": 0, "dummy_ring": 0}}]
+} -result {1 {{error: top cell is ring_pass, but the sidecar names pair_pass}}}
+test "one failing cell among passing ones fails the run and is counted" {
+    lassign [run $python $check [case ring_pass] [case ring_cut] [case mim_pass]] status output
+    list $status [lsearch -inline -glob [split $output \n] "structure: * cells, *"]
+} -result {1 {structure: 3 cells, 1 misses}}
+
+# Check the cells that make built
+test "every cell that make built passes" {
+    set built [lsort [glob -nocomplain -directory [file join $::root build gds] *.gds]]
+    if {![llength $built]} {
+        error "no layouts in build/gds, run make first"
+    }
+    lassign [run $python $check {*}$built] status output
+    set lines [split $output \n]
+    list $status [lsearch -all -inline -not -glob [lrange $lines 0 end-1] "structure: *: pass*"] \
+        [string match "structure: [llength $built] cells, 0 misses" [lindex $lines end]]
+} -result {0 {} 1}
