@@ -12,12 +12,14 @@ GENERATORS := tech/$(KIT).tcl prims/check.tcl prims/draw.tcl prims/mos.tcl prims
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=prims/spice/%.spice)
+PICTURED := mos_n1x035f4 guard_ring_n1 switch_n1p2 mim_array_q4 pair_n2x05f8 mirror_n1x05r14
+PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
 
 .PHONY: all test structure signoff pending clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(BENCHES)
+all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES)
 
 # Layouts, one Magic run a cell
 build/gds/%.gds: $(SETS) $(GENERATORS)
@@ -34,6 +36,10 @@ prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
 
 $(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
 	@tclsh benches/write.tcl
+
+# Pictures of one set of each generator
+doc/pictures/%.png: build/gds/%.gds doc/render.py
+	@$(PYTHON_EXE) doc/render.py doc/pictures $<
 
 # Own tests and the structure check, then every sign-off configuration whole, then the open items
 test: all

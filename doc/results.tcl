@@ -47,6 +47,11 @@ proc results::labels {sets generator} {
                 lappend labels [list $cell C$index $size]
                 incr index
             }
+        } elseif {$generator eq "mirror"} {
+            set ratios [dict get $params ratios]
+            for {set k 1} {$k < [llength $ratios]} {incr k} {
+                lappend labels [list $cell D$k "[lindex $ratios $k]:[lindex $ratios 0]"]
+            }
         } else {
             lappend labels [list $cell]
         }
@@ -102,9 +107,14 @@ proc results::main {argv} {
     set csv [file join $dir spec values.csv]
     set mim [values $csv mim_ratio]
     set ron [values $csv switch_ron]
+    set offset [values $csv pair_offset]
+    set offset_mc [values $csv pair_offset_mc]
+    set ratio [values $csv mirror_ratio]
     set corners {tt ss ff}
     set mim_labels [labels $sets mim_array]
     set switch_labels [labels $sets switch]
+    set pair_labels [labels $sets pair]
+    set mirror_labels [labels $sets mirror]
 
     set out {}
     lappend out "# Primitive results" ""
@@ -133,34 +143,68 @@ proc results::main {argv} {
     # MIM groups
     lappend out "" "## MIM ratio error" "" "Ratio error of each group in percent (limit -1 to 1)." ""
     lappend out "| Cell | Group | Units | tt | ss | ff |" "|---|---|---|---|---|---|"
-    lappend out {*}[corner_rows mim_ratio $mim $mim_labels $corners 3]
+    if {[llength $mim_labels]} {
+        lappend out {*}[corner_rows mim_ratio $mim $mim_labels $corners 3]
+    }
 
     # Switch on-resistance
     lappend out "" "## Switch on-resistance" "" "Largest on-resistance in ohm over a 0.25 V to 1.25 V signal (stretch row, no limit)." ""
     lappend out "| Cell | tt | ss | ff |" "|---|---|---|---|"
-    lappend out {*}[corner_rows switch_ron $ron $switch_labels $corners 0]
+    if {[llength $switch_labels]} {
+        lappend out {*}[corner_rows switch_ron $ron $switch_labels $corners 0]
+    }
+
+    # Pair offset, and its spread over the mismatch samples
+    lappend out "" "## Pair offset" "" "Systematic input offset in mV with equal loads (limit -0.5 to 0.5), and the least and greatest offset over the mismatch samples at tt (stretch row, no limit)." ""
+    lappend out "| Cell | tt | ss | ff | least of samples | greatest of samples | samples |" "|---|---|---|---|---|---|---|"
+    set spread [dict create]
+    dict for {where values} $offset_mc {
+        if {![string match "tt sample *" $where]} {error "$csv: unexpected place '$where' of pair_offset_mc"}
+        check_count pair_offset_mc $where $values $pair_labels
+        foreach label $pair_labels value $values {dict lappend spread $label $value}
+    }
+    if {[llength $pair_labels] && ![dict size $spread]} {error "$csv: no pair_offset_mc values"}
+    set pair_rows [expr {[llength $pair_labels] ? [corner_rows pair_offset $offset $pair_labels $corners 3] : {}}]
+    foreach line $pair_rows label $pair_labels {
+        set sorted [lsort -real [dict get $spread $label]]
+        lappend out "$line [number [lindex $sorted 0] 2] | [number [lindex $sorted end] 2] | [llength $sorted] |"
+    }
+
+    # Mirror ratio error
+    lappend out "" "## Mirror ratio error" "" "Output over reference current divided by the drawn ratio, minus one, in percent (limit -1 to 1)." ""
+    lappend out "| Cell | Output | Ratio | tt | ss | ff |" "|---|---|---|---|---|---|"
+    if {[llength $mirror_labels]} {
+        lappend out {*}[corner_rows mirror_ratio $ratio $mirror_labels $corners 3]
+    }
 
     # Crossings, where they were run
-    set cross_mim [file join [dict get $options -crossings] prims-crossings.sim.mim spec values.csv]
-    set cross_switch [file join [dict get $options -crossings] prims-crossings.sim.switch spec values.csv]
     lappend out "" "## Crossings" ""
-    if {[file exists $cross_mim] && [file exists $cross_switch]} {
-        set cm [values $cross_mim mim_ratio]
-        set cs [values $cross_switch switch_ron]
-        lappend out "Extracted netlists with `signoff sim signoff/crossings/prims.toml BENCH` at the four crossings."
-        lappend out "" "| Crossing | MIM ratio error, least (%) | greatest (%) | [join [lmap label $switch_labels {set label}] " (ohm) | "] (ohm) |"
-        lappend out "|---|---|---|[string repeat ---| [llength $switch_labels]]"
-        foreach corner [dict keys $cm] {
-            check_count mim_ratio $corner [dict get $cm $corner] $mim_labels
-            if {![dict exists $cs $corner]} {error "$cross_switch: no switch_ron values at $corner"}
-            check_count switch_ron $corner [dict get $cs $corner] $switch_labels
-            set sorted [lsort -real [dict get $cm $corner]]
-            set row "| $corner | [number [lindex $sorted 0]] | [number [lindex $sorted end]] |"
-            foreach value [dict get $cs $corner] {append row " [number $value 0] |"}
-            lappend out $row
+    set benches {mim mim_ratio mim_array % switch switch_ron switch ohm pair pair_offset pair mV mirror mirror_ratio mirror %}
+    set found {}
+    foreach {bench row generator unit} $benches {
+        set path [file join [dict get $options -crossings] prims-crossings.sim.$bench spec values.csv]
+        if {[file exists $path]} {lappend found $bench $row $generator $unit $path}
+    }
+    if {[llength $found] == [llength $benches] / 4 * 5} {
+        lappend out "Least and greatest value of each row over every set, on the extracted netlists, from `signoff sim signoff/crossings/prims.toml BENCH` at the four crossings." ""
+        set header "| Crossing |"
+        foreach {bench row generator unit path} $found {append header " $row least ($unit) | greatest ($unit) |"}
+        lappend out $header "|---|[string repeat ---| [expr {2 * [llength $found] / 5}]]"
+        set table [dict create]
+        foreach {bench row generator unit path} $found {
+            dict for {corner values} [values $path $row] {
+                check_count $row $corner $values [labels $sets $generator]
+                set sorted [lsort -real $values]
+                set digits [expr {$unit eq "ohm" ? 0 : 3}]
+                dict append table $corner " [number [lindex $sorted 0] $digits] | [number [lindex $sorted end] $digits] |"
+            }
+        }
+        dict for {corner cells} $table {
+            if {[regexp -all {\|} $cells] != [llength $found] / 5 * 2} {error "crossing $corner lacks a bench"}
+            lappend out "| $corner |$cells"
         }
     } else {
-        lappend out "The crossings have not been run in this build."
+        lappend out "The crossings have not all been run in this build."
     }
 
     puts "results: wrote [check::write_file [dict get $options -out] [join $out \n]]"

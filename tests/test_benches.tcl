@@ -46,3 +46,5 @@ test "the bench writer refuses a garbled parameter file" {
     lassign [run tclsh $writer -sets [file join $cases garbled_sets.txt] -out $out] status output
     list $status [string match "*is not a list of cell names*" $output]
 } -result {1 1}
+test "the pair bench finds +1.2 mV and -0.7 mV of offset" {rounded [run_deck pair] 3} -result {1.200 -0.700}
+test "the mirror bench finds +0.4% and -0.3% on two outputs" {rounded [run_deck mirror] 3} -result {0.400 -0.300}

@@ -22,7 +22,7 @@ set dir [file join $::scratch gds]
 test "every small set is drawn" {
     lassign [build sky130 [file join $cases small_sets.txt] $dir] status lines
     list $status [lsort [lmap path [glob -nocomplain -directory $dir *.gds] {file tail $path}]]
-} -result {0 {guard_ring_t1.gds mim_array_t1.gds mos_even2.gds mos_odd3.gds switch_t1.gds}}
+} -result {0 {guard_ring_t1.gds mim_array_t1.gds mirror_t1.gds mos_even2.gds mos_odd3.gds pair_t1.gds switch_t1.gds}}
 
 test "L of 0.34 um stops the build and removes the old layout" {
     set bad [file join $::scratch gds_bad]

@@ -89,3 +89,22 @@ test "a missing parameter file is refused" {check::read_sets [file join $::scrat
     -error "sets: cannot read *"
 test "the kit nokit is refused" {check::kit $::root nokit} \
     -error "kit: no technology file for kit 'nokit'*"
+
+# Pair and mirror
+set pair {generator pair type nfet w 1.0 l 0.35 nf 8 rows 2}
+set mirror {generator mirror type nfet w 1.0 l 0.5 ratios {1 2 4 8}}
+test "a pair of 4 fingers is accepted" {check::params pair_t [dict replace $pair nf 4 rows 1]}
+test "a pair of 6 fingers is refused" {check::params pair_t [dict replace $pair nf 6]} \
+    -error "pair_t: nf: 6 is not a multiple of 4*"
+test "a pair of 3 rows is refused" {check::params pair_t [dict replace $pair rows 3]} \
+    -error "pair_t: rows: 3 is outside 1 to 2"
+test "a pair with L of 0.34 um is refused" {check::params pair_t [dict replace $pair l 0.34]} \
+    -error "pair_t: l: 0.34 is under*"
+test "a mirror ratio of 16 is accepted" {check::params mirror_t [dict replace $mirror ratios {1 16}]}
+test "a mirror ratio of 17 is refused" {check::params mirror_t [dict replace $mirror ratios {1 17}]} \
+    -error "mirror_t: ratios: '17' is not a whole number from 1 to 16"
+test "a mirror without an output is refused" {check::params mirror_t [dict replace $mirror ratios {1}]} \
+    -error "mirror_t: ratios: '1' is not a reference and one to five outputs"
+test "mirror ratios of 65 slots are refused" {check::params mirror_t [dict replace $mirror ratios {16 16 16 16 1}]} \
+    -error "mirror_t: ratios: the ratios add up to 65 slots, more than 64"
+test "mirror ratios of 64 slots are accepted" {check::params mirror_t [dict replace $mirror ratios {16 16 16 16}]}

@@ -34,6 +34,18 @@ test "a 2 by 2 MIM array has 12 dummies and 4 units" {
 } -result {12 4}
 test "the top plate comes first on a MIM unit" {lrange [lindex [lindex [schematic mim_array_t1] 2] 0] 1 2} -result {TOP C0}
 
+test "a pair has ports DA DB GA GB S B" {lindex [schematic pair_t1] 1} -result {DA DB GA GB S B}
+test "a pair of 8 fingers in 2 rows has 16 fingers, 4 end dummies and 2 dummy rows of 10" {
+    set devices [lindex [schematic pair_t1] 2]
+    list [llength [lsearch -all $devices "X\[AB\]* * * S B *"]] [llength [lsearch -all $devices "XE* S B B B *"]] \
+        [llength [lsearch -all $devices "XR* B B B B *"]]
+} -result {16 4 20}
+test "a mirror has a drain port an output, then G S B" {lindex [schematic mirror_t1] 1} -result {D0 D1 D2 G S B}
+test "a mirror of 2:1:3 has 4, 2 and 6 fingers" {
+    set devices [lindex [schematic mirror_t1] 2]
+    lmap drain {D0 D1 D2} {llength [lsearch -all $devices "XM* $drain G S B *"]}
+} -result {4 2 6}
+
 # Failures
 test "the netlister refuses the kit nokit" {
     lassign [run tclsh $netlist -kit nokit -sets $small -out $out] status output
@@ -72,8 +84,8 @@ test "the committed bench decks equal freshly written ones" {
     file mkdir $fresh
     lassign [run tclsh [file join $::root benches write.tcl] -out $fresh] status output
     if {$status != 0} {error $output}
-    lmap name {mim switch} {expr {[exec cat [file join $fresh $name.sp]] eq [exec cat [file join $::root benches $name.sp]]}}
-} -result {1 1}
+    lmap name {mim switch pair mirror} {expr {[exec cat [file join $fresh $name.sp]] eq [exec cat [file join $::root benches $name.sp]]}}
+} -result {1 1 1 1}
 
 # Sign-off configuration
 test "signoff/prims.toml lists exactly the cells of prims/sets.txt, in order" {
