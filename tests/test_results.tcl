@@ -40,6 +40,12 @@ test "each MIM group keeps its own value at every corner" {
 test "the switch row keeps tt, ss and ff apart" {
     lsearch -inline -glob [table_lines [file join $cases report]] "| switch_r | 1*"
 } -result {| switch_r | 1000 | 2000 | 500 |}
+test "the pair rows take the least and greatest sample whichever comes first" {
+    lrange [lsearch -inline -all -glob [table_lines [file join $cases report]] "| pair_* |*"] end-1 end
+} -result {{| pair_r | 0.100 | 0.200 | 0.300 | -0.30 | 0.90 | 2 |} {| pair_s | -0.100 | -0.200 | -0.300 | -0.30 | 0.90 | 2 |}}
+test "each mirror output keeps its own ratio and values" {
+    lrange [lsearch -inline -all -glob [table_lines [file join $cases report]] "| mirror_r |*"] end-1 end
+} -result {{| mirror_r | D1 | 2:1 | 0.100 | 0.200 | 0.300 |} {| mirror_r | D2 | 4:1 | -0.200 | -0.400 | -0.600 |}}
 test "a missing report fails" {table_lines [file join $::scratch no_report]} -error "*cannot read*report.json*"
 test "a garbled values line fails" {
     table_lines [spoilt_report garbled spec/values.csv "row,where,value,unit,netlist\nmim_ratio,tt,zero,%,layout\n"]
@@ -50,6 +56,7 @@ test "a missing corner fails" {
 test "a value too few fails" {
     set text "row,where,value,unit,netlist\n"
     foreach corner {tt ss ff} {append text "mim_ratio,$corner,0.1,%,layout\nswitch_ron,$corner,100,ohm,layout\n"}
+    append text "pair_offset_mc,tt sample 1,0.1,mV,layout\n"
     table_lines [spoilt_report short spec/values.csv $text]
 } -error "*mim_ratio at tt: 1 values for 2 items*"
 test "a report without figures fails" {
