@@ -4,6 +4,7 @@ KIT ?= sky130
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 SETS := prims/sets.txt
 CELLS := $(shell tclsh prims/cells.tcl $(SETS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,6 +18,17 @@ PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
 
 .PHONY: all test structure signoff pending clean
+
+# Recipes shared by several targets, written out so that make -n runs none of them
+STRUCTURE = $(PYTHON_EXE) rules/structure.py $(GDS)
+PENDING = echo "Open items (signoff/pending):"; grep -v '^\#' signoff/pending
+SIGNOFF = status=0; \
+	for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	$(PENDING); \
+	exit $$status
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES)
@@ -44,25 +56,18 @@ doc/pictures/%.png: build/gds/%.gds doc/render.py
 # Own tests and the structure check, then every sign-off configuration whole, then the open items
 test: all
 	@tclsh tests/run.tcl
-	@$(MAKE) --no-print-directory structure
-	@$(MAKE) --no-print-directory signoff
+	@$(STRUCTURE)
+	@$(SIGNOFF)
 
 # Rings and dummies of every matched cell
 structure: $(GDS)
-	@$(PYTHON_EXE) rules/structure.py $(GDS)
+	@$(STRUCTURE)
 
 signoff:
-	@status=0; \
-	for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; \
-	$(MAKE) --no-print-directory pending; \
-	exit $$status
+	@$(SIGNOFF)
 
 pending:
-	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	@$(PENDING)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the PIPLA architecture, made before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is being built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
+This table records the design review of the PIPLA architecture, made before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
 
 .. list-table::
    :header-rows: 1

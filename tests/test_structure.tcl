@@ -1,6 +1,6 @@
 # Structure check of matched cells
 
-set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set check [file join $::root rules structure.py]
 set cases [file join $::scratch structure]
 

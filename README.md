@@ -2,7 +2,7 @@
 
 PIPLA is a library of layout primitives for SKY130, written as Magic Tcl generators. A duty-cycled switched-capacitor programmable gain amplifier (PGA) and a 16x16 via-programmed NOR ROM that holds its control words will later be built from it. Every circuit runs from 1.5 V and uses only nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, and cap_mim_m3_1 capacitors. The one exception is the bias start-up of the PGA, which may also use nfet_03v3_nvt.
 
-Four generators are done so far (mos, guard_ring, switch and mim_array), and doc/primitives.md describes them. The PGA and the ROM are not built yet.
+Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. The PGA and the ROM are not built yet.
 
 ## What you need
 
@@ -10,7 +10,7 @@ A fresh machine needs the following:
 
 - Magic 8.3
 - netgen
-- KLayout
+- KLayout, with its Python module (klayout) importable by $PYTHON_EXE, which is python3 when it is not set
 - ngspice 45
 - xschem
 - tclsh with tcllib
@@ -18,7 +18,7 @@ A fresh machine needs the following:
 - the SKY130 PDK under $PDK_ROOT (/opt/pdk when it is not set)
 - the `signoff` command
 
-The project needs `signoff` for its sign-off. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending. It exits with status 0, so `make test` does not fail on it.
+The project needs `signoff` for its sign-off. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending. It exits with status 0, so `make test` does not fail on it. At the commit that holds this README, `signoff run signoff/prims.toml` ends in SIGNOFF PASS.
 
 ## Building and testing
 
@@ -29,11 +29,11 @@ make
 make test
 ```
 
-`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
+`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
 
-`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. If a test fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Each run leaves its report in build/signoff/NAME/report.json.
+`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Each run leaves its report in build/signoff/NAME/report.json.
 
-CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when ngspice is not version 45 or Magic is not 8.3.
+CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
 
 ## Crossings
 
@@ -47,9 +47,12 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | benches | Bench decks, written by benches/write.tcl |
+| rules | PIPLA's own structure check of rings and dummies |
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |
 | tests/cases | Test inputs that the project writes itself |
+| tests/faults | Planted faults, one patch each, that sign-off applies to show that the structure check reports them |
 | doc | User guides, results, the CI budget and the design review table |
+| doc/pictures | Layout pictures, rendered by doc/render.py |
 
-The generated files (prims/spice/*.spice and benches/*.sp) are committed beside the scripts that write them, so you commit them together with the change that made them. GDS and extraction output stay in build/ and are never committed.
+The generated files (prims/spice/*.spice, benches/*.sp and doc/pictures/*.png) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.
