@@ -27,18 +27,16 @@ proc mirror::cell {params} {
 
     set pins [dict create]
     for {set k 0} {$k < $count} {incr k} {
-        dict set pins D$k [list m2 [dict get $row buses down[expr {$k + 1}]]]
+        dict set pins D$k [list m2 [dict get $row down[expr {$k + 1}]]]
     }
-    dict set pins G [list m2 [dict get $row buses up0]]
-    dict set pins S [list m2 [dict get $row buses down0]]
-    set ring_type [expr {$type eq "nfet" ? "p" : "n"}]
-    set ring [guard_ring::draw $ring_type $inner [tech::r ring_width] [tech::r ring_pitch_default]]
+    dict set pins G [list m2 [dict get $row up0]]
+    dict set pins S [list m2 [dict get $row down0]]
+    set ring [rows::ring $type $inner]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins]
 }
 
 # What the structure check may hold this cell to
 proc mirror::promise {params} {
-    set ring [expr {[dict get $params type] eq "nfet" ? "p" : "n"}]
-    return [dict create matched 1 ring $ring end_dummies 1 dummy_rows 0 dummy_ring 0]
+    return [rows::promise [dict get $params type] 0]
 }

@@ -51,7 +51,7 @@ proc pair::cell {params} {
     set pins [dict create]
     set index 0
     foreach {key name} {down0 S down1 DA down2 DB up0 GA up1 GB} {
-        set boxes [lmap row $placed {dict get $row buses $key}]
+        set boxes [lmap row $placed {dict get $row $key}]
         if {$rows > 1} {
             set boxes [pair::strap $boxes [expr {$strap_x0 + $index * [tech::r strap_pitch]}]]
         }
@@ -59,8 +59,7 @@ proc pair::cell {params} {
         incr index
     }
 
-    set ring_type [expr {$type eq "nfet" ? "p" : "n"}]
-    set ring [guard_ring::draw $ring_type $inner [tech::r ring_width] [tech::r ring_pitch_default]]
+    set ring [rows::ring $type $inner]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins]
 }
@@ -89,6 +88,5 @@ proc pair::strap {boxes x} {
 
 # What the structure check may hold this cell to
 proc pair::promise {params} {
-    set ring [expr {[dict get $params type] eq "nfet" ? "p" : "n"}]
-    return [dict create matched 1 ring $ring end_dummies 1 dummy_rows 2 dummy_ring 0]
+    return [rows::promise [dict get $params type] 2]
 }

@@ -105,8 +105,7 @@ proc rows::active {type w l drains gates x0 y0 sd_nets gate_nets left right} {
             dict set bus_boxes $side$net $box
         }
     }
-    return [dict create buses $bus_boxes x1 [dict get $row x1] \
-        bottom [expr {$y0 + [dict get $buses bottom]}] top [expr {$y0 + [dict get $buses top]}]]
+    return $bus_boxes
 }
 
 # Draw a dummy row at x0 y0 whose every gate and region is tied on li to the ring
@@ -124,5 +123,16 @@ proc rows::dummy {type w l slots x0 y0 left right} {
         draw::rect m1 [expr {$cx - $half_via}] $y0 [expr {$cx + $half_via}] $y1
     }
     draw::rect li $left [expr {$y0 - $gap - $cont}] $right [expr {$y0 - $gap}]
-    return [dict create bottom [dict get $row dummy_bottom] top [expr {$y1 + [tech::r poly_endcap]}]]
+}
+
+# Draw the guard ring of a matched cell, p+ round an nfet and n+ in n-well round a pfet
+proc rows::ring {type inner} {
+    set ring_type [expr {$type eq "nfet" ? "p" : "n"}]
+    return [guard_ring::draw $ring_type $inner [tech::r ring_width] [tech::r ring_pitch_default]]
+}
+
+# What the structure check may hold a matched cell of rows to
+proc rows::promise {type dummy_rows} {
+    set ring [expr {$type eq "nfet" ? "p" : "n"}]
+    return [dict create matched 1 ring $ring end_dummies 1 dummy_rows $dummy_rows dummy_ring 0]
 }
