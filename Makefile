@@ -31,7 +31,7 @@ SIGNOFF = status=0; \
 	exit $$status
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES)
+all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md
 
 # Layouts, one Magic run a cell
 build/gds/%.gds: $(SETS) $(GENERATORS)
@@ -48,6 +48,16 @@ prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
 
 $(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
 	@tclsh benches/write.tcl
+
+# Device figures from the kit's models, one ngspice run a corner
+analysis/devices.txt doc/devices.md &: analysis/devices.tcl
+	@PDK_ROOT=$(PDK_ROOT) tclsh analysis/devices.tcl
+
+# Hand analysis of the PGA schedule on those figures
+doc/hand_analysis.md: analysis/hand.tcl analysis/pga.params analysis/devices.txt analysis/devices.tcl
+	@mkdir -p build/logs
+	@tclsh analysis/hand.tcl >build/logs/hand.log 2>&1 || { tail -5 build/logs/hand.log; exit 1; }
+	@grep '^hand: ' build/logs/hand.log | grep -v '^hand: code\|^hand: fault\|^hand: bias' || true
 
 # Pictures of one set of each generator
 doc/pictures/%.png: build/gds/%.gds doc/render.py

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the PIPLA architecture, made before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. Only the primitive library is built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
+This table records the design review of the PIPLA architecture, made before any design work began. Each row gives a fault that a concrete case exposes in the plan, its severity, and the change made to the plan. Every fix is now part of the PIPLA architecture, and none of them relaxes a row of the specification. No project bench has run for any of these findings yet. The primitive library and the hand analysis of the PGA (analysis/hand.tcl, whose tests are in tests/test_hand.tcl) are built at present, so a finding whose part does not exist yet names the pending row that holds it in the list CI prints (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,12 @@ This table records the design review of the PIPLA architecture, made before any 
      - At code 1 (6 dB) the second stage drives about 2 pF, which is the 1 pF load plus 0.84 pF from Cf in series with Cs+Cp plus wiring, while gm2 is cut to 0.707 gm20. A gm2 sized for 1.5 beta*omega1 at code 5 into 1 pF gives omega2 of only 0.9 to 1.5 beta*omega1 at code 1. With the right-half-plane zero near 230 MHz the phase margin is 49 to 54 degrees, and settling at the slow corner stretches to 44 to 49 ns.
      - blocker
      - gm2 is sized at code 1 with its real load and the zero, so that omega2 is at least 2 beta*omega1 at every code and corner. That needs about 180 uA per side at codes 4 and 5 and 90 uA below, and about 0.75 mA in all at code 5. The Cc series switches act as the nulling resistance and are sized near 1/gm2. The hand analysis prints the load, omega2/(beta*omega1), the phase margin and the slewing time of every code.
-     - * ``unbuilt:pga:spec:phase_margin``
+     - * doc/hand_analysis.md, whose budget table holds omega2/(beta*omega1) of at least 2 and a phase margin of at least 60 degrees at every code and corner with the real load and the Cc switches (the sizing of doc/pga.md meets both)
+       * tests/test_hand.tcl: "beta at code 5 carries the summing-node parasitic", "equation (7) agrees with the two-pole loop gain at code 1", "a right-half-plane zero lowers the margin by its phase at the crossover", "a left-half-plane zero on the second pole leaves a one-pole settling"
+       * ``unbuilt:pga:spec:phase_margin``
        * ``unbuilt:pga:spec:phase_margin_mc``
        * ``unbuilt:pga:spec:settling``
        * ``unbuilt:pga:spec:settling_mc``
-       * ``unbuilt:hand_analysis``
    * - 2
      - An off Cc group stays tied to a stage output by one plate while its other plate is held at the output common mode. At code 5 the off groups add 13/3 Cc0 (0.65 pF) to the output, and the phase margin drops to about 49 degrees.
      - major
@@ -31,7 +32,9 @@ This table records the design review of the PIPLA architecture, made before any 
      - The PGA stores no offset, so its output is G*Vin + Vos/beta. An input offset sigma of 1.4 mV for a 40 um2 pair becomes an output offset sigma of 47 mV at 30 dB. That is 12% of a 0.4 V step and about 1 dB of apparent gain error when the gain comes from a single step. A 70 dB open-loop gain and a 1% Cf ratio error would already use 0.18 dB of the 0.2 dB limit.
      - blocker
      - The gain is taken from a positive and a negative step as ``(Vout+ - Vout-)/(Vin+ - Vin-)``, in which the offset cancels. The offset is printed as a figure of its own in a stretch row without a limit. The open-loop DC gain must be at least 76 dB at every corner.
-     - * ``unbuilt:pga:spec:gain_error``
+     - * doc/hand_analysis.md, whose budget table holds the open-loop DC gain to at least 76 dB at every corner, and which prints the static gain error and the output offset sigma of every code
+       * tests/test_hand.tcl: "the open-loop gain follows the cascode and load resistances", "the static gain error at code 5 follows beta and A0", "the output offset sigma at code 5 follows the pair and load areas"
+       * ``unbuilt:pga:spec:gain_error``
        * ``unbuilt:pga:spec:gain_error_mc``
        * ``unbuilt:pga:spec:output_offset``
        * ``unbuilt:pga:spec:output_offset_mc``
@@ -65,11 +68,12 @@ This table records the design review of the PIPLA architecture, made before any 
      - Two of the planted faults cannot fail their rows. The thermal output noise (4/3) nf kT/(beta Cc) does not depend on gm1, so a stuck-off unit raises the noise by about 1% rather than 9%. Dropping one Cc0/3 unit at 0 dB costs only about 1.5 degrees of phase margin. The gm2 fault scales gm2 by 0.707, not by 0.5.
      - major
      - The specified fault entries stay as they are, and the design is not weakened to catch them. The two predicted misses are listed as pending from the start with their predicted effect. A second stuck-unit entry (unit 2, which halves beta*omega1 at code 1) is added on the settling row, and the hand analysis predicts the effect of every fault.
-     - * ``unbuilt:pga:faults:cc_unit_dropped``
+     - * doc/hand_analysis.md, whose fault table predicts each planted PGA fault at tt, ss and ff
+       * tests/test_hand.tcl: "a dropped Cc unit leaves 15 of 16 units at code 0", "unit 2 stuck off leaves one unit at code 1, so beta*omega1 halves", "unit 6 stuck off leaves five units at code 5", "the half-size gm2 mirror halves the second-stage current"
+       * ``unbuilt:pga:faults:cc_unit_dropped``
        * ``unbuilt:pga:faults:gm2_mirror_half``
        * ``unbuilt:pga:faults:unit6_stuck_off``
        * ``unbuilt:pga:faults:unit2_stuck_off``
-       * ``unbuilt:hand_analysis``
    * - 9
      - The planned CI budget did not fit. The step bench ran six wake-ups and twelve 400 ns holds (about 78 clock periods), and ngspice needs 4 to 8 ms per time point for 650 to 1,000 lvt devices. That bench alone would take 2 to 4 minutes a run and more than 100 core-minutes in total, which is beyond 60 minutes on 2 cores.
      - major

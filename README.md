@@ -2,7 +2,7 @@
 
 PIPLA is a library of layout primitives for SKY130, written as Magic Tcl generators. A duty-cycled switched-capacitor programmable gain amplifier (PGA) and a 16x16 via-programmed NOR ROM that holds its control words will later be built from it. Every circuit runs from 1.5 V and uses only nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, and cap_mim_m3_1 capacitors. The one exception is the bias start-up of the PGA, which may also use nfet_03v3_nvt.
 
-Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. The PGA and the ROM are not built yet.
+Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA circuit and the ROM are not built yet.
 
 ## What you need
 
@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
+`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. It also runs analysis/devices.tcl, which characterises the lvt transistors with ngspice into analysis/devices.txt and doc/devices.md, and analysis/hand.tcl, which works the PGA's op-amp from analysis/pga.params and those figures into doc/hand_analysis.md. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
 
 `make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Each run leaves its report in build/signoff/NAME/report.json.
 
@@ -44,6 +44,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | Folder | Contents |
 |---|---|
 | tech | Rule values, layer names and device names of the kit |
+| analysis | Device characterisation, and the hand analysis of the PGA with its parameter file |
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | benches | Bench decks, written by benches/write.tcl |
@@ -55,4 +56,4 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | doc | User guides, results, the CI budget and the design review table |
 | doc/pictures | Layout pictures, rendered by doc/render.py |
 
-The generated files (prims/spice/*.spice, benches/*.sp and doc/pictures/*.png) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.
+The generated files (prims/spice/*.spice, benches/*.sp, doc/pictures/*.png, analysis/devices.txt, doc/devices.md and doc/hand_analysis.md) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.

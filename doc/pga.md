@@ -1,0 +1,92 @@
+# PGA op-amp sizing
+
+The PGA's op-amp is a two-stage amplifier. Its first stage is six telescopic cascode units with NMOS inputs that share their outputs, and its second stage is an NMOS common-source stage on each side with a PMOS current-source load. The sizes below come from the hand analysis (analysis/hand.tcl on analysis/pga.params), which works equations (3) to (7) of "A Low Power Technique for Programmable Gain Amplifier with Controllable Input/Output Transconductance and Compensation Capacitor" (Sections 2 and 3) on device data measured on the kit (doc/devices.md). doc/hand_analysis.md holds every figure by code and corner. This page gives the choices, and only the schematic (a later step) shows whether the circuit meets them.
+
+## Sizes
+
+Every device is nfet_01v8_lvt or pfet_01v8_lvt. W is the total width of one device, which the layout may split into fingers. Currents are per device at the nominal bias.
+
+| Role | Type | W (um) | L (um) | Current (uA) | gm/Id at tt (1/V) |
+|---|---|---|---|---|---|
+| Input pair, each side of each unit | nfet | 8 | 0.7 | 19 | 14.9 |
+| Tail of each unit | nfet | 5 | 1.0 | 38 | 7.7 |
+| Input cascode | nfet | 5 | 0.5 | 19 | 14.4 |
+| Load cascode | pfet | 22 | 1.0 | 19 | 9.7 |
+| Load | pfet | 22 | 1.0 | 19 | 9.7 |
+| Second stage, each side | nfet | 20.5 | 0.35 | 290 at codes 4 and 5, 145 below | 9.9 and 13.4 |
+| Second-stage load, each side | pfet | 120 | 1.0 | 290 and 145 | 6.9 and 8.9 |
+| Cc series switch, for each Cc0/3 unit, at each plate | nfet and pfet | 0.7 and 1.4 | 0.35 | | |
+
+The gm/Id column was read off the device sweeps of doc/devices.md at each device's current density (make doc/hand_analysis.md, on the device run of 2026-12-24).
+
+| Quantity | Value |
+|---|---|
+| Sampling unit Cu | 100 fF (mim_array_pga cell) |
+| Cc0 | 150 fF, three units of 50 fF (mim_array_cc cell) |
+| Unit tail current | 38 uA, 228 uA for six units |
+| Second-stage current | 290 uA per side at codes 4 and 5, 145 uA below |
+| Bias, references, replica and logic | 100 uA |
+| Supply current at code 5 | 0.908 mA |
+
+The Cc switches of every group are sized in proportion to the group, so the nulling resistance of a code is the resistance of one unit's pair of switches divided by the units in place. At code 1 this resistance (about 700 ohm at tt, against a 1/gm2 of 515 ohm) moves the Miller zero into the left half-plane, above 1 GHz. At code 5 the resistance is 5.3 times larger, and the zero lands in the left half-plane near the third pole that the resistance adds (about 320 MHz at tt). The always-on group of three units has its own pair of switches, held on, so that every group sees the same resistance per unit.
+
+## Input type
+
+You can build the telescopic first stage with either input type, and the hand analysis prints the headroom of both at every corner. Each margin is the voltage left once every device in the stack has its Vdsat. For the PMOS case each device takes the width at which it has the same gm/Id at tt as its NMOS counterpart, and both cases keep the NMOS second stage. The table is copied from doc/hand_analysis.md (make doc/hand_analysis.md, on the device run of 2026-12-24), and a test in tests/test_hand.tcl holds the two in step.
+
+| Corner | NMOS input, least margin (V) | PMOS input, least margin (V) | NMOS input level (V) | PMOS input level (V) |
+|---|---|---|---|---|
+| tt | 0.257 | 0.285 | 0.793 | 0.785 |
+| ss | 0.188 | 0.188 | 0.830 | 0.706 |
+| ff | 0.341 | 0.390 | 0.757 | 0.848 |
+| ss_cold | 0.264 | 0.264 | 0.805 | 0.542 |
+| ff_hot_low | 0.142 | 0.163 | 0.779 | 0.860 |
+| ss_low_rc | 0.188 | 0.188 | 0.830 | 0.706 |
+| ff_high_rc | 0.341 | 0.390 | 0.757 | 0.848 |
+
+Both types keep at least 0.14 V at every corner, so headroom does not decide. The NMOS input is chosen for the following reasons:
+- At the same gm/Id of 15 and L of 0.5 um, the nfet has 2.8 times the gm/gds of the pfet (41.6 against 15.1 at a Vds of 0.3 V), which sets the first-stage gain.
+- Its flicker coefficient is 0.6 times the pfet's, and its A_VT is 0.7 times the pfet's.
+- The pfet reaches gm/Id of 15 only at its threshold.
+- The input level that the summing-node bias must follow moves by 0.07 V over the corners with NMOS inputs, and by 0.32 V with PMOS inputs, because the pfet threshold swings from 0.21 V (ff_hot_low) to 0.67 V (ss_cold) at L of 0.5 um.
+
+The tightest point is the tail side of the first stage at ff_hot_low (0.142 V), where the second-stage gate, and with it the first-stage output, sits lowest.
+
+## What the sizing meets
+
+By the hand analysis, every budget that the op-amp was sized for is met at every gain code and at all seven corners. The table gives the worst case of each (make doc/hand_analysis.md, on the device run of 2026-12-24).
+
+| Budget | Target | Worst by the hand analysis | Where |
+|---|---|---|---|
+| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 65.7 deg | code 1 at ff |
+| Linear settling to 0.1% | within 30 ns | 22.0 ns | code 4 at ss |
+| Slewing | at most 8 ns | 6.5 ns | code 0 at ff_high_rc |
+| Loop crossover beta*omega1/(2 pi) | at least 40 MHz | 42.3 MHz | code 0 at ss |
+| omega2/(beta*omega1) | at least 2 | 2.07 | code 1 at ss_low_rc |
+| Open-loop DC gain | at least 76 dB | 81.1 dB | code 4 at ff_hot_low |
+| Output noise at code 5 | below 3 mVrms | 2.59 mVrms | ss_low_rc |
+| Supply current at code 5 | below 1 mA | 0.908 mA | every corner |
+
+Four figures differ from the budgets of the architecture, which assumed other device data:
+- The second stage needs 290 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
+- The supply current at code 5 is 0.91 mA, not about 0.75 mA.
+- The summing-node parasitic is 223 fF at tt, not about 150 fF, because the input devices have an L of 0.7 um for gain.
+- Halving the second-stage current at fixed W scales gm2 by 0.66 to 0.68, not by sqrt(0.5) = 0.707. At a gm/Id of 10 the lvt nfet is not in the square-law region. The analysis uses the gm2 that the device data gives.
+
+## Bias current range
+
+The budgets hold only while the bias currents stay near their nominal values. doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which they still hold. The narrowest is ss, from 0.92 to 1.1 of nominal. Below 0.92, the crossover falls under 40 MHz, and above 1.1 the supply current at code 5 passes 1 mA. The bias generator must therefore hold its trim-8 output within these ranges. A reference whose current rises with temperature helps at ss, where gm/Id falls.
+
+## Planted faults
+
+The hand analysis predicts each fault of the specification at tt, ss and ff.
+
+| Fault | Row | Predicted effect | Predicted to fail |
+|---|---|---|---|
+| One Cc unit dropped at 0 dB | phase_margin | 70.7 to 69.9 deg at ff | no |
+| gm2 mirror at half size | settling | 22.0 to 34.8 ns at ss | no |
+| gm2 mirror at half size | phase_margin | 65.7 to 52.2 deg at ff, code 1 | yes |
+| Unit 6 stuck off | output_noise | 2.30 mVrms at ss, unchanged | no |
+| Unit 2 stuck off | settling | 22.0 to 42.4 ns at ss, code 1 | yes |
+
+The specification names the settling row for the gm2 fault. By this analysis the fault misses settling by 5 ns and fails phase_margin instead, so its settling entry is predicted not to fail.
