@@ -15,6 +15,8 @@ The figures below come from two runs of `bash .ci/run`, with an empty HOME, on c
 | faults check (5 planted faults, each a copy, `make all` and `make structure`) | 15.3 | 39.1 |
 | `bash .ci/run`, whole (build, 125 own tests, structure check, sign-off) | 53 | 95 |
 
+A run of `bash .ci/run` on a clean clone of commit 9b56454, made on 2026-12-24 with 8 cores, took 39 s in all and ran 232 own tests. The device characterisation (analysis/devices.tcl, eleven ngspice decks, three at a time) takes about 1.5 s and the hand analysis (analysis/hand.tcl) about 13 s on one core, measured alone on the same day. `make` runs them only when their sources are newer than their outputs, which a fresh clone does not guarantee either way, so a run may or may not include them. The hand-analysis tests take about 3 s.
+
 An earlier pair of runs on commit 1eeab7e, before the pair and mirror generators existed, took 29 s on 8 cores and 33 s on 2 cores for the whole of .ci/run.
 
 The crossings of signoff/crossings/prims.toml are run outside CI with `signoff sim`, so they are not part of this budget.
