@@ -16,6 +16,8 @@ SPICE := $(CELLS:%=prims/spice/%.spice)
 PICTURED := mos_n1x035f4 guard_ring_n1 switch_n1p2 mim_array_q4 pair_n2x05f8 mirror_n1x05r14
 PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
+PGA_CELLS := pga pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga_inv pga_nand2 pga_nor2
+PGA := $(PGA_CELLS:%=pga/spice/%.spice) benches/loop.sp
 
 .PHONY: all test structure signoff pending clean
 
@@ -31,7 +33,7 @@ SIGNOFF = status=0; \
 	exit $$status
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md
+all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md $(PGA)
 
 # Layouts, one Magic run a cell
 build/gds/%.gds: $(SETS) $(GENERATORS)
@@ -48,6 +50,10 @@ prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
 
 $(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
 	@tclsh benches/write.tcl
+
+# PGA schematics and loop bench, written by one script
+$(PGA) &: pga/netlist.tcl
+	@tclsh pga/netlist.tcl
 
 # Device figures from the kit's models, one ngspice run a corner
 analysis/devices.txt doc/devices.md &: analysis/devices.tcl
@@ -68,6 +74,7 @@ test: all
 	@tclsh tests/run.tcl
 	@$(STRUCTURE)
 	@$(SIGNOFF)
+	@tclsh tests/run.tcl tests/loop_vs_hand.tcl
 
 # Rings and dummies of every matched cell
 structure: $(GDS)

@@ -18,15 +18,15 @@ This table records the design review of the PIPLA architecture, made before any 
      - gm2 is sized at code 1 with its real load and the zero, so that omega2 is at least 2 beta*omega1 at every code and corner. That needs about 180 uA per side at codes 4 and 5 and 90 uA below, and about 0.75 mA in all at code 5. The Cc series switches act as the nulling resistance and are sized near 1/gm2. The hand analysis prints the load, omega2/(beta*omega1), the phase margin and the slewing time of every code.
      - * doc/hand_analysis.md, whose budget table holds omega2/(beta*omega1) of at least 2 and a phase margin of at least 60 degrees at every code and corner with the real load and the Cc switches (the sizing of doc/pga.md meets both)
        * tests/test_hand.tcl: "beta at code 5 carries the summing-node parasitic", "equation (7) agrees with the two-pole loop gain at code 1", "a right-half-plane zero lowers the margin by its phase at the crossover", "a left-half-plane zero on the second pole leaves a one-pole settling"
-       * ``unbuilt:pga:spec:phase_margin``
-       * ``unbuilt:pga:spec:phase_margin_mc``
-       * ``unbuilt:pga:spec:settling``
-       * ``unbuilt:pga:spec:settling_mc``
+       * the loop bench (benches/loop.sp) at every code, at tt, ss and ff and in 30 mismatch samples, on the schematic (rows phase_margin and phase_margin_mc of signoff/pga.toml)
+       * ``pga:spec:phase_margin`` and ``pga:spec:phase_margin_mc``, pending until the layout exists
+       * ``pga:spec:settling`` and ``pga:spec:settling_mc``, pending until the step bench exists
    * - 2
      - An off Cc group stays tied to a stage output by one plate while its other plate is held at the output common mode. At code 5 the off groups add 13/3 Cc0 (0.65 pF) to the output, and the phase margin drops to about 49 degrees.
      - major
      - Every switchable Cc group has a series switch at both plates, and both plates of an off group are held at the output common mode. An off group then loads neither the first-stage output nor the output.
-     - * ``unbuilt:pga:spec:phase_margin`` (codes 3 to 5)
+     - * pga/netlist.tcl draws every switchable Cc group of pga_core with a switch_n07p14 at both plates and a switch_n05p1 from each plate to VCM
+       * the loop bench at codes 3 to 5 (row phase_margin, on the schematic)
        * ``unbuilt:pga:layout:cc_array``
    * - 3
      - The PGA stores no offset, so its output is G*Vin + Vos/beta. An input offset sigma of 1.4 mV for a 40 um2 pair becomes an output offset sigma of 47 mV at 30 dB. That is 12% of a 0.4 V step and about 1 dB of apparent gain error when the gain comes from a single step. A 70 dB open-loop gain and a 1% Cf ratio error would already use 0.18 dB of the 0.2 dB limit.
@@ -42,11 +42,9 @@ This table records the design review of the PIPLA architecture, made before any 
      - The loop and noise benches have no true operating point. The gain code lives only in latches that a transient ROM read loads, and the summing nodes and SC CMFB nodes have no DC path. ngspice puts them at VDD/2 through gmin, or an offset of 0.13 mV drives the open differential loop to a rail. The .ac and .noise results then describe a bias that the circuit never has.
      - blocker
      - The GAIN_SEL and GAIN[2:0] inputs set the code statically, and CLK is held high for the amplify phase. Bench-only noiseless DC servos tie the labelled summing and CMFB nets to their references, and the benches print those operating points. A bench gives no margin figure when an operating point lies more than 5 mV from the held amplify phase of the step bench.
-     - * ``unbuilt:pga:spec:phase_margin``
-       * ``unbuilt:pga:spec:phase_margin_mc``
-       * ``unbuilt:pga:spec:phase_margin_crosscheck``
-       * ``unbuilt:pga:spec:output_noise``
-       * ``unbuilt:pga:spec:output_noise_mc``
+     - * the loop bench: GAIN_SEL and GAIN set the code, CLK is held high, DC servos hold the summing and CMFB nets, and it prints the operating points and the decoded bits and gives no margin when they leave the guard
+       * tests/test_pga.tcl: "the servo point at code 0 agrees with the held amplify phase within 5 mV" and the same at code 5
+       * ``pga:spec:output_noise`` and ``pga:spec:output_noise_mc``, pending until the noise bench exists
    * - 5
      - The CMFB charge cannot be kept through power-down. PD takes the control gates to the rails, an off lvt pfet leaks 1.5 nA at 27 C and 26 nA at 85 C, and at the first power-up there is no charge at all. Converging from 0.5 V at a ratio of 0.8 per cycle takes 10 to 18 cycles, which is past 1 us. A wake bench built on the hold claim would not start from the state the circuit really has.
      - major
@@ -62,8 +60,8 @@ This table records the design review of the PIPLA architecture, made before any 
      - Only the op-amp outputs were shorted in phase 1. The open-loop first stage, with a unit gain near 350 and 1 to 2 mV of offset, rests against a rail. At code 0 Cc then carries 0.14 to 0.24 pC into the amplify phase, which adds 4 to 7 ns of slewing and pushes settling_mc at 0 dB to 40 ns or beyond.
      - major
      - The first-stage outputs are shorted together in phase 1 as well, so that Cc is discharged at the start of every amplify phase.
-     - * ``unbuilt:pga:spec:settling_mc`` (code 0)
-       * ``unbuilt:pga:spec:settling``
+     - * pga_core has the phase-1 switches S1 (switch_n1p2 across V1P and V1N) and S2 (switch_n2p4 across OUTP and OUTN)
+       * ``pga:spec:settling_mc`` (code 0) and ``pga:spec:settling``, pending until the step bench exists
    * - 8
      - Two of the planted faults cannot fail their rows. The thermal output noise (4/3) nf kT/(beta Cc) does not depend on gm1, so a stuck-off unit raises the noise by about 1% rather than 9%. Dropping one Cc0/3 unit at 0 dB costs only about 1.5 degrees of phase margin. The gm2 fault scales gm2 by 0.707, not by 0.5.
      - major
@@ -109,12 +107,43 @@ Two more cases were found later by reading the plan and the specification. Both 
      - The loop and noise benches tie each summing node through 10 Gohm to a fixed bias, and the capacitors pass no DC, so the op-amp is open loop at DC. With a mismatch sample of 1.4 mV input offset at code 5, an open-loop gain of at least 6300 asks for 8.8 V and both outputs rail. The summing nodes then sit within about 1.4 mV of the held phase, so the 5 mV guard accepts the point, and the noise, the phase margin and its open-loop cross-check are all taken in that false state.
      - blocker
      - Return each summing-node servo to the sampled bias plus a noiseless copy of the output error, in negative feedback, and do the same for the CMFB nets. The operating-point guard also compares both output voltages with the held amplify phase.
-     - * ``unbuilt:pga:case:servo_feedback``
+     - * the loop bench's servos return each summing node to VICM plus beta of the code times half the differential output, and each CMFB net to its reference plus the sensed common-mode error
+       * tests/test_pga.tcl: "a servo of gain 1 at code 5 misses the held amplify phase"
    * - 11
      - The PGA is awake, and the client raises PD and stops CLK before two more falling edges, as a sleeping chip may do. Raw PD turns the bias off, but the two synchronizer flip-flops still hold the awake state. The client changes PROFILE, restarts CLK and releases PD. No synchronized release is seen, so no ROM read and no CMFB preset take place, and the PGA keeps the old gain and trim with leaked CMFB charge. A PD pulse shorter than a clock period does the same.
      - major
      - Let PD high set the synchronizer and reset the wake sequencer asynchronously, and synchronize only the release. The wake bench adds a case with CLK stopped right after PD rises and a case with a PD pulse shorter than a clock period.
      - * ``unbuilt:pga:case:pd_stopped_clock``
        * ``unbuilt:pga:case:pd_short_pulse``
+
+Review of the amended plan
+--------------------------
+
+Three cases of the review of the amended plan bear on the loop bench, which now exists. The other cases of that review belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A servo of unity gain holds the outputs at the op-amp offset, while the amplify phase holds them at the offset over beta. At code 5 the gap has a sigma of about 45 mV, so most mismatch samples leave a 5 mV guard and give no margin, and one run cannot read another bench's results.
+     - blocker
+     - The summing-node servo has the code's beta as its gain. The guard holds the summing nodes and the output common mode within 5 mV and the differential output within 0.2 V. make test compares the servo point with a transient of the top cell at codes 0 and 5.
+     - * tests/test_pga.tcl, with a servo gain of 1 as the case that must miss
+   * - 17
+     - Benches that set the code with GAIN_SEL skip the wake sequence, so latches may rest at their metastable point and switches sit half on through .ac.
+     - major
+     - The benches print every control bit from the operating point and give no figure when one differs from what they set.
+     - * the loop bench prints op_bits and op_bits_set, the decoded thermometer code, at every code. The schematic has no latch yet, so there is nothing to set with .nodeset.
+   * - 18
+     - One loop-gain probe on one side of a fully differential loop reads the mean of the differential and common-mode loops, and an open-loop check of the same broken loop shares the error.
+     - major
+     - Inject in antiphase on both sides, break both sides alike for the open-loop check, and give each CMFB loop its own probe.
+     - * the loop bench: a double-injection probe in antiphase at both op-amp outputs (pm_deg), an open-loop run broken at both outputs with a second sampling network loading the op-amp (pm_gap_deg), and a probe at each CMFB control net (rows cmfb_first_margin and cmfb_out_margin of signoff/pga.toml)
 
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

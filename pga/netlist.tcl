@@ -22,8 +22,8 @@ namespace eval pga {
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6
             CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 GMF GMFB VDD VSS} \
-        pga_bias {VBN PD GMF GMFB VBNC VBPC VICM VBP1 VREP VBP2 VDD VSS} \
-        pga_core {SP SN OUTP OUTN V1P V1N CMFB1 CMFB2 VBP1 VBNC VBPC VCM PH1 PH1B
+        pga_bias {VBN PD GMF GMFB VBNC VBPC VICM VLOAD VREP VBP2 VDD VSS} \
+        pga_core {SP SN OUTP OUTN V1P V1N CMFB1 CMFB2 VLOAD VBNC VBPC VCM PH1 PH1B
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6 CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 VDD VSS} \
         pga_cmfb1 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
         pga_cmfb2 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
@@ -202,6 +202,13 @@ proc pga::bias {} {
     lappend lines {*}[fingers NS1 2 n VBP1 VBN VSS VSS 4 1.0]
     lappend lines {*}[fingers PM 2 p VBP1 VBP1 VDD VDD 11 1.0]
 
+    # Half-unit replica whose load gate rests where the first-stage loads carry the nominal tail current
+    lappend lines {*}[fingers HT 2 n HS VBN VSS VSS 4 1.0]
+    lappend lines {*}[fingers HI 4 n HA VICM HS VSS 2 0.7]
+    lappend lines [fet HC n VLOAD VBNC HA VSS 5 0.5]
+    lappend lines [fet HPC p VLOAD VBPC HP VDD 22 1.0]
+    lappend lines {*}[fingers HL 2 p HP VLOAD VDD VDD 11 1.0]
+
     # Summing-node bias: input device Vgs plus room for the tail
     lappend lines {*}[fingers PI 2 p VICM VBP1 VDD VDD 11 1.0]
     lappend lines [fet NI n VICM VICM VSS VSS 1.0 1.0]
@@ -219,10 +226,10 @@ proc pga::bias {} {
     lappend lines [fet PR1 p VREP VBP1 VDD VDD 11 1.0]
     lappend lines [fet PR2 p PRX VBP1 VDD VDD 11 1.0]
     lappend lines [fet PRS p VREP GMFB PRX VDD 2.0 0.35]
-    lappend lines [fet NR n VREP VREP VSS VSS 1.367 0.35]
+    lappend lines [fet NR n VREP VREP VSS VSS 1.33 0.35]
 
     # Second-stage load replica: one finger of each device, its nfet at the replica gate
-    lappend lines [fet NR2 n VBP2 VREP VSS VSS 1.367 0.35]
+    lappend lines [fet NR2 n VBP2 VREP VSS VSS 1.33 0.35]
     lappend lines [fet PB2 p VBP2 VBP2 VDD VDD 8 1.0]
     return [subckt pga_bias $lines]
 }
@@ -252,17 +259,17 @@ proc pga::core {} {
         lappend lines [fet CB$unit n V1P $ncas B$unit VSS 5 0.5]
         lappend lines [fet PCA$unit p V1N $pcas PA$unit VDD 22 1.0]
         lappend lines [fet PCB$unit p V1P $pcas PB$unit VDD 22 1.0]
-        lappend lines {*}[fingers PLA$unit 2 p PA$unit VBP1 VDD VDD 11 1.0]
-        lappend lines {*}[fingers PLB$unit 2 p PB$unit VBP1 VDD VDD 11 1.0]
+        lappend lines {*}[fingers PLA$unit 2 p PA$unit VLOAD VDD VDD 11 1.0]
+        lappend lines {*}[fingers PLB$unit 2 p PB$unit VLOAD VDD VDD 11 1.0]
     }
 
     # Second stage; V1P drives OUTP, so SP up takes OUTP down
-    lappend lines {*}[fingers M2P 15 n OUTP V1P VSS VSS 1.367 0.35]
-    lappend lines {*}[fingers M2N 15 n OUTN V1N VSS VSS 1.367 0.35]
+    lappend lines {*}[fingers M2P 15 n OUTP V1P VSS VSS 1.33 0.35]
+    lappend lines {*}[fingers M2N 15 n OUTN V1N VSS VSS 1.33 0.35]
     lappend lines {*}[fingers L2P 15 p OUTP CMFB2 VDD VDD 8 1.0]
     lappend lines {*}[fingers L2N 15 p OUTN CMFB2 VDD VDD 8 1.0]
 
-    # Cc groups with a switch at both plates; off groups rest at VCM
+    # Cc groups with a switch at both plates, as wide as one unit's times the group; off groups rest at VCM
     set group 0
     foreach size $cc_groups {
         incr group
@@ -271,12 +278,13 @@ proc pga::core {} {
         } else {
             lassign [list CC$group CCB$group] en enb
         }
+        set cell [expr {$size == 1 ? "switch_n07p14" : "switch_n07p14x$size"}]
         foreach side {P N} {
             for {set u 1} {$u <= $size} {incr u} {
                 lappend lines "XCC$side${group}_$u CA$side$group CB$side$group $mim w=4.85 l=4.85"
-                lappend lines [switch SA$side${group}_$u switch_n07p14 V1$side CA$side$group $en $enb]
-                lappend lines [switch SB$side${group}_$u switch_n07p14 CB$side$group OUT$side $en $enb]
             }
+            lappend lines [switch SA$side$group $cell V1$side CA$side$group $en $enb]
+            lappend lines [switch SB$side$group $cell CB$side$group OUT$side $en $enb]
             if {$group > 1} {
                 lappend lines [switch HA$side$group switch_n05p1 CA$side$group VCM $enb $en]
                 lappend lines [switch HB$side$group switch_n05p1 CB$side$group VCM $enb $en]
@@ -305,7 +313,7 @@ proc pga::cmfb {cell unit} {
     return [subckt $cell $lines]
 }
 
-# Sampling arrays and their switches, both sides
+# Sampling arrays and their switches, both sides; each group's switch is as wide as one unit's times the group
 proc pga::network {} {
     variable sampling_groups
     set lines {}
@@ -314,12 +322,11 @@ proc pga::network {} {
         lappend lines [switch TOP$side switch_n2p4 S$side VICM PH1E PH1EB]
         set group 0
         foreach size $sampling_groups {
-            for {set u 1} {$u <= $size} {incr u} {
-                lappend lines [switch I$side${group}_$u switch_n1p2u IN$side BT$side$group PH1 PH1B]
-                lappend lines [switch O$side${group}_$u switch_n1p2u BT$side$group OUT$side PF$group PFB$group]
-                if {$group > 0} {
-                    lappend lines [switch C$side${group}_$u switch_n1p2u BT$side$group VCM PS$group PSB$group]
-                }
+            set cell [expr {$size == 1 ? "switch_n1p2u" : "switch_n1p2x$size"}]
+            lappend lines [switch I$side$group $cell IN$side BT$side$group PH1 PH1B]
+            lappend lines [switch O$side$group $cell BT$side$group OUT$side PF$group PFB$group]
+            if {$group > 0} {
+                lappend lines [switch C$side$group $cell BT$side$group VCM PS$group PSB$group]
             }
             incr group
         }
@@ -339,9 +346,9 @@ proc pga::top_instances {{rename {}}} {
     set instances [list \
         logic pga_logic $logic_nets \
         bias pga_bias [dict create VBN IBIAS PD PD GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC \
-            VICM VICM VBP1 VBP1 VREP VREP VBP2 VBP2 VDD VDD VSS VSS]]
+            VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]]
     set core_nets [dict create SP SP SN SN OUTP OUTP OUTN OUTN V1P V1P V1N V1N CMFB1 CMFB1 CMFB2 CMFB2 \
-        VBP1 VBP1 VBNC VBNC VBPC VBPC VCM VCM PH1 PH1 PH1B PH1B VDD VDD VSS VSS]
+        VLOAD VLOAD VBNC VBNC VBPC VBPC VCM VCM PH1 PH1 PH1B PH1B VDD VDD VSS VSS]
     foreach port [dict get $ports pga_core] {
         if {![dict exists $core_nets $port]} {
             dict set core_nets $port $port
@@ -404,12 +411,6 @@ proc pga::write {} {
     close $handle
     file rename -force $path.partial $path
     puts "netlist: wrote benches/loop.sp"
-    set path [file join $root benches loop.sp]
-    set handle [open $path.partial w]
-    puts $handle [loop_bench]
-    close $handle
-    file rename -force $path.partial $path
-    puts "netlist: wrote benches/loop.sp"
 }
 
 # Loop bench
@@ -458,7 +459,7 @@ proc pga::loop_bench {} {
     lappend lines "* Starting guesses near the amplify-phase point, without which Newton needs gmin stepping" \
         ".nodeset v(sp)=0.8 v(sn)=0.8 v(lsp)=0.8 v(lsn)=0.8 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
         ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.74 v(v1n)=0.74 v(c1core)=0.68 v(c1cm)=0.68" \
-        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vrep)=0.74 v(vbp2)=0.74 v(vbp1)=0.86" \
+        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(vbp1)=0.86" \
         ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(ibias)=0.68" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
@@ -468,7 +469,8 @@ proc pga::loop_bench {} {
         "Cop drvp netp 1e-18" "Con drvn netn 1e-18" "Vop drvp 0 dc 0 ac 0" "Von drvn 0 dc 0 ac 0" ""
     lappend lines "* Second network that loads the op-amp outputs in the open-loop run alone" \
         "Rlp corep outp 1e12" "Llp corep outp 1e9" "Rln coren outn 1e12" "Lln coren outn 1e9" ""
-    lappend lines "* Integrating DC servos, noiseless, 10 Gohm at signal frequencies" \
+    lappend lines "* DC servos: a noiseless 10 Gohm resistor, driven so that the node meets its target at DC." \
+        "* Driven from a high-gain integrator, because the nA leakage of the off switches through 10 Gohm alone would move the point by volts." \
         ".subckt servo node target" "Ebuf fin 0 node 0 1" "Rfil fin fout 1 noisy=0" "Cfil fout 0 1e3" \
         "Etar tin 0 target 0 1" "Rtar tin tout 1 noisy=0" "Ctar tout 0 1e3" \
         "Bsrv srv 0 V = v(fout) + 1e5*(v(tout) - v(fout))" "Rsrv srv node 10g noisy=0" ".ends servo" \

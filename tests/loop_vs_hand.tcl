@@ -1,0 +1,59 @@
+# Loop bench phase margin against the hand analysis, after sign-off has run
+
+source [file join $::root analysis hand.tcl]
+
+# Values of one row at one place from a sign-off values table, in the order the bench printed them
+proc row_values {path row where} {
+    if {![file readable $path]} {
+        error "values: cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values: $path does not start with the header of a values table"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "values: $path line $number is not a row, place, number, unit and netlist: $line"
+        }
+        if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
+            lappend values [lindex $fields 2]
+        }
+    }
+    return $values
+}
+
+# Margin at one code from the bench's six values, one a code
+proc bench_margin {values code} {
+    if {[llength $values] != 6} {
+        error "values: [llength $values] phase margins instead of one for each of the six codes"
+    }
+    return [lindex $values $code]
+}
+
+# The hand analysis neglects the sampling switches in the feedback path and the CMFB details, so 10 degrees
+proc margins_close {bench hand} {expr {abs($bench - $hand) <= 10}}
+
+set cases [file join $::root tests cases]
+test "a values table is read in the order of its rows" {row_values [file join $cases loop_values.csv] phase_margin tt} -result {70.1 72.9 76.3 79.0 87.1 85.7}
+test "a missing values table fails" {row_values [file join $cases no_values.csv] phase_margin tt} -error "values: cannot read *"
+test "a garbled values line fails" {row_values [file join $cases loop_values_garbled.csv] phase_margin tt} -error "values: * line 3 is not *"
+test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "values: 5 phase margins *"
+test "margins 10 degrees apart agree, in either order" {list [margins_close 70 60] [margins_close 60 70]} -result {1 1}
+test "margins just over 10 degrees apart disagree, in either order" {list [margins_close 70.01 60] [margins_close 60 70.01]} -result {0 0}
+
+# The sign-off run of the PGA at tt against the hand analysis at code 1
+set table [file join $::root build signoff pga spec values.csv]
+set params [hand::read_params [file join $::root analysis pga.params]]
+set data [hand::read_devices [file join $::root analysis devices.txt]]
+set hand_margin [dict get [hand::evaluate $data $params tt 1] margin]
+test "the loop bench's phase margin at code 1 at tt is within 10 degrees of the hand analysis" {
+    set bench [bench_margin [row_values $table phase_margin/schematic tt] 1]
+    puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f $hand_margin] deg at code 1, tt"
+    margins_close $bench $hand_margin
+} -result 1

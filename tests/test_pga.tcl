@@ -1,0 +1,97 @@
+# PGA schematic: the loop bench's servo point against a transient of the top cell
+
+source [file join $::root pga netlist.tcl]
+
+# Deck header: the kit's mismatch models with one fixed seed, and every cell the top cell uses
+proc pga_header {title seed} {
+    set lines [list "* $title" ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt_mm" ".option seed=$seed"]
+    foreach cell {switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
+        lappend lines ".include [file join $::root prims spice $cell.spice]"
+    }
+    foreach cell {pga_inv pga_nand2 pga_nor2 pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga} {
+        lappend lines ".include [file join $::root pga spice $cell.spice]"
+    }
+    lappend lines ".param vdd=1.5"
+    return $lines
+}
+
+# Run a deck in the scratch folder and return its "name = value" figures
+proc pga_run {name text} {
+    set dir [file join $::scratch pga]
+    file mkdir $dir
+    scratch_file pga/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set deck [scratch_file pga/$name.sp $text]
+    set here [pwd]
+    cd $dir
+    lassign [run ngspice -b $deck] status output
+    cd $here
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([\w()]+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    if {$status != 0 || ![dict size $figures]} {
+        error "ngspice failed on $name: [string range $output end-600 end]"
+    }
+    return $figures
+}
+
+# Transient of the top cell with CLK at 10 MHz and zero input; the held outputs at the end of the 30th amplify phase
+proc pga_held {code seed} {
+    set bits [list [expr {$code % 2}] [expr {($code / 2) % 2}] [expr {$code / 4}]]
+    set lines [pga_header "pga held outputs, code $code" $seed]
+    lappend lines "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
+        "Vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)" "Vsel sel 0 {vdd}" "Vpd pd 0 0" "Ib vdd ibias 9.5u" \
+        "CLP outp 0 1p" "CLN outn 0 1p"
+    foreach bit $bits index {0 1 2} {
+        lappend lines "Vg$index g$index 0 [expr {$bit * 1.5}]"
+    }
+    lappend lines ".ic v(xdut.cmfb1)=0.602 v(xdut.cmfb2)=0.736" \
+        "Xdut vdd 0 inp inn outp outn vcm clk pd 0 0 0 0 sel g0 g1 g2 ibias pga" \
+        ".control" "tran 0.5n 3000n" \
+        "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
+        "meas tran before_p find v(outp) at=2898n" "meas tran before_n find v(outn) at=2898n" ".endc" ".end"
+    set figures [pga_run held$code [join $lines \n]]
+    puts "test: code $code held outputs [format %.4f [dict get $figures held_p]] V and [format %.4f [dict get $figures held_n]] V"
+    return $figures
+}
+
+# The loop bench's operating point with its servos, at one code and a chosen servo gain
+proc pga_servo {code seed {beta ""}} {
+    set bench [pga::loop_bench]
+    set netlist [string range $bench [string first "\n" $bench] [string first ".control" $bench]-1]
+    if {$beta eq ""} {
+        set beta [expr {(32 >> $code) * 0.1 / (3.2 + 0.22)}]
+    }
+    set lines [pga_header "pga servo point, code $code" $seed]
+    lappend lines $netlist ".control" \
+        "alter vs0 dc = [expr {$code % 2}]" "alter vs1 dc = [expr {($code / 2) % 2}]" "alter vs2 dc = [expr {$code / 4}]" \
+        "alter vbeta dc = $beta" "op" "print v(corep) v(coren)" ".endc" ".end"
+    set figures [pga_run servo$code [join $lines \n]]
+    puts "test: code $code servo point [format %.4f [dict get $figures v(corep)]] V and [format %.4f [dict get $figures v(coren)]] V with servo gain [format %.4f $beta]"
+    return $figures
+}
+
+# Both outputs within 5 mV of each other's point, after the transient has stopped moving
+proc pga_agree {held servo} {
+    if {abs([dict get $held held_p] - [dict get $held before_p]) > 0.5e-3 || abs([dict get $held held_n] - [dict get $held before_n]) > 0.5e-3} {
+        error "the transient has not settled by its last cycle"
+    }
+    set gap_p [expr {abs([dict get $held held_p] - [dict get $servo v(corep)])}]
+    set gap_n [expr {abs([dict get $held held_n] - [dict get $servo v(coren)])}]
+    puts "test: gaps [format %.2f [expr {$gap_p * 1e3}]] mV and [format %.2f [expr {$gap_n * 1e3}]] mV"
+    expr {$gap_p < 5e-3 && $gap_n < 5e-3}
+}
+
+set seed 1
+foreach code {0 5} {
+    set held($code) [pga_held $code $seed]
+    test "the servo point at code $code agrees with the held amplify phase within 5 mV" {
+        pga_agree $held($code) [pga_servo $code $seed]
+    } -result 1
+}
+test "a servo of gain 1 at code 5 misses the held amplify phase" {pga_agree $held(5) [pga_servo 5 $seed 1.0]} -result 0
+test "a held point that still moves fails" {
+    pga_agree [dict replace $held(5) before_p [expr {[dict get $held(5) held_p] + 1e-3}]] [pga_servo 5 $seed]
+} -error "the transient has not settled by its last cycle"

@@ -21,7 +21,7 @@ With W fixed, the device does not follow the square law exactly, so the gm2 rati
 
 | Corner | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
-| gm2 at code 3 / gm2 at code 4 | 0.674 | 0.678 | 0.664 | 0.669 | 0.671 | 0.678 | 0.664 |
+| gm2 at code 3 / gm2 at code 4 | 0.675 | 0.679 | 0.665 | 0.670 | 0.672 | 0.679 | 0.665 |
 
 ## Budgets
 
@@ -29,18 +29,18 @@ Each row gives the worst value over every code and corner that it covers. Settli
 
 | Budget | Limit | Worst | Where | Met |
 |---|---|---|---|---|
-| Phase margin, with the zero and switch (deg) | at least 60 | 65.7 | code 1 at ff | yes |
-| Linear settling to 0.1% (ns) | at most 30 | 22.0 | code 4 at ss | yes |
+| Phase margin, with the zero and switch (deg) | at least 60 | 62.5 | code 1 at ff | yes |
+| Linear settling to 0.1% (ns) | at most 30 | 22.7 | code 5 at ss_low_rc | yes |
 | Slewing (ns) | at most 8 | 6.54 | code 0 at ff_high_rc | yes |
-| Slewing and settling (ns) | at most 40 | 22.0 | code 4 at ss | yes |
+| Slewing and settling (ns) | at most 40 | 23.5 | code 1 at ss_low_rc | yes |
 | beta*omega1/(2 pi) (MHz) | at least 40 | 42.3 | code 0 at ss | yes |
-| omega2/(beta*omega1) | at least 2 | 2.07 | code 1 at ss_low_rc | yes |
-| Open-loop DC gain (dB) | at least 76 | 81.1 | code 4 at ff_hot_low | yes |
-| Output noise at code 5 (mVrms) | at most 3 | 2.59 | code 5 at ss_low_rc | yes |
-| Supply current at code 5 (mA) | at most 1 | 0.908 | code 5 at tt | yes |
-| Second-stage gm/Id at full current, tt | at most 10 | 9.93 | code 4 at tt | yes |
+| omega2/(beta*omega1) | at least 2 | 1.80 | code 1 at ss_low_rc | no |
+| Open-loop DC gain (dB) | at least 76 | 81.0 | code 4 at ff_hot_low | yes |
+| Output noise at code 5 (mVrms) | at most 3 | 2.61 | code 5 at ss_low_rc | yes |
+| Supply current at code 5 (mA) | at most 1 | 0.923 | code 5 at tt | yes |
+| Second-stage gm/Id at full current, tt | at most 10 | 9.88 | code 4 at tt | yes |
 | beta*omega1/(2 pi) at tt (MHz) | about 50 | 52.6 | code 2 at tt | yes |
-| Headroom of the nmos-input stages (V) | at least 0.1 | 0.142 | ff_hot_low | yes |
+| Headroom of the nmos-input stages (V) | at least 0.1 | 0.166 | ff_hot_low | yes |
 
 ## Figures by code
 
@@ -53,36 +53,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.9348 | 0.9419 | 0.9256 | 0.9336 | 0.9353 | 0.9283 | 0.9397 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 0.283 | 0.252 | 0.333 | 0.329 | 0.256 | 0.252 | 0.333 |
-| gm2 (mS) | 1.94 | 1.72 | 2.28 | 2.22 | 1.76 | 1.72 | 2.28 |
-| Second-stage gm/Id | 13.4 | 11.9 | 15.7 | 15.3 | 12.2 | 11.9 | 15.7 |
+| gm2 (mS) | 1.9 | 1.68 | 2.23 | 2.18 | 1.73 | 1.68 | 2.23 |
+| Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 800 | 892 | 712 | 800 | 800 | 712 | 892 |
-| Output load (pF) | 1.49 | 1.49 | 1.49 | 1.49 | 1.49 | 1.48 | 1.5 |
-| First-stage node (fF) | 126 | 125 | 127 | 127 | 126 | 125 | 127 |
+| Output load (pF) | 1.61 | 1.61 | 1.61 | 1.61 | 1.61 | 1.6 | 1.62 |
+| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 167 | 150 | 193 | 191 | 152 | 146 | 198 |
-| omega2/(beta*omega1) | 3.17 | 3.55 | 2.8 | 3.13 | 3.2 | 2.8 | 3.55 |
+| omega2/(2 pi) (MHz) | 143 | 129 | 164 | 163 | 130 | 124 | 170 |
+| omega2/(beta*omega1) | 2.71 | 3.04 | 2.38 | 2.67 | 2.73 | 2.38 | 3.04 |
 | Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
-| Zero/(2 pi) (MHz) | -1064 | -448 | -4209 | -335 | -637 | -562 | -3359 |
-| Third pole/(2 pi) (MHz) | 1798 | 1298 | 2545 | 1204 | 1439 | 1298 | 2545 |
+| Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
+| Third pole/(2 pi) (MHz) | 1335 | 961 | 1894 | 895 | 1067 | 961 | 1894 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 32.1 | 31.8 | 32.4 | 32.2 | 31.9 | 31.8 | 32.4 |
-| Open-loop DC gain (dB) | 87.4 | 84.3 | 91.0 | 92.0 | 82.4 | 84.3 | 91.0 |
-| Crossover, equation (6) (MHz) | 50.4 | 40.9 | 65.2 | 58.4 | 45.6 | 49.5 | 53.8 |
-| Phase margin, equation (7) (deg) | 73.2 | 74.8 | 71.3 | 73.0 | 73.3 | 71.3 | 74.8 |
-| Phase margin, two-pole loop (deg) | 73.2 | 74.8 | 71.3 | 73.0 | 73.3 | 71.3 | 74.8 |
-| Phase margin, with zero and switch (deg) | 74.3 | 78.2 | 70.7 | 80.0 | 75.6 | 74.1 | 74.5 |
+| Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
+| Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
+| Crossover, equation (6) (MHz) | 49.7 | 40.4 | 64.1 | 57.5 | 45.0 | 48.7 | 53.2 |
+| Phase margin, equation (7) (deg) | 70.8 | 72.6 | 68.6 | 70.6 | 70.9 | 68.6 | 72.6 |
+| Phase margin, two-pole loop (deg) | 70.8 | 72.6 | 68.6 | 70.6 | 70.9 | 68.6 | 72.6 |
+| Phase margin, with zero and switch (deg) | 71.2 | 75.1 | 67.4 | 76.3 | 72.4 | 70.5 | 71.7 |
 | Slew rate, differential (V/us) | 47.5 | 42.6 | 53.4 | 47.5 | 47.5 | 53.4 | 42.6 |
 | Slewing (ns) | 5.4 | 5.63 | 5.18 | 5.81 | 5.08 | 4.45 | 6.54 |
-| Linear settling (ns) | 9.96 | 16.2 | 10.5 | 11.5 | 12.1 | 12.9 | 9.82 |
-| Slewing and settling (ns) | 15.4 | 21.9 | 15.7 | 17.3 | 17.1 | 17.3 | 16.4 |
-| Static gain error (dB) | -0.000398 | -0.000565 | -0.000265 | -0.000234 | -0.000701 | -0.000573 | -0.000261 |
+| Linear settling (ns) | 14.2 | 12.9 | 11.3 | 9.14 | 15.6 | 15.4 | 12.1 |
+| Slewing and settling (ns) | 19.6 | 18.6 | 16.5 | 15.0 | 20.7 | 19.8 | 18.6 |
+| Static gain error (dB) | -0.0004 | -0.000567 | -0.000266 | -0.000235 | -0.000704 | -0.000576 | -0.000262 |
 | Output offset sigma (mV) | 4.46 | 4.45 | 4.48 | 4.51 | 4.42 | 4.51 | 4.41 |
-| Thermal noise (mVrms) | 0.11 | 0.113 | 0.104 | 0.0965 | 0.118 | 0.127 | 0.0917 |
+| Thermal noise (mVrms) | 0.11 | 0.113 | 0.104 | 0.0965 | 0.118 | 0.128 | 0.0921 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.11 | 0.115 | 0.103 | 0.0987 | 0.12 | 0.129 | 0.0915 |
-| Flicker noise (mVrms) | 0.0177 | 0.0176 | 0.0181 | 0.018 | 0.0175 | 0.0179 | 0.0176 |
+| Flicker noise (mVrms) | 0.0178 | 0.0176 | 0.0181 | 0.018 | 0.0175 | 0.018 | 0.0177 |
 | Sampled kT/C (mVrms) | 0.0526 | 0.0542 | 0.0494 | 0.0464 | 0.0575 | 0.0612 | 0.0438 |
-| Total noise (mVrms) | 0.123 | 0.126 | 0.116 | 0.109 | 0.132 | 0.142 | 0.103 |
-| Supply current (mA) | 0.428 | 0.428 | 0.428 | 0.428 | 0.428 | 0.428 | 0.428 |
+| Total noise (mVrms) | 0.123 | 0.126 | 0.117 | 0.109 | 0.133 | 0.143 | 0.104 |
+| Supply current (mA) | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 |
 
 ### Code 1 (6 dB)
 
@@ -91,36 +91,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.4674 | 0.471 | 0.4628 | 0.4668 | 0.4677 | 0.4641 | 0.4698 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 0.566 | 0.504 | 0.665 | 0.657 | 0.511 | 0.504 | 0.665 |
-| gm2 (mS) | 1.94 | 1.72 | 2.28 | 2.22 | 1.76 | 1.72 | 2.28 |
-| Second-stage gm/Id | 13.4 | 11.9 | 15.7 | 15.3 | 12.2 | 11.9 | 15.7 |
+| gm2 (mS) | 1.9 | 1.68 | 2.23 | 2.18 | 1.73 | 1.68 | 2.23 |
+| Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 800 | 892 | 712 | 800 | 800 | 712 | 892 |
-| Output load (pF) | 2.13 | 2.22 | 2.04 | 2.13 | 2.13 | 2.04 | 2.23 |
-| First-stage node (fF) | 126 | 125 | 127 | 127 | 126 | 125 | 127 |
+| Output load (pF) | 2.25 | 2.34 | 2.16 | 2.25 | 2.25 | 2.16 | 2.35 |
+| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 119 | 103 | 143 | 136 | 108 | 108 | 136 |
-| omega2/(beta*omega1) | 2.26 | 2.43 | 2.08 | 2.23 | 2.28 | 2.07 | 2.44 |
+| omega2/(2 pi) (MHz) | 104 | 90.6 | 125 | 119 | 94.9 | 94.1 | 120 |
+| omega2/(beta*omega1) | 1.98 | 2.14 | 1.81 | 1.96 | 1.99 | 1.8 | 2.15 |
 | Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
-| Zero/(2 pi) (MHz) | -1064 | -448 | -4209 | -335 | -637 | -562 | -3359 |
-| Third pole/(2 pi) (MHz) | 1798 | 1298 | 2545 | 1204 | 1439 | 1298 | 2545 |
+| Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
+| Third pole/(2 pi) (MHz) | 1335 | 961 | 1894 | 895 | 1067 | 961 | 1894 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 32.1 | 31.8 | 32.4 | 32.2 | 31.9 | 31.8 | 32.4 |
-| Open-loop DC gain (dB) | 87.4 | 84.3 | 91.0 | 92.0 | 82.4 | 84.3 | 91.0 |
-| Crossover, equation (6) (MHz) | 48.7 | 39.5 | 63.0 | 56.4 | 44.1 | 47.8 | 52.1 |
-| Phase margin, equation (7) (deg) | 67.8 | 69.0 | 66.2 | 67.5 | 67.9 | 66.2 | 69.0 |
-| Phase margin, two-pole loop (deg) | 67.8 | 69.0 | 66.2 | 67.5 | 67.9 | 66.2 | 69.1 |
-| Phase margin, with zero and switch (deg) | 68.8 | 72.2 | 65.7 | 74.3 | 70.0 | 68.9 | 68.8 |
-| Slew rate, differential (V/us) | 95.0 | 85.2 | 105 | 95.0 | 95.0 | 105 | 85.2 |
-| Slewing (ns) | 1.19 | 0.936 | 1.49 | 1.6 | 0.866 | 0.756 | 1.84 |
-| Linear settling (ns) | 16.1 | 20.2 | 14.7 | 13.9 | 18.1 | 16.7 | 14.7 |
-| Slewing and settling (ns) | 17.2 | 21.1 | 16.2 | 15.5 | 18.9 | 17.5 | 16.5 |
-| Static gain error (dB) | -0.000796 | -0.00113 | -0.000531 | -0.000469 | -0.0014 | -0.00115 | -0.000523 |
+| Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
+| Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
+| Crossover, equation (6) (MHz) | 47.8 | 38.9 | 61.7 | 55.4 | 43.3 | 46.8 | 51.3 |
+| Phase margin, equation (7) (deg) | 65.4 | 66.8 | 63.7 | 65.1 | 65.5 | 63.6 | 66.8 |
+| Phase margin, two-pole loop (deg) | 65.4 | 66.8 | 63.7 | 65.1 | 65.5 | 63.6 | 66.9 |
+| Phase margin, with zero and switch (deg) | 65.7 | 69.2 | 62.5 | 70.7 | 66.9 | 65.4 | 66.0 |
+| Slew rate, differential (V/us) | 93.4 | 85.2 | 99.1 | 93.3 | 93.4 | 99.1 | 85.2 |
+| Slewing (ns) | 1.26 | 0.936 | 1.72 | 1.68 | 0.938 | 0.991 | 1.84 |
+| Linear settling (ns) | 20.8 | 20.5 | 17.1 | 14.5 | 22.1 | 22.5 | 14.8 |
+| Slewing and settling (ns) | 22.1 | 21.5 | 18.8 | 16.2 | 23.1 | 23.5 | 16.6 |
+| Static gain error (dB) | -0.000799 | -0.00113 | -0.000533 | -0.000471 | -0.00141 | -0.00115 | -0.000525 |
 | Output offset sigma (mV) | 6.3 | 6.29 | 6.34 | 6.38 | 6.25 | 6.38 | 6.24 |
-| Thermal noise (mVrms) | 0.155 | 0.159 | 0.147 | 0.135 | 0.166 | 0.179 | 0.13 |
+| Thermal noise (mVrms) | 0.156 | 0.159 | 0.147 | 0.136 | 0.167 | 0.18 | 0.13 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.156 | 0.162 | 0.146 | 0.14 | 0.169 | 0.183 | 0.129 |
-| Flicker noise (mVrms) | 0.0252 | 0.0249 | 0.0257 | 0.0255 | 0.0248 | 0.0254 | 0.025 |
+| Flicker noise (mVrms) | 0.0252 | 0.025 | 0.0257 | 0.0255 | 0.0249 | 0.0255 | 0.0251 |
 | Sampled kT/C (mVrms) | 0.105 | 0.108 | 0.0988 | 0.0928 | 0.115 | 0.122 | 0.0876 |
-| Total noise (mVrms) | 0.189 | 0.194 | 0.179 | 0.166 | 0.204 | 0.218 | 0.159 |
-| Supply current (mA) | 0.466 | 0.466 | 0.466 | 0.466 | 0.466 | 0.466 | 0.466 |
+| Total noise (mVrms) | 0.19 | 0.194 | 0.179 | 0.166 | 0.204 | 0.219 | 0.159 |
+| Supply current (mA) | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 |
 
 ### Code 2 (12 dB)
 
@@ -129,36 +129,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.2337 | 0.2355 | 0.2314 | 0.2334 | 0.2338 | 0.2321 | 0.2349 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 0.849 | 0.756 | 0.998 | 0.986 | 0.767 | 0.756 | 0.998 |
-| gm2 (mS) | 1.94 | 1.72 | 2.28 | 2.22 | 1.76 | 1.72 | 2.28 |
-| Second-stage gm/Id | 13.4 | 11.9 | 15.7 | 15.3 | 12.2 | 11.9 | 15.7 |
+| gm2 (mS) | 1.9 | 1.68 | 2.23 | 2.18 | 1.73 | 1.68 | 2.23 |
+| Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 600 | 669 | 534 | 600 | 600 | 534 | 669 |
-| Output load (pF) | 1.89 | 1.96 | 1.83 | 1.89 | 1.89 | 1.83 | 1.96 |
-| First-stage node (fF) | 126 | 125 | 127 | 127 | 126 | 125 | 127 |
+| Output load (pF) | 2.01 | 2.08 | 1.95 | 2.01 | 2.01 | 1.95 | 2.08 |
+| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 128 | 111 | 152 | 146 | 116 | 115 | 147 |
-| omega2/(beta*omega1) | 2.43 | 2.63 | 2.21 | 2.4 | 2.44 | 2.2 | 2.64 |
+| omega2/(2 pi) (MHz) | 110 | 96.5 | 130 | 126 | 99.9 | 98.1 | 128 |
+| omega2/(beta*omega1) | 2.09 | 2.28 | 1.89 | 2.06 | 2.1 | 1.88 | 2.29 |
 | Nulling resistance (ohm) | 936 | 1306 | 655 | 1392 | 1172 | 1306 | 655 |
-| Zero/(2 pi) (MHz) | -630 | -328 | -1374 | -281 | -438 | -411 | -1097 |
-| Third pole/(2 pi) (MHz) | 1349 | 973 | 1909 | 903 | 1079 | 973 | 1909 |
+| Zero/(2 pi) (MHz) | -647 | -334 | -1436 | -284 | -447 | -419 | -1146 |
+| Third pole/(2 pi) (MHz) | 1001 | 721 | 1420 | 671 | 800 | 721 | 1420 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 32.1 | 31.8 | 32.4 | 32.2 | 31.9 | 31.8 | 32.4 |
-| Open-loop DC gain (dB) | 87.4 | 84.3 | 91.0 | 92.0 | 82.4 | 84.3 | 91.0 |
-| Crossover, equation (6) (MHz) | 49.1 | 39.9 | 63.5 | 56.9 | 44.4 | 48.2 | 52.5 |
-| Phase margin, equation (7) (deg) | 69.0 | 70.3 | 67.3 | 68.8 | 69.1 | 67.2 | 70.4 |
-| Phase margin, two-pole loop (deg) | 69.0 | 70.3 | 67.3 | 68.8 | 69.1 | 67.3 | 70.4 |
-| Phase margin, with zero and switch (deg) | 71.3 | 74.8 | 68.1 | 76.4 | 72.5 | 71.0 | 71.6 |
-| Slew rate, differential (V/us) | 116 | 110 | 123 | 116 | 116 | 123 | 110 |
-| Slewing (ns) | 0.415 | 0 | 0.944 | 0.831 | 0.0936 | 0.212 | 0.775 |
-| Linear settling (ns) | 16.3 | 19.6 | 12.3 | 12.6 | 18.3 | 17.0 | 14.8 |
-| Slewing and settling (ns) | 16.7 | 19.6 | 13.2 | 13.4 | 18.4 | 17.2 | 15.6 |
-| Static gain error (dB) | -0.00159 | -0.00226 | -0.00106 | -0.000938 | -0.0028 | -0.00229 | -0.00105 |
+| Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
+| Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
+| Crossover, equation (6) (MHz) | 48.2 | 39.2 | 62.1 | 55.8 | 43.6 | 47.1 | 51.7 |
+| Phase margin, equation (7) (deg) | 66.3 | 67.9 | 64.4 | 66.1 | 66.4 | 64.3 | 68.0 |
+| Phase margin, two-pole loop (deg) | 66.3 | 67.9 | 64.4 | 66.1 | 66.4 | 64.4 | 68.0 |
+| Phase margin, with zero and switch (deg) | 67.8 | 71.4 | 64.4 | 72.2 | 68.8 | 67.0 | 68.5 |
+| Slew rate, differential (V/us) | 109 | 104 | 115 | 109 | 109 | 115 | 104 |
+| Slewing (ns) | 0.643 | 0.102 | 1.17 | 1.06 | 0.322 | 0.437 | 1.01 |
+| Linear settling (ns) | 16.4 | 20.8 | 16.7 | 14.6 | 18.4 | 21.6 | 15.1 |
+| Slewing and settling (ns) | 17.0 | 20.9 | 17.9 | 15.6 | 18.7 | 22.0 | 16.1 |
+| Static gain error (dB) | -0.0016 | -0.00227 | -0.00107 | -0.000942 | -0.00282 | -0.0023 | -0.00105 |
 | Output offset sigma (mV) | 10.3 | 10.3 | 10.4 | 10.4 | 10.2 | 10.4 | 10.2 |
-| Thermal noise (mVrms) | 0.251 | 0.258 | 0.237 | 0.222 | 0.27 | 0.292 | 0.209 |
+| Thermal noise (mVrms) | 0.252 | 0.259 | 0.238 | 0.222 | 0.272 | 0.293 | 0.21 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.255 | 0.265 | 0.238 | 0.228 | 0.276 | 0.298 | 0.211 |
-| Flicker noise (mVrms) | 0.041 | 0.0406 | 0.0418 | 0.0416 | 0.0404 | 0.0414 | 0.0407 |
+| Flicker noise (mVrms) | 0.0411 | 0.0407 | 0.042 | 0.0417 | 0.0405 | 0.0416 | 0.0408 |
 | Sampled kT/C (mVrms) | 0.211 | 0.217 | 0.198 | 0.186 | 0.23 | 0.245 | 0.175 |
-| Total noise (mVrms) | 0.33 | 0.34 | 0.311 | 0.292 | 0.357 | 0.383 | 0.276 |
-| Supply current (mA) | 0.504 | 0.504 | 0.504 | 0.504 | 0.504 | 0.504 | 0.504 |
+| Total noise (mVrms) | 0.331 | 0.34 | 0.312 | 0.292 | 0.358 | 0.384 | 0.277 |
+| Supply current (mA) | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 |
 
 ### Code 3 (18 dB)
 
@@ -167,36 +167,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.1168 | 0.1177 | 0.1157 | 0.1167 | 0.1169 | 0.116 | 0.1175 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 1.13 | 1.01 | 1.33 | 1.31 | 1.02 | 1.01 | 1.33 |
-| gm2 (mS) | 1.94 | 1.72 | 2.28 | 2.22 | 1.76 | 1.72 | 2.28 |
-| Second-stage gm/Id | 13.4 | 11.9 | 15.7 | 15.3 | 12.2 | 11.9 | 15.7 |
+| gm2 (mS) | 1.9 | 1.68 | 2.23 | 2.18 | 1.73 | 1.68 | 2.23 |
+| Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 400 | 446 | 356 | 400 | 400 | 356 | 446 |
-| Output load (pF) | 1.63 | 1.67 | 1.59 | 1.63 | 1.63 | 1.59 | 1.67 |
-| First-stage node (fF) | 126 | 125 | 127 | 127 | 126 | 125 | 127 |
+| Output load (pF) | 1.75 | 1.79 | 1.71 | 1.75 | 1.75 | 1.71 | 1.79 |
+| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 136 | 121 | 158 | 155 | 124 | 120 | 159 |
-| omega2/(beta*omega1) | 2.58 | 2.85 | 2.3 | 2.55 | 2.6 | 2.29 | 2.86 |
+| omega2/(2 pi) (MHz) | 113 | 101 | 131 | 130 | 103 | 99.3 | 134 |
+| omega2/(beta*omega1) | 2.15 | 2.4 | 1.91 | 2.13 | 2.17 | 1.9 | 2.4 |
 | Nulling resistance (ohm) | 1404 | 1959 | 983 | 2088 | 1758 | 1959 | 983 |
-| Zero/(2 pi) (MHz) | -447 | -259 | -821 | -243 | -334 | -325 | -655 |
-| Third pole/(2 pi) (MHz) | 899 | 649 | 1272 | 602 | 719 | 649 | 1272 |
+| Zero/(2 pi) (MHz) | -453 | -261 | -835 | -244 | -337 | -327 | -667 |
+| Third pole/(2 pi) (MHz) | 667 | 481 | 947 | 447 | 534 | 481 | 947 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 32.1 | 31.8 | 32.4 | 32.2 | 31.9 | 31.8 | 32.4 |
-| Open-loop DC gain (dB) | 87.4 | 84.3 | 91.0 | 92.0 | 82.4 | 84.3 | 91.0 |
-| Crossover, equation (6) (MHz) | 49.5 | 40.2 | 63.8 | 57.3 | 44.7 | 48.5 | 52.9 |
-| Phase margin, equation (7) (deg) | 70.0 | 71.6 | 68.1 | 69.8 | 70.1 | 68.0 | 71.6 |
-| Phase margin, two-pole loop (deg) | 70.0 | 71.6 | 68.1 | 69.8 | 70.1 | 68.0 | 71.6 |
-| Phase margin, with zero and switch (deg) | 73.1 | 76.8 | 69.6 | 77.4 | 74.1 | 72.1 | 73.9 |
-| Slew rate, differential (V/us) | 143 | 137 | 149 | 143 | 143 | 149 | 137 |
-| Slewing (ns) | 0 | 0 | 0.378 | 0.197 | 0 | 0 | 0.0693 |
-| Linear settling (ns) | 16.2 | 15.2 | 12.5 | 10.8 | 17.7 | 16.9 | 14.4 |
-| Slewing and settling (ns) | 16.2 | 15.2 | 12.8 | 11.0 | 17.7 | 16.9 | 14.5 |
-| Static gain error (dB) | -0.00318 | -0.00452 | -0.00212 | -0.00188 | -0.00561 | -0.00459 | -0.00209 |
+| Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
+| Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
+| Crossover, equation (6) (MHz) | 48.4 | 39.5 | 62.2 | 56.0 | 43.8 | 47.2 | 52.0 |
+| Phase margin, equation (7) (deg) | 66.9 | 68.7 | 64.6 | 66.7 | 67.0 | 64.6 | 68.8 |
+| Phase margin, two-pole loop (deg) | 66.9 | 68.8 | 64.7 | 66.7 | 67.0 | 64.6 | 68.8 |
+| Phase margin, with zero and switch (deg) | 68.8 | 72.6 | 65.2 | 72.2 | 69.7 | 67.1 | 70.1 |
+| Slew rate, differential (V/us) | 132 | 127 | 138 | 132 | 132 | 138 | 127 |
+| Slewing (ns) | 0 | 0 | 0.594 | 0.414 | 0 | 0 | 0.289 |
+| Linear settling (ns) | 16.6 | 20.6 | 16.8 | 14.6 | 18.5 | 21.7 | 15.3 |
+| Slewing and settling (ns) | 16.6 | 20.6 | 17.4 | 15.0 | 18.5 | 21.7 | 15.6 |
+| Static gain error (dB) | -0.0032 | -0.00454 | -0.00213 | -0.00188 | -0.00563 | -0.00461 | -0.0021 |
 | Output offset sigma (mV) | 17.8 | 17.8 | 17.9 | 18.1 | 17.7 | 18.0 | 17.7 |
-| Thermal noise (mVrms) | 0.434 | 0.449 | 0.408 | 0.387 | 0.469 | 0.506 | 0.361 |
+| Thermal noise (mVrms) | 0.437 | 0.45 | 0.411 | 0.388 | 0.471 | 0.509 | 0.363 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.442 | 0.458 | 0.413 | 0.395 | 0.478 | 0.517 | 0.366 |
-| Flicker noise (mVrms) | 0.0709 | 0.0703 | 0.0724 | 0.072 | 0.0699 | 0.0717 | 0.0704 |
+| Flicker noise (mVrms) | 0.0711 | 0.0705 | 0.0726 | 0.0722 | 0.0702 | 0.072 | 0.0706 |
 | Sampled kT/C (mVrms) | 0.421 | 0.434 | 0.395 | 0.371 | 0.46 | 0.489 | 0.351 |
-| Total noise (mVrms) | 0.609 | 0.628 | 0.573 | 0.541 | 0.66 | 0.708 | 0.508 |
-| Supply current (mA) | 0.542 | 0.542 | 0.542 | 0.542 | 0.542 | 0.542 | 0.542 |
+| Total noise (mVrms) | 0.611 | 0.629 | 0.575 | 0.542 | 0.662 | 0.71 | 0.509 |
+| Supply current (mA) | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 |
 
 ### Code 4 (24 dB)
 
@@ -205,36 +205,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.05842 | 0.05887 | 0.05785 | 0.05835 | 0.05846 | 0.05802 | 0.05873 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 1.42 | 1.26 | 1.66 | 1.64 | 1.28 | 1.26 | 1.66 |
-| gm2 (mS) | 2.88 | 2.53 | 3.43 | 3.32 | 2.63 | 2.53 | 3.43 |
-| Second-stage gm/Id | 9.93 | 8.74 | 11.8 | 11.5 | 9.07 | 8.74 | 11.8 |
+| gm2 (mS) | 2.82 | 2.48 | 3.36 | 3.25 | 2.57 | 2.48 | 3.36 |
+| Second-stage gm/Id | 9.88 | 8.69 | 11.8 | 11.4 | 9.02 | 8.69 | 11.8 |
 | Cc (fF) | 250 | 279 | 222 | 250 | 250 | 222 | 279 |
-| Output load (pF) | 1.47 | 1.49 | 1.45 | 1.47 | 1.47 | 1.45 | 1.49 |
-| First-stage node (fF) | 127 | 127 | 129 | 128 | 127 | 127 | 129 |
+| Output load (pF) | 1.59 | 1.61 | 1.57 | 1.59 | 1.59 | 1.57 | 1.61 |
+| First-stage node (fF) | 171 | 170 | 172 | 172 | 171 | 170 | 172 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 195 | 176 | 227 | 225 | 179 | 168 | 237 |
-| omega2/(beta*omega1) | 3.71 | 4.15 | 3.29 | 3.69 | 3.75 | 3.22 | 4.25 |
+| omega2/(2 pi) (MHz) | 157 | 143 | 181 | 181 | 144 | 134 | 193 |
+| omega2/(beta*omega1) | 2.99 | 3.37 | 2.63 | 2.97 | 3.02 | 2.57 | 3.45 |
 | Nulling resistance (ohm) | 2247 | 3135 | 1572 | 3341 | 2813 | 3135 | 1572 |
-| Zero/(2 pi) (MHz) | -335 | -208 | -558 | -209 | -262 | -261 | -446 |
-| Third pole/(2 pi) (MHz) | 556 | 401 | 787 | 372 | 444 | 401 | 787 |
+| Zero/(2 pi) (MHz) | -336 | -209 | -561 | -210 | -263 | -262 | -448 |
+| Third pole/(2 pi) (MHz) | 414 | 298 | 588 | 277 | 331 | 298 | 588 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 30.9 | 30.4 | 31.6 | 31.3 | 30.5 | 30.4 | 31.6 |
-| Open-loop DC gain (dB) | 86.2 | 82.8 | 90.2 | 91.2 | 81.1 | 82.8 | 90.2 |
-| Crossover, equation (6) (MHz) | 50.9 | 41.2 | 66.1 | 59.0 | 46.1 | 50.1 | 54.3 |
-| Phase margin, equation (7) (deg) | 75.4 | 76.8 | 73.7 | 75.3 | 75.5 | 73.4 | 77.1 |
-| Phase margin, two-pole loop (deg) | 75.4 | 76.9 | 73.8 | 75.3 | 75.6 | 73.5 | 77.1 |
-| Phase margin, with zero and switch (deg) | 78.8 | 82.1 | 75.7 | 81.9 | 79.6 | 77.1 | 80.1 |
-| Slew rate, differential (V/us) | 338 | 328 | 347 | 338 | 338 | 347 | 328 |
+| Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
+| Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
+| Crossover, equation (6) (MHz) | 50.1 | 40.7 | 64.8 | 58.1 | 45.4 | 49.1 | 53.7 |
+| Phase margin, equation (7) (deg) | 72.3 | 74.1 | 70.3 | 72.2 | 72.5 | 69.9 | 74.4 |
+| Phase margin, two-pole loop (deg) | 72.4 | 74.1 | 70.3 | 72.3 | 72.6 | 70.0 | 74.4 |
+| Phase margin, with zero and switch (deg) | 73.9 | 77.3 | 70.6 | 75.7 | 74.5 | 71.2 | 76.0 |
+| Slew rate, differential (V/us) | 310 | 302 | 318 | 310 | 310 | 318 | 302 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 15.5 | 22.0 | 9.3 | 15.5 | 17.8 | 13.9 | 15.6 |
-| Slewing and settling (ns) | 15.5 | 22.0 | 9.3 | 15.5 | 17.8 | 13.9 | 15.6 |
-| Static gain error (dB) | -0.00727 | -0.0106 | -0.00466 | -0.00412 | -0.0131 | -0.0108 | -0.00459 |
+| Linear settling (ns) | 14.6 | 17.7 | 12.2 | 10.9 | 14.7 | 16.2 | 12.1 |
+| Slewing and settling (ns) | 14.6 | 17.7 | 12.2 | 10.9 | 14.7 | 16.2 | 12.1 |
+| Static gain error (dB) | -0.0073 | -0.0107 | -0.00468 | -0.00414 | -0.0132 | -0.0109 | -0.00461 |
 | Output offset sigma (mV) | 31.9 | 31.8 | 32.1 | 32.3 | 31.6 | 32.3 | 31.6 |
-| Thermal noise (mVrms) | 0.783 | 0.815 | 0.732 | 0.708 | 0.848 | 0.916 | 0.648 |
+| Thermal noise (mVrms) | 0.786 | 0.814 | 0.737 | 0.704 | 0.85 | 0.92 | 0.65 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.791 | 0.82 | 0.738 | 0.706 | 0.855 | 0.924 | 0.655 |
-| Flicker noise (mVrms) | 0.126 | 0.125 | 0.129 | 0.129 | 0.125 | 0.128 | 0.125 |
+| Flicker noise (mVrms) | 0.127 | 0.126 | 0.129 | 0.129 | 0.125 | 0.128 | 0.126 |
 | Sampled kT/C (mVrms) | 0.842 | 0.868 | 0.791 | 0.743 | 0.92 | 0.979 | 0.701 |
-| Total noise (mVrms) | 1.16 | 1.2 | 1.09 | 1.03 | 1.26 | 1.35 | 0.963 |
-| Supply current (mA) | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 |
+| Total noise (mVrms) | 1.16 | 1.2 | 1.09 | 1.03 | 1.26 | 1.35 | 0.965 |
+| Supply current (mA) | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 |
 
 ### Code 5 (30 dB)
 
@@ -243,36 +243,36 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta | 0.02921 | 0.02944 | 0.02892 | 0.02917 | 0.02923 | 0.02901 | 0.02937 |
 | Summing-node parasitic (fF) | 223 | 220 | 229 | 228 | 221 | 220 | 229 |
 | gm1 (mS) | 1.7 | 1.51 | 2.0 | 1.97 | 1.53 | 1.51 | 2.0 |
-| gm2 (mS) | 2.88 | 2.53 | 3.43 | 3.32 | 2.63 | 2.53 | 3.43 |
-| Second-stage gm/Id | 9.93 | 8.74 | 11.8 | 11.5 | 9.07 | 8.74 | 11.8 |
+| gm2 (mS) | 2.82 | 2.48 | 3.36 | 3.25 | 2.57 | 2.48 | 3.36 |
+| Second-stage gm/Id | 9.88 | 8.69 | 11.8 | 11.4 | 9.02 | 8.69 | 11.8 |
 | Cc (fF) | 150 | 167 | 133 | 150 | 150 | 133 | 167 |
-| Output load (pF) | 1.38 | 1.39 | 1.37 | 1.38 | 1.38 | 1.37 | 1.39 |
-| First-stage node (fF) | 127 | 127 | 129 | 128 | 127 | 127 | 129 |
+| Output load (pF) | 1.5 | 1.51 | 1.49 | 1.5 | 1.5 | 1.49 | 1.51 |
+| First-stage node (fF) | 171 | 170 | 172 | 172 | 171 | 170 | 172 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 171 | 157 | 194 | 197 | 156 | 145 | 212 |
-| omega2/(beta*omega1) | 3.26 | 3.71 | 2.83 | 3.23 | 3.29 | 2.76 | 3.79 |
+| omega2/(2 pi) (MHz) | 133 | 123 | 150 | 153 | 121 | 111 | 165 |
+| omega2/(beta*omega1) | 2.52 | 2.9 | 2.17 | 2.51 | 2.55 | 2.12 | 2.97 |
 | Nulling resistance (ohm) | 3745 | 5225 | 2620 | 5568 | 4688 | 5225 | 2620 |
-| Zero/(2 pi) (MHz) | -312 | -197 | -512 | -201 | -246 | -247 | -409 |
-| Third pole/(2 pi) (MHz) | 333 | 240 | 472 | 223 | 267 | 240 | 472 |
+| Zero/(2 pi) (MHz) | -313 | -197 | -513 | -202 | -247 | -247 | -410 |
+| Third pole/(2 pi) (MHz) | 248 | 179 | 353 | 166 | 198 | 179 | 353 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
-| Second-stage gain (dB) | 30.9 | 30.4 | 31.6 | 31.3 | 30.5 | 30.4 | 31.6 |
-| Open-loop DC gain (dB) | 86.2 | 82.8 | 90.2 | 91.2 | 81.1 | 82.8 | 90.2 |
-| Crossover, equation (6) (MHz) | 50.5 | 41.0 | 65.2 | 58.5 | 45.7 | 49.5 | 54.0 |
-| Phase margin, equation (7) (deg) | 73.6 | 75.4 | 71.5 | 73.5 | 73.7 | 71.1 | 75.7 |
-| Phase margin, two-pole loop (deg) | 73.7 | 75.5 | 71.5 | 73.5 | 73.9 | 71.3 | 75.7 |
-| Phase margin, with zero and switch (deg) | 74.2 | 77.5 | 70.9 | 75.0 | 74.7 | 71.0 | 76.7 |
-| Slew rate, differential (V/us) | 380 | 373 | 387 | 380 | 380 | 387 | 373 |
+| Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
+| Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
+| Crossover, equation (6) (MHz) | 49.3 | 40.2 | 63.4 | 57.2 | 44.6 | 48.0 | 53.1 |
+| Phase margin, equation (7) (deg) | 69.6 | 71.8 | 67.0 | 69.5 | 69.8 | 66.6 | 72.2 |
+| Phase margin, two-pole loop (deg) | 69.7 | 72.0 | 67.1 | 69.6 | 70.0 | 66.8 | 72.3 |
+| Phase margin, with zero and switch (deg) | 67.6 | 70.9 | 64.1 | 66.8 | 67.7 | 63.1 | 71.1 |
+| Slew rate, differential (V/us) | 346 | 340 | 352 | 346 | 346 | 352 | 340 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 10.6 | 18.3 | 12.0 | 10.3 | 12.2 | 15.9 | 13.2 |
-| Slewing and settling (ns) | 10.6 | 18.3 | 12.0 | 10.3 | 12.2 | 15.9 | 13.2 |
-| Static gain error (dB) | -0.0145 | -0.0213 | -0.00931 | -0.00824 | -0.0263 | -0.0216 | -0.00917 |
+| Linear settling (ns) | 15.7 | 19.5 | 16.7 | 17.3 | 17.3 | 22.7 | 14.6 |
+| Slewing and settling (ns) | 15.7 | 19.5 | 16.7 | 17.3 | 17.3 | 22.7 | 14.6 |
+| Static gain error (dB) | -0.0146 | -0.0214 | -0.00936 | -0.00829 | -0.0264 | -0.0217 | -0.00921 |
 | Output offset sigma (mV) | 58.2 | 58.1 | 58.6 | 59.0 | 57.7 | 58.9 | 57.7 |
-| Thermal noise (mVrms) | 1.44 | 1.49 | 1.35 | 1.29 | 1.56 | 1.69 | 1.19 |
+| Thermal noise (mVrms) | 1.45 | 1.5 | 1.37 | 1.29 | 1.57 | 1.71 | 1.2 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 1.44 | 1.5 | 1.35 | 1.29 | 1.56 | 1.69 | 1.2 |
-| Flicker noise (mVrms) | 0.231 | 0.229 | 0.236 | 0.236 | 0.228 | 0.234 | 0.23 |
+| Flicker noise (mVrms) | 0.232 | 0.23 | 0.237 | 0.237 | 0.229 | 0.236 | 0.23 |
 | Sampled kT/C (mVrms) | 1.68 | 1.74 | 1.58 | 1.49 | 1.84 | 1.96 | 1.4 |
-| Total noise (mVrms) | 2.23 | 2.3 | 2.09 | 1.98 | 2.42 | 2.59 | 1.85 |
-| Supply current (mA) | 0.908 | 0.908 | 0.908 | 0.908 | 0.908 | 0.908 | 0.908 |
+| Total noise (mVrms) | 2.24 | 2.3 | 2.1 | 1.98 | 2.43 | 2.61 | 1.86 |
+| Supply current (mA) | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 |
 
 ## Headroom
 
@@ -280,20 +280,20 @@ Each margin is the voltage left over once every device of the stack has its Vdsa
 
 | Corner | Input | Tail side (V) | Load side (V) | Output low (V) | Output high (V) | Least (V) | Input level (V) |
 |---|---|---|---|---|---|---|---|
-| tt | nmos | 0.257 | 0.421 | 0.395 | 0.285 | 0.257 | 0.793 |
-| tt | pmos | 0.359 | 0.352 | 0.395 | 0.285 | 0.285 | 0.785 |
-| ss | nmos | 0.192 | 0.299 | 0.362 | 0.188 | 0.188 | 0.830 |
-| ss | pmos | 0.224 | 0.306 | 0.362 | 0.188 | 0.188 | 0.706 |
-| ff | nmos | 0.341 | 0.545 | 0.432 | 0.390 | 0.341 | 0.757 |
-| ff | pmos | 0.498 | 0.415 | 0.432 | 0.390 | 0.390 | 0.848 |
-| ss_cold | nmos | 0.394 | 0.372 | 0.428 | 0.264 | 0.264 | 0.805 |
-| ss_cold | pmos | 0.328 | 0.469 | 0.428 | 0.264 | 0.264 | 0.542 |
-| ff_hot_low | nmos | 0.142 | 0.322 | 0.368 | 0.163 | 0.142 | 0.779 |
-| ff_hot_low | pmos | 0.241 | 0.254 | 0.368 | 0.163 | 0.163 | 0.860 |
-| ss_low_rc | nmos | 0.192 | 0.299 | 0.362 | 0.188 | 0.188 | 0.830 |
-| ss_low_rc | pmos | 0.224 | 0.306 | 0.362 | 0.188 | 0.188 | 0.706 |
-| ff_high_rc | nmos | 0.341 | 0.545 | 0.432 | 0.390 | 0.341 | 0.757 |
-| ff_high_rc | pmos | 0.498 | 0.415 | 0.432 | 0.390 | 0.390 | 0.848 |
+| tt | nmos | 0.335 | 0.420 | 0.394 | 0.287 | 0.287 | 0.716 |
+| tt | pmos | 0.470 | 0.353 | 0.394 | 0.287 | 0.287 | 0.897 |
+| ss | nmos | 0.286 | 0.297 | 0.361 | 0.190 | 0.190 | 0.738 |
+| ss | pmos | 0.344 | 0.308 | 0.361 | 0.190 | 0.190 | 0.827 |
+| ff | nmos | 0.401 | 0.544 | 0.431 | 0.392 | 0.392 | 0.698 |
+| ff | pmos | 0.598 | 0.416 | 0.431 | 0.392 | 0.392 | 0.948 |
+| ss_cold | nmos | 0.456 | 0.371 | 0.427 | 0.266 | 0.266 | 0.745 |
+| ss_cold | pmos | 0.417 | 0.470 | 0.427 | 0.266 | 0.266 | 0.632 |
+| ff_hot_low | nmos | 0.234 | 0.321 | 0.367 | 0.166 | 0.166 | 0.689 |
+| ff_hot_low | pmos | 0.374 | 0.255 | 0.367 | 0.166 | 0.166 | 0.993 |
+| ss_low_rc | nmos | 0.286 | 0.297 | 0.361 | 0.190 | 0.190 | 0.738 |
+| ss_low_rc | pmos | 0.344 | 0.308 | 0.361 | 0.190 | 0.190 | 0.827 |
+| ff_high_rc | nmos | 0.401 | 0.544 | 0.431 | 0.392 | 0.392 | 0.698 |
+| ff_high_rc | pmos | 0.598 | 0.416 | 0.431 | 0.392 | 0.392 | 0.948 |
 
 ## Bias current range
 
@@ -301,24 +301,24 @@ Every bias current (the first-stage tails, the second stage and the bias branche
 
 | Corner | Least scale | Missed below it | Greatest scale | Missed above it |
 |---|---|---|---|---|
-| tt | 0.71 | slewing at code 0 | 1.1 | supply current at code 5 |
-| ss | 0.92 | crossover at code 0 | 1.1 | supply current at code 5 |
-| ff | 0.68 | slewing at code 0 | 1.1 | supply current at code 5 |
-| ss_cold | 0.76 | slewing at code 0 | 1.1 | supply current at code 5 |
-| ff_hot_low | 0.78 | crossover at code 0 | 1.1 | supply current at code 5 |
-| ss_low_rc | 0.68 | crossover at code 0 | 1.1 | supply current at code 5 |
-| ff_high_rc | 0.84 | slewing at code 0 | 1.1 | supply current at code 5 |
+| tt | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ss | 0.92 | crossover at code 0 | 1.08 | supply current at code 5 |
+| ff | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ss_cold | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ff_hot_low | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ss_low_rc | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ff_high_rc | 0.84 | slewing at code 0 | 1.08 | supply current at code 5 |
 
 ## Comparison with the paper
 
-Section 4.1 of the paper takes the first-stage current proportional to gm1 and the second-stage current to gm2 squared, with a 1:2 ratio of the two at 30 dB. The figures below recompute its savings at 0 dB and its Table 2 with that ratio and with PIPLA's own ratio (2.544). They are a comparison only and gate nothing.
+Section 4.1 of the paper takes the first-stage current proportional to gm1 and the second-stage current to gm2 squared, with a 1:2 ratio of the two at 30 dB. The figures below recompute its savings at 0 dB and its Table 2 with that ratio and with PIPLA's own ratio (2.500). They are a comparison only and gate nothing.
 
 | Figure | Paper | Recomputed, ratio 1:2 | Rounds to the paper's figure | Recomputed, PIPLA's ratio |
 |---|---|---|---|---|
-| Current saving at 0 dB against the gm-PGA (Section 4.1) | 40% | 42.6% | yes | 44.1% |
-| Current saving at 0 dB against the Cc-PGA (Section 4.1) | 60% | 61.1% | yes | 59.4% |
-| Table 2, power of the Cc-PGA | 2.6 | 2.571 | yes | 2.463 |
-| Table 2, power of the gm-PGA | 1.7 | 1.741 | yes | 1.790 |
+| Current saving at 0 dB against the gm-PGA (Section 4.1) | 40% | 42.6% | yes | 44.0% |
+| Current saving at 0 dB against the Cc-PGA (Section 4.1) | 60% | 61.1% | yes | 59.5% |
+| Table 2, power of the Cc-PGA | 2.6 | 2.571 | yes | 2.471 |
+| Table 2, power of the gm-PGA | 1.7 | 1.741 | yes | 1.787 |
 | Table 2, Cc area of the Cc-PGA | 6.0 | 6.000 | yes | 6.000 |
 | Table 2, Cc area of the gm-PGA | 0.2 | 0.188 | yes | 0.188 |
 | Table 2, noise of the Cc-PGA | 0.4 | 0.408 | yes | 0.408 |
@@ -328,12 +328,12 @@ Table 1(a) of the paper lowers gm2 at 24 dB too, while its text and PIPLA lower 
 
 | Code | PIPLA (mA) | Table 1(a) (mA) |
 |---|---|---|
-| 0 | 0.428 | 0.428 |
-| 1 | 0.466 | 0.466 |
-| 2 | 0.504 | 0.504 |
-| 3 | 0.542 | 0.542 |
-| 4 | 0.870 | 0.580 |
-| 5 | 0.908 | 0.908 |
+| 0 | 0.448 | 0.448 |
+| 1 | 0.486 | 0.486 |
+| 2 | 0.524 | 0.524 |
+| 3 | 0.562 | 0.562 |
+| 4 | 0.885 | 0.600 |
+| 5 | 0.923 | 0.923 |
 
 ## Planted faults
 
@@ -341,8 +341,8 @@ Each fault of the specification is worked through the same model at tt, ss and f
 
 | Fault | Row | Limit | Without the fault | With the fault | Where | Predicted to fail |
 |---|---|---|---|---|---|---|
-| cc_unit_dropped | phase_margin | at least 55 | 70.7 | 69.9 | code 0 at ff | no |
-| gm2_mirror_half | settling | at most 40 | 22.0 | 34.8 | code 1 at ss | no |
-| gm2_mirror_half | phase_margin | at least 55 | 65.7 | 52.2 | code 1 at ff | yes |
-| unit6_stuck_off | output_noise | at most 4 | 2.30 | 2.30 | code 5 at ss | no |
-| unit2_stuck_off | settling | at most 40 | 22.0 | 42.4 | code 1 at ss | yes |
+| cc_unit_dropped | phase_margin | at least 55 | 67.4 | 66.4 | code 0 at ff | no |
+| gm2_mirror_half | settling | at most 40 | 22.1 | 37.9 | code 1 at tt | no |
+| gm2_mirror_half | phase_margin | at least 55 | 62.5 | 49.0 | code 1 at ff | yes |
+| unit6_stuck_off | output_noise | at most 4 | 2.30 | 2.31 | code 5 at ss | no |
+| unit2_stuck_off | settling | at most 40 | 22.1 | 39.5 | code 1 at ss | no |

@@ -90,3 +90,42 @@ The hand analysis predicts each fault of the specification at tt, ss and ff.
 | Unit 2 stuck off | settling | 22.0 to 42.4 ns at ss, code 1 | yes |
 
 The specification names the settling row for the gm2 fault. By this analysis the fault misses settling by 5 ns and fails phase_margin instead, so its settling entry is predicted not to fail.
+
+## Schematic
+
+pga/netlist.tcl writes the PGA's schematic as SPICE, one file a cell in pga/spice, together with the loop bench (benches/loop.sp). `make` runs it whenever the script changes. The script places the primitive cells of prims/spice for the input pairs (pair_n2x07f4), the switches (switch_n05p1, switch_n1p2, switch_n2p4, switch_n1p2u, switch_n07p14) and the sampling arrays (mim_array_pga). The Cc units are single cap_mim_m3_1 devices, because the Cc array with switches at both plates is not drawn yet. Every repeated device is its own instance, with no m=.
+
+| Cell | Contents |
+|---|---|
+| pga | Top cell, which joins the cells below |
+| pga_core | Six telescopic units with their enables, the second stage, the Cc groups with switches at both plates, and the phase-1 shorts of both stages |
+| pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
+| pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (25 fF caps, acting on the tails) and of the output (100 fF caps, acting on the second-stage loads) |
+| pga_bias | Stand-in for the bias generator, fed from the IBIAS pin |
+| pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
+| pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
+
+The ports follow the architecture, with one addition. Until the bias generator exists, the top cell takes its 9.5 uA master current at the extra pin IBIAS, which every bench drives from a current source. PROFILE[3:0] is not connected yet, because the ROM and the wake controller are not built, and GAIN_SEL low selects code 0 in their place. These stand-ins are listed on signoff/pending.
+
+The built schematic differs from the sizing above in a few places:
+- The tail of each unit is four fingers of 4 um (16 um), which lowers its Vdsat to about 0.13 V at tt.
+- The second stage is 15 fingers of 1.33 um per side at 285 uA. Its replica is one such finger at 19 uA (9.5 uA below code 4), so the replica and the stage share their finger width.
+- The first-stage CMFB controls the tails. The PMOS loads take their gate voltage from a half-unit replica (VLOAD), which carries the nominal tail current.
+- The summing-node reset level VICM is the Vgs of a diode-connected nfet (1 um / 1 um) at 19 uA, about 0.9 V at tt, which leaves the tails about 0.27 V.
+
+analysis/pga.params follows the built schematic, so doc/hand_analysis.md describes it.
+
+## Loop bench
+
+The loop bench holds CLK high, so that the PGA rests in its amplify phase, and sets each code in turn with GAIN_SEL and GAIN[2:0]. The bench wires the top cell's instances itself, as the top cell does, but breaks the loop at both op-amp outputs and at both CMFB control nets. pga/netlist.tcl writes both from one list of connections.
+
+DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times half the differential output, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
+
+At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node or the output common mode is more than 5 mV from its servo target, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
+- A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
+- An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg.
+- A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg.
+
+tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
+
+The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one. The stability of such a loop cannot be told from that figure alone, so the wake and step benches, which run the real switched CMFB, must also show the common mode settling.
