@@ -53,7 +53,7 @@ set params [hand::read_params [file join $::root analysis pga.params]]
 set data [hand::read_devices [file join $::root analysis devices.txt]]
 set hand_margin [dict get [hand::evaluate $data $params tt 1] margin]
 test "the loop bench's phase margin at code 1 at tt is within 10 degrees of the hand analysis" {
-    set bench [bench_margin [row_values $table phase_margin/schematic tt] 1]
+    set bench [bench_margin [row_values $table phase_margin tt] 1]
     puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f $hand_margin] deg at code 1, tt"
     margins_close $bench $hand_margin
 } -result 1

@@ -21,6 +21,12 @@ An earlier pair of runs on commit 1eeab7e, before the pair and mirror generators
 
 The crossings of signoff/crossings/prims.toml are run outside CI with `signoff sim`, so they are not part of this budget.
 
+## PGA on the schematic
+
+The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`: 25 s for all six codes, at commit df083a8. At ss and ff each operating point needs gmin stepping, which makes those runs several times longer. The whole `signoff run signoff/pga.toml` of the same commit took 258 s for the spec check (3 corners and 30 samples of the loop bench) and 93 s for the two faults on 8 cores, while tests/test_pga.tcl ran beside it. One transient of tests/test_pga.tcl (3 us of the top cell, about 600 devices) takes about 75 s on one core, and the test runs three of them with four operating points.
+
+These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
+
 ## Still to be measured
 
-The PGA and ROM configurations do not exist yet. Their benches will be timed on the extracted netlists as soon as those exist, and their rows added here. Until then the PGA estimate of 100 to 130 core-minutes stands unmeasured, and the item is held on signoff/pending as unbuilt:ci_budget_pga. On 2 cores that estimate alone would take 50 to 65 minutes, so the PGA benches must be timed early and shortened where they do not fit.
+The ROM configuration does not exist yet, and the PGA has no extracted netlist. Their benches will be timed on the extracted netlists as soon as those exist, and their rows added here. Until then the item is held on signoff/pending as unbuilt:ci_budget_pga. The plan estimated 100 to 130 core-minutes for all PGA benches, which on 2 cores would take 50 to 65 minutes, so each new bench must be timed early and shortened where it does not fit.

@@ -129,3 +129,18 @@ At each code the bench prints the operating point and the decoded thermometer bi
 tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
 
 The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one. The stability of such a loop cannot be told from that figure alone, so the wake and step benches, which run the real switched CMFB, must also show the common mode settling.
+
+## Loop bench results
+
+The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 at commit df083a8, read from its spec/values.csv. Each gives the least value over the six codes.
+
+| Row | Limit | tt | ss | ff | 30 samples at tt |
+|---|---|---|---|---|---|
+| phase_margin (deg) | at least 55 | 71.7 | 80.2 | 65.7 | no figure in 23 samples |
+| phase_margin_crosscheck (deg) | -5 to 5 | -2.00 to -0.003 | -1.84 to -0.002 | -2.05 to -0.002 | |
+| cmfb_first_margin (deg) | at least 55 | 70.6 | 79.6 | 53.8, missed | no figure in 23 samples |
+| cmfb_out_margin (deg) | at least 55 | 78.4 | 88.2 | 59.7 | no figure in 23 samples |
+
+In 23 of the 30 mismatch samples, the output common mode of the operating point sits 5 to 7 mV from VCM, outside the bench's guard, so those samples give no margin. The stand-in bias sets both CMFB references from replica devices, and their mismatch moves the common mode by that much. The rows stay on signoff/pending until the real bias generator takes the stand-in's place or the references are mended.
+
+At code 1 and tt the loop bench gives 71.7 degrees and the hand analysis 65.7 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node.
