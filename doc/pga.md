@@ -36,46 +36,48 @@ You can build the telescopic first stage with either input type, and the hand an
 
 | Corner | NMOS input, least margin (V) | PMOS input, least margin (V) | NMOS input level (V) | PMOS input level (V) |
 |---|---|---|---|---|
-| tt | 0.257 | 0.285 | 0.793 | 0.785 |
-| ss | 0.188 | 0.188 | 0.830 | 0.706 |
-| ff | 0.341 | 0.390 | 0.757 | 0.848 |
-| ss_cold | 0.264 | 0.264 | 0.805 | 0.542 |
-| ff_hot_low | 0.142 | 0.163 | 0.779 | 0.860 |
-| ss_low_rc | 0.188 | 0.188 | 0.830 | 0.706 |
-| ff_high_rc | 0.341 | 0.390 | 0.757 | 0.848 |
+| tt | 0.287 | 0.287 | 0.716 | 0.897 |
+| ss | 0.190 | 0.190 | 0.738 | 0.827 |
+| ff | 0.392 | 0.392 | 0.698 | 0.948 |
+| ss_cold | 0.266 | 0.266 | 0.745 | 0.632 |
+| ff_hot_low | 0.166 | 0.166 | 0.689 | 0.993 |
+| ss_low_rc | 0.190 | 0.190 | 0.738 | 0.827 |
+| ff_high_rc | 0.392 | 0.392 | 0.698 | 0.948 |
 
-Both types keep at least 0.14 V at every corner, so headroom does not decide. The NMOS input is chosen for the following reasons:
+Both types keep at least 0.166 V at every corner, and the least margin of both is set by the same place, the second-stage load at the top of the output swing, so headroom does not decide. The NMOS input is chosen for the following reasons:
 - At the same gm/Id of 15 and L of 0.5 um, the nfet has 2.8 times the gm/gds of the pfet (41.6 against 15.1 at a Vds of 0.3 V), which sets the first-stage gain.
 - Its flicker coefficient is 0.6 times the pfet's, and its A_VT is 0.7 times the pfet's.
 - The pfet reaches gm/Id of 15 only at its threshold.
-- The input level that the summing-node bias must follow moves by 0.07 V over the corners with NMOS inputs, and by 0.32 V with PMOS inputs, because the pfet threshold swings from 0.21 V (ff_hot_low) to 0.67 V (ss_cold) at L of 0.5 um.
+- The input level that the summing-node bias must follow moves by 0.06 V over the corners with NMOS inputs, and by 0.36 V with PMOS inputs, because the pfet threshold swings from 0.21 V (ff_hot_low) to 0.67 V (ss_cold) at L of 0.5 um.
 
-The tightest point is the tail side of the first stage at ff_hot_low (0.142 V), where the second-stage gate, and with it the first-stage output, sits lowest.
+The tightest first-stage point is the tail side at ff_hot_low (0.234 V), where the second-stage gate, and with it the first-stage output, sits lowest.
 
 ## What the sizing meets
 
-By the hand analysis, every budget that the op-amp was sized for is met at every gain code and at all seven corners. The table gives the worst case of each (make doc/hand_analysis.md, on the device run of 2026-12-24).
+analysis/pga.params now follows the built schematic (see Schematic below), so the hand analysis describes it rather than the first proposal. The table gives the worst case of each budget over every gain code and all seven corners (make doc/hand_analysis.md, on the device run of 2026-12-24).
 
 | Budget | Target | Worst by the hand analysis | Where |
 |---|---|---|---|
-| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 65.7 deg | code 1 at ff |
-| Linear settling to 0.1% | within 30 ns | 22.0 ns | code 4 at ss |
+| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 62.5 deg | code 1 at ff |
+| Linear settling to 0.1% | within 30 ns | 22.7 ns | code 5 at ss_low_rc |
 | Slewing | at most 8 ns | 6.5 ns | code 0 at ff_high_rc |
 | Loop crossover beta*omega1/(2 pi) | at least 40 MHz | 42.3 MHz | code 0 at ss |
-| omega2/(beta*omega1) | at least 2 | 2.07 | code 1 at ss_low_rc |
-| Open-loop DC gain | at least 76 dB | 81.1 dB | code 4 at ff_hot_low |
-| Output noise at code 5 | below 3 mVrms | 2.59 mVrms | ss_low_rc |
-| Supply current at code 5 | below 1 mA | 0.908 mA | every corner |
+| omega2/(beta*omega1) | at least 2 | 1.80, not met | code 1 at ss_low_rc |
+| Open-loop DC gain | at least 76 dB | 81.0 dB | code 4 at ff_hot_low |
+| Output noise at code 5 | below 3 mVrms | 2.61 mVrms | ss_low_rc |
+| Supply current at code 5 | below 1 mA | 0.923 mA | every corner |
+
+The first proposal met every budget, with omega2/(beta*omega1) of 2.07 at worst. The built schematic adds the CMFB caps to both stage outputs (counted as 250 fF on each output and 125 fF on each first-stage node), and that lowers the ratio at code 1 to 1.80 to 2.0 at every corner but ss. The phase margin budget still holds by the hand analysis, and the loop bench measures at least 65.7 degrees (Loop bench results below). Raising the second-stage current to meet the ratio would take the supply current at code 5 past 1 mA, so the ratio stays unmet and is named here.
 
 Four figures differ from the budgets of the architecture, which assumed other device data:
-- The second stage needs 290 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
-- The supply current at code 5 is 0.91 mA, not about 0.75 mA.
+- The second stage needs 285 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
+- The supply current at code 5 is 0.92 mA, not about 0.75 mA.
 - The summing-node parasitic is 223 fF at tt, not about 150 fF, because the input devices have an L of 0.7 um for gain.
-- Halving the second-stage current at fixed W scales gm2 by 0.66 to 0.68, not by sqrt(0.5) = 0.707. At a gm/Id of 10 the lvt nfet is not in the square-law region. The analysis uses the gm2 that the device data gives.
+- Halving the second-stage current at fixed W scales gm2 by 0.665 to 0.679, not by sqrt(0.5) = 0.707. At a gm/Id of 10 the lvt nfet is not in the square-law region. The analysis uses the gm2 that the device data gives.
 
 ## Bias current range
 
-The budgets hold only while the bias currents stay near their nominal values. doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which they still hold. The narrowest is ss, from 0.92 to 1.1 of nominal. Below 0.92, the crossover falls under 40 MHz, and above 1.1 the supply current at code 5 passes 1 mA. The bias generator must therefore hold its trim-8 output within these ranges. A reference whose current rises with temperature helps at ss, where gm/Id falls.
+doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the budgets still hold. Because omega2/(beta*omega1) is already below 2 at the nominal current at five of the seven corners, no range exists there. At ss the range is 0.92 to 1.08 and at ff_high_rc 0.84 to 1.08. Below the range the crossover falls under 40 MHz or slewing passes 8 ns, and above it the supply current at code 5 passes 1 mA. The bias generator must hold its trim-8 output near its nominal value, and a reference whose current rises with temperature helps at ss, where gm/Id falls.
 
 ## Planted faults
 
@@ -83,13 +85,13 @@ The hand analysis predicts each fault of the specification at tt, ss and ff.
 
 | Fault | Row | Predicted effect | Predicted to fail |
 |---|---|---|---|
-| One Cc unit dropped at 0 dB | phase_margin | 70.7 to 69.9 deg at ff | no |
-| gm2 mirror at half size | settling | 22.0 to 34.8 ns at ss | no |
-| gm2 mirror at half size | phase_margin | 65.7 to 52.2 deg at ff, code 1 | yes |
-| Unit 6 stuck off | output_noise | 2.30 mVrms at ss, unchanged | no |
-| Unit 2 stuck off | settling | 22.0 to 42.4 ns at ss, code 1 | yes |
+| One Cc unit dropped at 0 dB | phase_margin | 67.4 to 66.4 deg at ff, code 0 | no |
+| gm2 mirror at half size | settling | 22.1 to 37.9 ns, code 1 at tt | no |
+| gm2 mirror at half size | phase_margin | 62.5 to 49.0 deg at ff, code 1 | yes |
+| Unit 6 stuck off | output_noise | 2.30 to 2.31 mVrms at ss | no |
+| Unit 2 stuck off | settling | 22.1 to 39.5 ns at ss, code 1 | no, by 0.5 ns |
 
-The specification names the settling row for the gm2 fault. By this analysis the fault misses settling by 5 ns and fails phase_margin instead, so its settling entry is predicted not to fail.
+The specification names the settling row for the gm2 fault. By this analysis the fault misses settling by 2 ns and fails phase_margin instead, so its settling entry is predicted not to fail. The unit-2 entry is predicted to stay just inside the settling limit.
 
 ## Schematic
 
