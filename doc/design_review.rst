@@ -146,4 +146,46 @@ Three cases of the review of the amended plan bear on the loop bench, which now 
      - Inject in antiphase on both sides, break both sides alike for the open-loop check, and give each CMFB loop its own probe.
      - * the loop bench: a double-injection probe in antiphase at both op-amp outputs (pm_deg), an open-loop run broken at both outputs with a second sampling network loading the op-amp (pm_gap_deg), and a probe at each CMFB control net (rows cmfb_first_margin and cmfb_out_margin of signoff/pga.toml)
 
+Review of the changed PGA plan
+------------------------------
+
+Building the schematic changed the plan in five places: the first-stage CMFB acts on the tails, the first-stage loads take their bias from a half-unit replica, the top cell takes its master current at an extra IBIAS pin until the bias generator exists, the summing-node reset level comes from a diode-connected nfet, and the loop bench measures each CMFB loop at its control net. One fresh review, given only the specification and the changed plan, hunted faults with clocked and AC ngspice runs of the schematic of 2026-12-24. It reported five. At that time the loop bench's DC servos were 1e9 H inductors, which were dropped again for integrated 10 Gohm servos before this table was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At ff and code 0, with 25 fF caps in the first-stage CMFB, the clocked PGA falls into a common-mode limit cycle of four clock periods that never ends. The differential output reads 0.094, 0.324, 0.399 and 0.400 V against 0.400 V, and the output common mode swings from 0.10 to 1.32 V. One mismatch sample does the same.
+     - blocker
+     - The first-stage CMFB caps were raised to 100 fF. The review's clocked run at ff and code 0 then settled to 0.40016 V from the fourth cycle. Only that corner and code were run clocked.
+     - * rows cmfb_first_margin and cmfb_first_low_gain of the loop bench (87.0 degrees and 4.18 at ff, code 0)
+       * ``unbuilt:pga:case:cm_startup``: a clocked common-mode start-up test at every code and corner is not built
+   * - 23
+     - The first-stage CMFB margin was 53.8 degrees at ff and code 0, and over 30 mismatch samples at ff it fell below 55 degrees in 20 of them (43.0 degrees at worst). The mismatch rows run at tt alone.
+     - major
+     - The cap change of case 22 lifts the nominal figure to 87 degrees. The mismatch rows at ff are not run.
+     - * row cmfb_first_margin at ff
+       * ``unbuilt:pga:case:cmfb_mismatch_ff``
+   * - 24
+     - Both CMFB loop gains are a flat negative number from about 30 Hz to 300 kHz, and the margin read at the crossing only follows its magnitude. A magnitude of 1 is a latch.
+     - major
+     - The loop bench prints the magnitude at 100 kHz of each CMFB loop gain (cmfb_first_low_gain, cmfb_out_low_gain), held by PIPLA's own rows to at least 2, and the crossing margin stays a second figure.
+     - * rows cmfb_first_low_gain and cmfb_out_low_gain of signoff/pga.toml
+   * - 25
+     - The loop bench's servos force a balanced DC point, so its guard passes while the clocked circuit cycles (case 22). The inductor servos also made resonances with unity crossings between 8 and 34 Hz, below the swept band, and the log called 100 kHz the lowest frequency.
+     - major
+     - The bench's operating point is not a stability result, and the clocked test of case 22 is the check. The servos are resistors again, and the log now names 100 kHz.
+     - * ``unbuilt:pga:case:cm_startup``
+   * - 26
+     - In power-down, the ideal 9.5 uA of the IBIAS stand-in flows into the pin that PD pulls low. Hung on VDD, it fails powerdown_current (at most 1 uA), and left out it hides 9.5 uA.
+     - minor
+     - The standby bench must switch the IBIAS source off with PD and say so, and both rows are run again once the bias generator exists.
+     - * ``unbuilt:pga:bias_standin``
+
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

@@ -395,7 +395,7 @@ proc pga::write {} {
     lassign [gates] inv nand nor
     set cells [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
         pga_logic [logic] pga_bias [bias] pga_core [core] \
-        pga_cmfb1 [cmfb pga_cmfb1 3.4] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
+        pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
         pga_network [network] pga [top]]
     dict for {cell text} $cells {
         set path [file join $out $cell.spice]
@@ -513,7 +513,9 @@ proc pga::loop_control {} {
         "  alter rkp = 1m" "  alter rkn = 1m" "  alter rlp = 1e12" "  alter rln = 1e12" "  alter cop = 1e-18" "  alter con = 1e-18" \
         "  alter @vop\[acmag\] = 0" "  alter @von\[acmag\] = 0"
     lappend lines {*}[probe_run cmfb1 Vb1 Ib1 "v(c1core)" "v(c1cm)" "i(vb1)" 1 cmfb_first_pm_deg]
+    lappend lines "  let low_gain = tmag\[0\]" "  echo \"cmfb_first_low_gain = \$&low_gain\""
     lappend lines {*}[probe_run cmfb2 Vb2 Ib2 "v(c2core)" "v(c2cm)" "i(vb2)" 1 cmfb_out_pm_deg]
+    lappend lines "  let low_gain = tmag\[0\]" "  echo \"cmfb_out_low_gain = \$&low_gain\""
     lappend lines "  destroy all" "  let kcode = kcode + 1" "end"
     return $lines
 }
@@ -545,7 +547,7 @@ proc pga::probe_run {name sources currents forward returning current level figur
     }
     lappend lines "  ac dec 10 100k 3g" "  let ix = $current" "  let ti = -($level + ix) / ix" \
         "  let tloop = (\{\$run_$name\}.tv * ti - 1) / (\{\$run_$name\}.tv + ti + 2)" {*}[margin_lines] \
-        "  echo \"$figure = \$&margin\"" "  echo \"loop: $name loop gain \$&low_gain_db dB at phase \$&low_phase deg at the lowest frequency\""
+        "  echo \"$figure = \$&margin\"" "  echo \"loop: $name loop gain \$&low_gain_db dB at phase \$&low_phase deg at 100 kHz\""
     foreach source $currents {
         lappend lines "  alter @[string tolower $source]\[acmag\] = 0"
     }

@@ -124,7 +124,7 @@ test "pair sides that repeat a draw fail" {
     devices::independent case {1e-3 2e-3 3e-3} {4e-3 2e-3 5e-3}
 } -error "*only 5 distinct threshold shifts*"
 
-# Flicker fit against a spectrum made by hand
+# Flicker fit against a synthetic spectrum
 proc made_spectrum {flicker white} {
     set frequencies {}
     set densities {}
@@ -135,7 +135,7 @@ proc made_spectrum {flicker white} {
     }
     list $frequencies $densities
 }
-test "the flicker fit finds kv, slope and white part of a spectrum made by hand" {
+test "the flicker fit finds kv, slope and white part of a synthetic spectrum" {
     set fit [devices::flicker_fit {*}[made_spectrum 1e-11 1e-16] 12 0.5]
     set hand [expr {1e-11 / 1e3 ** 1.2 * 1e3 * 12 * 0.5}]
     list [share_of [dict get $fit kv] $hand] [format %.3f [dict get $fit slope]] [share_of [dict get $fit white] 1e-16]

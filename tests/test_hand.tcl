@@ -1,4 +1,4 @@
-# Hand analysis of the PGA against values worked out by hand
+# Hand analysis of the PGA against hand calculations
 
 source [file join $::root analysis hand.tcl]
 set cases [file join $::root tests cases]

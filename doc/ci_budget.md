@@ -25,6 +25,8 @@ The crossings of signoff/crossings/prims.toml are run outside CI with `signoff s
 
 The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`: 25 s for all six codes, at commit df083a8. At ss and ff each operating point needs gmin stepping, which makes those runs several times longer. The whole `signoff run signoff/pga.toml` of the same commit took 258 s for the spec check (3 corners and 30 samples of the loop bench) and 93 s for the two faults on 8 cores, while tests/test_pga.tcl ran beside it. One transient of tests/test_pga.tcl (3 us of the top cell, about 600 devices) takes about 75 s on one core, and the test runs three of them with four operating points.
 
+A run of `bash .ci/run` on a clean clone of commit 6076674, made on 2026-12-24 with 8 cores and an empty HOME, took 510 s in all (28 minutes of CPU time): 237 own tests, among them tests/test_pga.tcl, the structure check, `signoff run signoff/pga.toml` (spec check 222 s, faults 98 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and tests/loop_vs_hand.tcl. Its CPU time over 2 cores, with 25% slack, comes to about 18 minutes, inside the 60 minutes. That run was not repeated on 2 cores.
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured

@@ -29,14 +29,14 @@ Each row gives the worst value over every code and corner that it covers. Settli
 
 | Budget | Limit | Worst | Where | Met |
 |---|---|---|---|---|
-| Phase margin, with the zero and switch (deg) | at least 60 | 62.5 | code 1 at ff | yes |
-| Linear settling to 0.1% (ns) | at most 30 | 22.7 | code 5 at ss_low_rc | yes |
+| Phase margin, with the zero and switch (deg) | at least 60 | 53.8 | code 5 at ss_low_rc | no |
+| Linear settling to 0.1% (ns) | at most 30 | 33.0 | code 5 at ss_low_rc | no |
 | Slewing (ns) | at most 8 | 6.54 | code 0 at ff_high_rc | yes |
-| Slewing and settling (ns) | at most 40 | 23.5 | code 1 at ss_low_rc | yes |
+| Slewing and settling (ns) | at most 40 | 33.0 | code 5 at ss_low_rc | yes |
 | beta*omega1/(2 pi) (MHz) | at least 40 | 42.3 | code 0 at ss | yes |
-| omega2/(beta*omega1) | at least 2 | 1.80 | code 1 at ss_low_rc | no |
+| omega2/(beta*omega1) | at least 2 | 1.63 | code 1 at ss_low_rc | no |
 | Open-loop DC gain (dB) | at least 76 | 81.0 | code 4 at ff_hot_low | yes |
-| Output noise at code 5 (mVrms) | at most 3 | 2.61 | code 5 at ss_low_rc | yes |
+| Output noise at code 5 (mVrms) | at most 3 | 2.64 | code 5 at ss_low_rc | yes |
 | Supply current at code 5 (mA) | at most 1 | 0.923 | code 5 at tt | yes |
 | Second-stage gm/Id at full current, tt | at most 10 | 9.88 | code 4 at tt | yes |
 | beta*omega1/(2 pi) at tt (MHz) | about 50 | 52.6 | code 2 at tt | yes |
@@ -57,31 +57,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 800 | 892 | 712 | 800 | 800 | 712 | 892 |
 | Output load (pF) | 1.61 | 1.61 | 1.61 | 1.61 | 1.61 | 1.6 | 1.62 |
-| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
+| First-stage node (fF) | 245 | 244 | 246 | 245 | 245 | 244 | 246 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 143 | 129 | 164 | 163 | 130 | 124 | 170 |
-| omega2/(beta*omega1) | 2.71 | 3.04 | 2.38 | 2.67 | 2.73 | 2.38 | 3.04 |
+| omega2/(2 pi) (MHz) | 129 | 117 | 147 | 147 | 117 | 112 | 154 |
+| omega2/(beta*omega1) | 2.45 | 2.76 | 2.14 | 2.41 | 2.47 | 2.14 | 2.77 |
 | Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
 | Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
-| Third pole/(2 pi) (MHz) | 1335 | 961 | 1894 | 895 | 1067 | 961 | 1894 |
+| Third pole/(2 pi) (MHz) | 926 | 666 | 1317 | 621 | 740 | 666 | 1317 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
-| Crossover, equation (6) (MHz) | 49.7 | 40.4 | 64.1 | 57.5 | 45.0 | 48.7 | 53.2 |
-| Phase margin, equation (7) (deg) | 70.8 | 72.6 | 68.6 | 70.6 | 70.9 | 68.6 | 72.6 |
-| Phase margin, two-pole loop (deg) | 70.8 | 72.6 | 68.6 | 70.6 | 70.9 | 68.6 | 72.6 |
-| Phase margin, with zero and switch (deg) | 71.2 | 75.1 | 67.4 | 76.3 | 72.4 | 70.5 | 71.7 |
+| Crossover, equation (6) (MHz) | 49.2 | 40.1 | 63.2 | 56.9 | 44.5 | 48.0 | 52.8 |
+| Phase margin, equation (7) (deg) | 69.1 | 71.1 | 66.8 | 68.9 | 69.2 | 66.7 | 71.1 |
+| Phase margin, two-pole loop (deg) | 69.1 | 71.1 | 66.8 | 68.9 | 69.2 | 66.7 | 71.1 |
+| Phase margin, with zero and switch (deg) | 68.6 | 72.6 | 64.7 | 73.0 | 69.6 | 67.3 | 69.6 |
 | Slew rate, differential (V/us) | 47.5 | 42.6 | 53.4 | 47.5 | 47.5 | 53.4 | 42.6 |
 | Slewing (ns) | 5.4 | 5.63 | 5.18 | 5.81 | 5.08 | 4.45 | 6.54 |
-| Linear settling (ns) | 14.2 | 12.9 | 11.3 | 9.14 | 15.6 | 15.4 | 12.1 |
-| Slewing and settling (ns) | 19.6 | 18.6 | 16.5 | 15.0 | 20.7 | 19.8 | 18.6 |
+| Linear settling (ns) | 14.9 | 17.4 | 11.5 | 12.2 | 16.6 | 15.7 | 13.2 |
+| Slewing and settling (ns) | 20.3 | 23.0 | 16.7 | 18.0 | 21.7 | 20.1 | 19.7 |
 | Static gain error (dB) | -0.0004 | -0.000567 | -0.000266 | -0.000235 | -0.000704 | -0.000576 | -0.000262 |
 | Output offset sigma (mV) | 4.46 | 4.45 | 4.48 | 4.51 | 4.42 | 4.51 | 4.41 |
-| Thermal noise (mVrms) | 0.11 | 0.113 | 0.104 | 0.0965 | 0.118 | 0.128 | 0.0921 |
+| Thermal noise (mVrms) | 0.111 | 0.114 | 0.105 | 0.097 | 0.119 | 0.129 | 0.0926 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.11 | 0.115 | 0.103 | 0.0987 | 0.12 | 0.129 | 0.0915 |
-| Flicker noise (mVrms) | 0.0178 | 0.0176 | 0.0181 | 0.018 | 0.0175 | 0.018 | 0.0177 |
+| Flicker noise (mVrms) | 0.0178 | 0.0176 | 0.0182 | 0.0181 | 0.0176 | 0.018 | 0.0177 |
 | Sampled kT/C (mVrms) | 0.0526 | 0.0542 | 0.0494 | 0.0464 | 0.0575 | 0.0612 | 0.0438 |
-| Total noise (mVrms) | 0.123 | 0.126 | 0.117 | 0.109 | 0.133 | 0.143 | 0.104 |
+| Total noise (mVrms) | 0.124 | 0.127 | 0.117 | 0.109 | 0.133 | 0.144 | 0.104 |
 | Supply current (mA) | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 |
 
 ### Code 1 (6 dB)
@@ -95,31 +95,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 800 | 892 | 712 | 800 | 800 | 712 | 892 |
 | Output load (pF) | 2.25 | 2.34 | 2.16 | 2.25 | 2.25 | 2.16 | 2.35 |
-| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
+| First-stage node (fF) | 245 | 244 | 246 | 245 | 245 | 244 | 246 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 104 | 90.6 | 125 | 119 | 94.9 | 94.1 | 120 |
-| omega2/(beta*omega1) | 1.98 | 2.14 | 1.81 | 1.96 | 1.99 | 1.8 | 2.15 |
+| omega2/(2 pi) (MHz) | 94.9 | 83.0 | 113 | 109 | 86.3 | 85.1 | 110 |
+| omega2/(beta*omega1) | 1.8 | 1.96 | 1.64 | 1.78 | 1.81 | 1.63 | 1.97 |
 | Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
 | Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
-| Third pole/(2 pi) (MHz) | 1335 | 961 | 1894 | 895 | 1067 | 961 | 1894 |
+| Third pole/(2 pi) (MHz) | 926 | 666 | 1317 | 621 | 740 | 666 | 1317 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
-| Crossover, equation (6) (MHz) | 47.8 | 38.9 | 61.7 | 55.4 | 43.3 | 46.8 | 51.3 |
-| Phase margin, equation (7) (deg) | 65.4 | 66.8 | 63.7 | 65.1 | 65.5 | 63.6 | 66.8 |
-| Phase margin, two-pole loop (deg) | 65.4 | 66.8 | 63.7 | 65.1 | 65.5 | 63.6 | 66.9 |
-| Phase margin, with zero and switch (deg) | 65.7 | 69.2 | 62.5 | 70.7 | 66.9 | 65.4 | 66.0 |
+| Crossover, equation (6) (MHz) | 47.1 | 38.4 | 60.6 | 54.5 | 42.7 | 46.0 | 50.6 |
+| Phase margin, equation (7) (deg) | 63.6 | 65.2 | 61.7 | 63.4 | 63.7 | 61.6 | 65.2 |
+| Phase margin, two-pole loop (deg) | 63.6 | 65.2 | 61.7 | 63.4 | 63.7 | 61.6 | 65.2 |
+| Phase margin, with zero and switch (deg) | 63.1 | 66.6 | 59.8 | 67.3 | 64.1 | 62.2 | 63.8 |
 | Slew rate, differential (V/us) | 93.4 | 85.2 | 99.1 | 93.3 | 93.4 | 99.1 | 85.2 |
 | Slewing (ns) | 1.26 | 0.936 | 1.72 | 1.68 | 0.938 | 0.991 | 1.84 |
-| Linear settling (ns) | 20.8 | 20.5 | 17.1 | 14.5 | 22.1 | 22.5 | 14.8 |
-| Slewing and settling (ns) | 22.1 | 21.5 | 18.8 | 16.2 | 23.1 | 23.5 | 16.6 |
+| Linear settling (ns) | 22.7 | 25.9 | 18.1 | 14.5 | 25.1 | 24.2 | 20.1 |
+| Slewing and settling (ns) | 24.0 | 26.8 | 19.8 | 16.2 | 26.1 | 25.2 | 22.0 |
 | Static gain error (dB) | -0.000799 | -0.00113 | -0.000533 | -0.000471 | -0.00141 | -0.00115 | -0.000525 |
 | Output offset sigma (mV) | 6.3 | 6.29 | 6.34 | 6.38 | 6.25 | 6.38 | 6.24 |
-| Thermal noise (mVrms) | 0.156 | 0.159 | 0.147 | 0.136 | 0.167 | 0.18 | 0.13 |
+| Thermal noise (mVrms) | 0.157 | 0.16 | 0.149 | 0.137 | 0.168 | 0.182 | 0.131 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.156 | 0.162 | 0.146 | 0.14 | 0.169 | 0.183 | 0.129 |
-| Flicker noise (mVrms) | 0.0252 | 0.025 | 0.0257 | 0.0255 | 0.0249 | 0.0255 | 0.0251 |
+| Flicker noise (mVrms) | 0.0253 | 0.025 | 0.0258 | 0.0256 | 0.0249 | 0.0256 | 0.0251 |
 | Sampled kT/C (mVrms) | 0.105 | 0.108 | 0.0988 | 0.0928 | 0.115 | 0.122 | 0.0876 |
-| Total noise (mVrms) | 0.19 | 0.194 | 0.179 | 0.166 | 0.204 | 0.219 | 0.159 |
+| Total noise (mVrms) | 0.191 | 0.195 | 0.18 | 0.167 | 0.205 | 0.221 | 0.16 |
 | Supply current (mA) | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 |
 
 ### Code 2 (12 dB)
@@ -133,31 +133,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 600 | 669 | 534 | 600 | 600 | 534 | 669 |
 | Output load (pF) | 2.01 | 2.08 | 1.95 | 2.01 | 2.01 | 1.95 | 2.08 |
-| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
+| First-stage node (fF) | 245 | 244 | 246 | 245 | 245 | 244 | 246 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 110 | 96.5 | 130 | 126 | 99.9 | 98.1 | 128 |
-| omega2/(beta*omega1) | 2.09 | 2.28 | 1.89 | 2.06 | 2.1 | 1.88 | 2.29 |
+| omega2/(2 pi) (MHz) | 98.2 | 86.8 | 115 | 112 | 89.3 | 87.0 | 115 |
+| omega2/(beta*omega1) | 1.87 | 2.05 | 1.67 | 1.84 | 1.88 | 1.66 | 2.06 |
 | Nulling resistance (ohm) | 936 | 1306 | 655 | 1392 | 1172 | 1306 | 655 |
 | Zero/(2 pi) (MHz) | -647 | -334 | -1436 | -284 | -447 | -419 | -1146 |
-| Third pole/(2 pi) (MHz) | 1001 | 721 | 1420 | 671 | 800 | 721 | 1420 |
+| Third pole/(2 pi) (MHz) | 694 | 499 | 987 | 466 | 555 | 499 | 987 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
-| Crossover, equation (6) (MHz) | 48.2 | 39.2 | 62.1 | 55.8 | 43.6 | 47.1 | 51.7 |
-| Phase margin, equation (7) (deg) | 66.3 | 67.9 | 64.4 | 66.1 | 66.4 | 64.3 | 68.0 |
-| Phase margin, two-pole loop (deg) | 66.3 | 67.9 | 64.4 | 66.1 | 66.4 | 64.4 | 68.0 |
-| Phase margin, with zero and switch (deg) | 67.8 | 71.4 | 64.4 | 72.2 | 68.8 | 67.0 | 68.5 |
+| Crossover, equation (6) (MHz) | 47.4 | 38.7 | 60.8 | 54.9 | 42.9 | 46.2 | 51.0 |
+| Phase margin, equation (7) (deg) | 64.2 | 66.0 | 62.1 | 64.0 | 64.4 | 62.0 | 66.1 |
+| Phase margin, two-pole loop (deg) | 64.3 | 66.0 | 62.1 | 64.0 | 64.4 | 62.1 | 66.1 |
+| Phase margin, with zero and switch (deg) | 64.5 | 68.1 | 61.1 | 68.0 | 65.4 | 63.0 | 65.7 |
 | Slew rate, differential (V/us) | 109 | 104 | 115 | 109 | 109 | 115 | 104 |
 | Slewing (ns) | 0.643 | 0.102 | 1.17 | 1.06 | 0.322 | 0.437 | 1.01 |
-| Linear settling (ns) | 16.4 | 20.8 | 16.7 | 14.6 | 18.4 | 21.6 | 15.1 |
-| Slewing and settling (ns) | 17.0 | 20.9 | 17.9 | 15.6 | 18.7 | 22.0 | 16.1 |
+| Linear settling (ns) | 22.4 | 20.7 | 18.1 | 14.5 | 24.7 | 24.1 | 19.4 |
+| Slewing and settling (ns) | 23.1 | 20.8 | 19.2 | 15.6 | 25.0 | 24.6 | 20.4 |
 | Static gain error (dB) | -0.0016 | -0.00227 | -0.00107 | -0.000942 | -0.00282 | -0.0023 | -0.00105 |
 | Output offset sigma (mV) | 10.3 | 10.3 | 10.4 | 10.4 | 10.2 | 10.4 | 10.2 |
-| Thermal noise (mVrms) | 0.252 | 0.259 | 0.238 | 0.222 | 0.272 | 0.293 | 0.21 |
+| Thermal noise (mVrms) | 0.255 | 0.261 | 0.24 | 0.224 | 0.274 | 0.296 | 0.212 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.255 | 0.265 | 0.238 | 0.228 | 0.276 | 0.298 | 0.211 |
-| Flicker noise (mVrms) | 0.0411 | 0.0407 | 0.042 | 0.0417 | 0.0405 | 0.0416 | 0.0408 |
+| Flicker noise (mVrms) | 0.0412 | 0.0408 | 0.0421 | 0.0418 | 0.0407 | 0.0417 | 0.0409 |
 | Sampled kT/C (mVrms) | 0.211 | 0.217 | 0.198 | 0.186 | 0.23 | 0.245 | 0.175 |
-| Total noise (mVrms) | 0.331 | 0.34 | 0.312 | 0.292 | 0.358 | 0.384 | 0.277 |
+| Total noise (mVrms) | 0.333 | 0.342 | 0.314 | 0.294 | 0.36 | 0.386 | 0.278 |
 | Supply current (mA) | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 |
 
 ### Code 3 (18 dB)
@@ -171,31 +171,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 13.3 | 11.8 | 15.7 | 15.3 | 12.1 | 11.8 | 15.7 |
 | Cc (fF) | 400 | 446 | 356 | 400 | 400 | 356 | 446 |
 | Output load (pF) | 1.75 | 1.79 | 1.71 | 1.75 | 1.75 | 1.71 | 1.79 |
-| First-stage node (fF) | 170 | 169 | 171 | 170 | 170 | 169 | 171 |
+| First-stage node (fF) | 245 | 244 | 246 | 245 | 245 | 244 | 246 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 113 | 101 | 131 | 130 | 103 | 99.3 | 134 |
-| omega2/(beta*omega1) | 2.15 | 2.4 | 1.91 | 2.13 | 2.17 | 1.9 | 2.4 |
+| omega2/(2 pi) (MHz) | 98.5 | 88.7 | 113 | 113 | 89.6 | 85.5 | 117 |
+| omega2/(beta*omega1) | 1.87 | 2.1 | 1.64 | 1.85 | 1.88 | 1.64 | 2.11 |
 | Nulling resistance (ohm) | 1404 | 1959 | 983 | 2088 | 1758 | 1959 | 983 |
 | Zero/(2 pi) (MHz) | -453 | -261 | -835 | -244 | -337 | -327 | -667 |
-| Third pole/(2 pi) (MHz) | 667 | 481 | 947 | 447 | 534 | 481 | 947 |
+| Third pole/(2 pi) (MHz) | 463 | 333 | 658 | 311 | 370 | 333 | 658 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
-| Crossover, equation (6) (MHz) | 48.4 | 39.5 | 62.2 | 56.0 | 43.8 | 47.2 | 52.0 |
-| Phase margin, equation (7) (deg) | 66.9 | 68.7 | 64.6 | 66.7 | 67.0 | 64.6 | 68.8 |
-| Phase margin, two-pole loop (deg) | 66.9 | 68.8 | 64.7 | 66.7 | 67.0 | 64.6 | 68.8 |
-| Phase margin, with zero and switch (deg) | 68.8 | 72.6 | 65.2 | 72.2 | 69.7 | 67.1 | 70.1 |
+| Crossover, equation (6) (MHz) | 47.4 | 38.8 | 60.6 | 54.9 | 42.9 | 46.0 | 51.1 |
+| Phase margin, equation (7) (deg) | 64.3 | 66.4 | 61.8 | 64.1 | 64.4 | 61.7 | 66.5 |
+| Phase margin, two-pole loop (deg) | 64.3 | 66.4 | 61.8 | 64.1 | 64.4 | 61.7 | 66.5 |
+| Phase margin, with zero and switch (deg) | 64.4 | 68.1 | 60.7 | 66.5 | 65.1 | 61.9 | 66.4 |
 | Slew rate, differential (V/us) | 132 | 127 | 138 | 132 | 132 | 138 | 127 |
 | Slewing (ns) | 0 | 0 | 0.594 | 0.414 | 0 | 0 | 0.289 |
-| Linear settling (ns) | 16.6 | 20.6 | 16.8 | 14.6 | 18.5 | 21.7 | 15.3 |
-| Slewing and settling (ns) | 16.6 | 20.6 | 17.4 | 15.0 | 18.5 | 21.7 | 15.6 |
+| Linear settling (ns) | 22.8 | 20.5 | 18.4 | 18.4 | 25.0 | 24.6 | 19.4 |
+| Slewing and settling (ns) | 22.8 | 20.5 | 19.0 | 18.9 | 25.0 | 24.6 | 19.6 |
 | Static gain error (dB) | -0.0032 | -0.00454 | -0.00213 | -0.00188 | -0.00563 | -0.00461 | -0.0021 |
 | Output offset sigma (mV) | 17.8 | 17.8 | 17.9 | 18.1 | 17.7 | 18.0 | 17.7 |
-| Thermal noise (mVrms) | 0.437 | 0.45 | 0.411 | 0.388 | 0.471 | 0.509 | 0.363 |
+| Thermal noise (mVrms) | 0.441 | 0.454 | 0.416 | 0.391 | 0.476 | 0.516 | 0.366 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.442 | 0.458 | 0.413 | 0.395 | 0.478 | 0.517 | 0.366 |
-| Flicker noise (mVrms) | 0.0711 | 0.0705 | 0.0726 | 0.0722 | 0.0702 | 0.072 | 0.0706 |
+| Flicker noise (mVrms) | 0.0714 | 0.0707 | 0.0729 | 0.0725 | 0.0704 | 0.0723 | 0.0708 |
 | Sampled kT/C (mVrms) | 0.421 | 0.434 | 0.395 | 0.371 | 0.46 | 0.489 | 0.351 |
-| Total noise (mVrms) | 0.611 | 0.629 | 0.575 | 0.542 | 0.662 | 0.71 | 0.509 |
+| Total noise (mVrms) | 0.614 | 0.632 | 0.579 | 0.544 | 0.666 | 0.715 | 0.512 |
 | Supply current (mA) | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 |
 
 ### Code 4 (24 dB)
@@ -209,31 +209,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 9.88 | 8.69 | 11.8 | 11.4 | 9.02 | 8.69 | 11.8 |
 | Cc (fF) | 250 | 279 | 222 | 250 | 250 | 222 | 279 |
 | Output load (pF) | 1.59 | 1.61 | 1.57 | 1.59 | 1.59 | 1.57 | 1.61 |
-| First-stage node (fF) | 171 | 170 | 172 | 172 | 171 | 170 | 172 |
+| First-stage node (fF) | 246 | 245 | 247 | 247 | 246 | 245 | 247 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 157 | 143 | 181 | 181 | 144 | 134 | 193 |
-| omega2/(beta*omega1) | 2.99 | 3.37 | 2.63 | 2.97 | 3.02 | 2.57 | 3.45 |
+| omega2/(2 pi) (MHz) | 132 | 120 | 150 | 152 | 120 | 111 | 163 |
+| omega2/(beta*omega1) | 2.51 | 2.85 | 2.18 | 2.49 | 2.53 | 2.13 | 2.92 |
 | Nulling resistance (ohm) | 2247 | 3135 | 1572 | 3341 | 2813 | 3135 | 1572 |
 | Zero/(2 pi) (MHz) | -336 | -209 | -561 | -210 | -263 | -262 | -448 |
-| Third pole/(2 pi) (MHz) | 414 | 298 | 588 | 277 | 331 | 298 | 588 |
+| Third pole/(2 pi) (MHz) | 288 | 207 | 409 | 193 | 230 | 207 | 409 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
 | Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
-| Crossover, equation (6) (MHz) | 50.1 | 40.7 | 64.8 | 58.1 | 45.4 | 49.1 | 53.7 |
-| Phase margin, equation (7) (deg) | 72.3 | 74.1 | 70.3 | 72.2 | 72.5 | 69.9 | 74.4 |
-| Phase margin, two-pole loop (deg) | 72.4 | 74.1 | 70.3 | 72.3 | 72.6 | 70.0 | 74.4 |
-| Phase margin, with zero and switch (deg) | 73.9 | 77.3 | 70.6 | 75.7 | 74.5 | 71.2 | 76.0 |
+| Crossover, equation (6) (MHz) | 49.3 | 40.2 | 63.4 | 57.1 | 44.6 | 48.0 | 53.0 |
+| Phase margin, equation (7) (deg) | 69.5 | 71.6 | 67.1 | 69.4 | 69.7 | 66.7 | 72.0 |
+| Phase margin, two-pole loop (deg) | 69.6 | 71.6 | 67.2 | 69.4 | 69.8 | 66.7 | 72.0 |
+| Phase margin, with zero and switch (deg) | 68.2 | 71.5 | 64.9 | 68.3 | 68.5 | 64.3 | 71.4 |
 | Slew rate, differential (V/us) | 310 | 302 | 318 | 310 | 310 | 318 | 302 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 14.6 | 17.7 | 12.2 | 10.9 | 14.7 | 16.2 | 12.1 |
-| Slewing and settling (ns) | 14.6 | 17.7 | 12.2 | 10.9 | 14.7 | 16.2 | 12.1 |
+| Linear settling (ns) | 15.8 | 19.5 | 16.4 | 13.8 | 17.5 | 22.2 | 14.7 |
+| Slewing and settling (ns) | 15.8 | 19.5 | 16.4 | 13.8 | 17.5 | 22.2 | 14.7 |
 | Static gain error (dB) | -0.0073 | -0.0107 | -0.00468 | -0.00414 | -0.0132 | -0.0109 | -0.00461 |
 | Output offset sigma (mV) | 31.9 | 31.8 | 32.1 | 32.3 | 31.6 | 32.3 | 31.6 |
-| Thermal noise (mVrms) | 0.786 | 0.814 | 0.737 | 0.704 | 0.85 | 0.92 | 0.65 |
+| Thermal noise (mVrms) | 0.794 | 0.819 | 0.747 | 0.707 | 0.858 | 0.932 | 0.656 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.791 | 0.82 | 0.738 | 0.706 | 0.855 | 0.924 | 0.655 |
-| Flicker noise (mVrms) | 0.127 | 0.126 | 0.129 | 0.129 | 0.125 | 0.128 | 0.126 |
+| Flicker noise (mVrms) | 0.127 | 0.126 | 0.13 | 0.13 | 0.126 | 0.129 | 0.126 |
 | Sampled kT/C (mVrms) | 0.842 | 0.868 | 0.791 | 0.743 | 0.92 | 0.979 | 0.701 |
-| Total noise (mVrms) | 1.16 | 1.2 | 1.09 | 1.03 | 1.26 | 1.35 | 0.965 |
+| Total noise (mVrms) | 1.16 | 1.2 | 1.1 | 1.03 | 1.26 | 1.36 | 0.968 |
 | Supply current (mA) | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 |
 
 ### Code 5 (30 dB)
@@ -247,31 +247,31 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Second-stage gm/Id | 9.88 | 8.69 | 11.8 | 11.4 | 9.02 | 8.69 | 11.8 |
 | Cc (fF) | 150 | 167 | 133 | 150 | 150 | 133 | 167 |
 | Output load (pF) | 1.5 | 1.51 | 1.49 | 1.5 | 1.5 | 1.49 | 1.51 |
-| First-stage node (fF) | 171 | 170 | 172 | 172 | 171 | 170 | 172 |
+| First-stage node (fF) | 246 | 245 | 247 | 247 | 246 | 245 | 247 |
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
-| omega2/(2 pi) (MHz) | 133 | 123 | 150 | 153 | 121 | 111 | 165 |
-| omega2/(beta*omega1) | 2.52 | 2.9 | 2.17 | 2.51 | 2.55 | 2.12 | 2.97 |
+| omega2/(2 pi) (MHz) | 107 | 99.4 | 119 | 123 | 97.4 | 88.3 | 134 |
+| omega2/(beta*omega1) | 2.03 | 2.35 | 1.73 | 2.02 | 2.05 | 1.69 | 2.41 |
 | Nulling resistance (ohm) | 3745 | 5225 | 2620 | 5568 | 4688 | 5225 | 2620 |
 | Zero/(2 pi) (MHz) | -313 | -197 | -513 | -202 | -247 | -247 | -410 |
-| Third pole/(2 pi) (MHz) | 248 | 179 | 353 | 166 | 198 | 179 | 353 |
+| Third pole/(2 pi) (MHz) | 173 | 124 | 246 | 116 | 138 | 124 | 246 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
 | Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
-| Crossover, equation (6) (MHz) | 49.3 | 40.2 | 63.4 | 57.2 | 44.6 | 48.0 | 53.1 |
-| Phase margin, equation (7) (deg) | 69.6 | 71.8 | 67.0 | 69.5 | 69.8 | 66.6 | 72.2 |
-| Phase margin, two-pole loop (deg) | 69.7 | 72.0 | 67.1 | 69.6 | 70.0 | 66.8 | 72.3 |
-| Phase margin, with zero and switch (deg) | 67.6 | 70.9 | 64.1 | 66.8 | 67.7 | 63.1 | 71.1 |
+| Crossover, equation (6) (MHz) | 48.0 | 39.4 | 61.2 | 55.6 | 43.5 | 46.3 | 52.0 |
+| Phase margin, equation (7) (deg) | 65.8 | 68.4 | 62.8 | 65.7 | 66.0 | 62.3 | 68.8 |
+| Phase margin, two-pole loop (deg) | 65.9 | 68.5 | 62.9 | 65.7 | 66.2 | 62.5 | 68.9 |
+| Phase margin, with zero and switch (deg) | 59.6 | 62.8 | 56.2 | 57.0 | 59.4 | 53.8 | 64.5 |
 | Slew rate, differential (V/us) | 346 | 340 | 352 | 346 | 346 | 352 | 340 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 15.7 | 19.5 | 16.7 | 17.3 | 17.3 | 22.7 | 14.6 |
-| Slewing and settling (ns) | 15.7 | 19.5 | 16.7 | 17.3 | 17.3 | 22.7 | 14.6 |
+| Linear settling (ns) | 23.3 | 27.8 | 23.4 | 26.9 | 25.9 | 33.0 | 19.9 |
+| Slewing and settling (ns) | 23.3 | 27.8 | 23.4 | 26.9 | 25.9 | 33.0 | 19.9 |
 | Static gain error (dB) | -0.0146 | -0.0214 | -0.00936 | -0.00829 | -0.0264 | -0.0217 | -0.00921 |
 | Output offset sigma (mV) | 58.2 | 58.1 | 58.6 | 59.0 | 57.7 | 58.9 | 57.7 |
-| Thermal noise (mVrms) | 1.45 | 1.5 | 1.37 | 1.29 | 1.57 | 1.71 | 1.2 |
+| Thermal noise (mVrms) | 1.48 | 1.52 | 1.4 | 1.31 | 1.6 | 1.75 | 1.22 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 1.44 | 1.5 | 1.35 | 1.29 | 1.56 | 1.69 | 1.2 |
-| Flicker noise (mVrms) | 0.232 | 0.23 | 0.237 | 0.237 | 0.229 | 0.236 | 0.23 |
+| Flicker noise (mVrms) | 0.234 | 0.232 | 0.239 | 0.239 | 0.231 | 0.238 | 0.232 |
 | Sampled kT/C (mVrms) | 1.68 | 1.74 | 1.58 | 1.49 | 1.84 | 1.96 | 1.4 |
-| Total noise (mVrms) | 2.24 | 2.3 | 2.1 | 1.98 | 2.43 | 2.61 | 1.86 |
+| Total noise (mVrms) | 2.26 | 2.32 | 2.13 | 2.0 | 2.45 | 2.64 | 1.87 |
 | Supply current (mA) | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 |
 
 ## Headroom
@@ -302,12 +302,12 @@ Every bias current (the first-stage tails, the second stage and the bias branche
 | Corner | Least scale | Missed below it | Greatest scale | Missed above it |
 |---|---|---|---|---|
 | tt | none | pole ratio at code 1 | none | pole ratio at code 1 |
-| ss | 0.92 | crossover at code 0 | 1.08 | supply current at code 5 |
-| ff | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ss | none | pole ratio at code 1 | none | pole ratio at code 1 |
+| ff | none | phase margin at code 1 | none | phase margin at code 1 |
 | ss_cold | none | pole ratio at code 1 | none | pole ratio at code 1 |
 | ff_hot_low | none | pole ratio at code 1 | none | pole ratio at code 1 |
 | ss_low_rc | none | pole ratio at code 1 | none | pole ratio at code 1 |
-| ff_high_rc | 0.84 | slewing at code 0 | 1.08 | supply current at code 5 |
+| ff_high_rc | none | pole ratio at code 1 | none | pole ratio at code 1 |
 
 ## Comparison with the paper
 
@@ -341,8 +341,8 @@ Each fault of the specification is worked through the same model at tt, ss and f
 
 | Fault | Row | Limit | Without the fault | With the fault | Where | Predicted to fail |
 |---|---|---|---|---|---|---|
-| cc_unit_dropped | phase_margin | at least 55 | 67.4 | 66.4 | code 0 at ff | no |
-| gm2_mirror_half | settling | at most 40 | 22.1 | 37.9 | code 1 at tt | no |
-| gm2_mirror_half | phase_margin | at least 55 | 62.5 | 49.0 | code 1 at ff | yes |
-| unit6_stuck_off | output_noise | at most 4 | 2.30 | 2.31 | code 5 at ss | no |
-| unit2_stuck_off | settling | at most 40 | 22.1 | 39.5 | code 1 at ss | no |
+| cc_unit_dropped | phase_margin | at least 55 | 64.7 | 63.5 | code 0 at ff | no |
+| gm2_mirror_half | settling | at most 40 | 27.8 | 46.1 | code 1 at ss | yes |
+| gm2_mirror_half | phase_margin | at least 55 | 56.2 | 46.3 | code 1 at ff | yes |
+| unit6_stuck_off | output_noise | at most 4 | 2.32 | 2.32 | code 5 at ss | no |
+| unit2_stuck_off | settling | at most 40 | 27.8 | 36.3 | code 1 at ss | no |

@@ -58,16 +58,17 @@ analysis/pga.params now follows the built schematic (see Schematic below), so th
 
 | Budget | Target | Worst by the hand analysis | Where |
 |---|---|---|---|
-| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 62.5 deg | code 1 at ff |
-| Linear settling to 0.1% | within 30 ns | 22.7 ns | code 5 at ss_low_rc |
+| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 53.8 deg, not met | code 5 at ss_low_rc |
+| Linear settling to 0.1% | within 30 ns | 33.0 ns, not met | code 5 at ss_low_rc |
+| Slewing and settling | within 40 ns | 33.0 ns | code 5 at ss_low_rc |
 | Slewing | at most 8 ns | 6.5 ns | code 0 at ff_high_rc |
 | Loop crossover beta*omega1/(2 pi) | at least 40 MHz | 42.3 MHz | code 0 at ss |
-| omega2/(beta*omega1) | at least 2 | 1.80, not met | code 1 at ss_low_rc |
+| omega2/(beta*omega1) | at least 2 | 1.63, not met | code 1 at ss_low_rc |
 | Open-loop DC gain | at least 76 dB | 81.0 dB | code 4 at ff_hot_low |
-| Output noise at code 5 | below 3 mVrms | 2.61 mVrms | ss_low_rc |
+| Output noise at code 5 | below 3 mVrms | 2.64 mVrms | ss_low_rc |
 | Supply current at code 5 | below 1 mA | 0.923 mA | every corner |
 
-The first proposal met every budget, with omega2/(beta*omega1) of 2.07 at worst. The built schematic adds the CMFB caps to both stage outputs (counted as 250 fF on each output and 125 fF on each first-stage node), and that lowers the ratio at code 1 to 1.80 to 2.0 at every corner but ss. The phase margin budget still holds by the hand analysis, and the loop bench measures at least 65.7 degrees (Loop bench results below). Raising the second-stage current to meet the ratio would take the supply current at code 5 past 1 mA, so the ratio stays unmet and is named here.
+The first proposal met every budget, with omega2/(beta*omega1) of 2.07 and a phase margin of 65.7 degrees at worst. The built schematic adds the CMFB caps to both stage outputs, counted as 250 fF on each output and 200 fF on each first-stage node. For a differential signal both sense caps of a CMFB meet at its control net, which stays still, so each cap loads its node fully. The first-stage CMFB caps were raised from 25 fF to 100 fF after the design review (case 22 of doc/design_review.rst), because with 25 fF the common-mode loops cycled at ff and code 0. With those loads the hand analysis misses three budgets, all at the ss_low_rc crossing or near it: omega2/(beta*omega1) falls to 1.63 at code 1, and at code 5 the third pole that the Cc switch resistance adds with the larger first-stage node takes the phase margin to 53.8 degrees and the linear settling to 33 ns. The loop bench, which runs only tt, ss and ff, measures at least 63.2 degrees (Loop bench results below), and the crossings are not run yet, so the ss_low_rc case stays on signoff/pending until they are.
 
 Four figures differ from the budgets of the architecture, which assumed other device data:
 - The second stage needs 285 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
@@ -77,7 +78,7 @@ Four figures differ from the budgets of the architecture, which assumed other de
 
 ## Bias current range
 
-doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the budgets still hold. Because omega2/(beta*omega1) is already below 2 at the nominal current at five of the seven corners, no range exists there. At ss the range is 0.92 to 1.08 and at ff_high_rc 0.84 to 1.08. Below the range the crossover falls under 40 MHz or slewing passes 8 ns, and above it the supply current at code 5 passes 1 mA. The bias generator must hold its trim-8 output near its nominal value, and a reference whose current rises with temperature helps at ss, where gm/Id falls.
+doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the budgets still hold. Because omega2/(beta*omega1) or the phase margin already misses its budget at the nominal current at every corner, no range exists yet. The bias generator must hold its trim-8 output near its nominal value, and a reference whose current rises with temperature helps at ss, where gm/Id falls. The range will be given once the budgets hold.
 
 ## Planted faults
 
@@ -85,13 +86,13 @@ The hand analysis predicts each fault of the specification at tt, ss and ff.
 
 | Fault | Row | Predicted effect | Predicted to fail |
 |---|---|---|---|
-| One Cc unit dropped at 0 dB | phase_margin | 67.4 to 66.4 deg at ff, code 0 | no |
-| gm2 mirror at half size | settling | 22.1 to 37.9 ns, code 1 at tt | no |
-| gm2 mirror at half size | phase_margin | 62.5 to 49.0 deg at ff, code 1 | yes |
-| Unit 6 stuck off | output_noise | 2.30 to 2.31 mVrms at ss | no |
-| Unit 2 stuck off | settling | 22.1 to 39.5 ns at ss, code 1 | no, by 0.5 ns |
+| One Cc unit dropped at 0 dB | phase_margin | 64.7 to 63.5 deg at ff, code 0 | no |
+| gm2 mirror at half size | settling | 27.8 to 46.1 ns at ss, code 1 | yes |
+| gm2 mirror at half size | phase_margin | 56.2 to 46.3 deg at ff, code 1 | yes |
+| Unit 6 stuck off | output_noise | 2.32 mVrms at ss, unchanged to three digits | no |
+| Unit 2 stuck off | settling | 27.8 to 36.3 ns at ss, code 1 | no |
 
-The specification names the settling row for the gm2 fault. By this analysis the fault misses settling by 2 ns and fails phase_margin instead, so its settling entry is predicted not to fail. The unit-2 entry is predicted to stay just inside the settling limit.
+The unit-2 entry, which the architecture added to catch a stuck unit on the settling row, is predicted to stay inside the settling limit by this analysis.
 
 ## Schematic
 
@@ -102,7 +103,7 @@ pga/netlist.tcl writes the PGA's schematic as SPICE, one file a cell in pga/spic
 | pga | Top cell, which joins the cells below |
 | pga_core | Six telescopic units with their enables, the second stage, the Cc groups with switches at both plates, and the phase-1 shorts of both stages |
 | pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
-| pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (25 fF caps, acting on the tails) and of the output (100 fF caps, acting on the second-stage loads) |
+| pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps |
 | pga_bias | Stand-in for the bias generator, fed from the IBIAS pin |
 | pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
 | pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
@@ -126,23 +127,25 @@ DC servos hold the nets that have no DC path. Each summing node is held at VICM 
 At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node or the output common mode is more than 5 mV from its servo target, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
 - A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
 - An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg.
-- A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg.
+- A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg, and the magnitude of each loop gain at 100 kHz, cmfb_first_low_gain and cmfb_out_low_gain.
 
 tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
 
-The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one. The stability of such a loop cannot be told from that figure alone, so the wake and step benches, which run the real switched CMFB, must also show the common mode settling.
+The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one, and it follows the magnitude of the loop gain at low frequency, where a magnitude of one would be a latch. The bench therefore also prints that magnitude at 100 kHz for each CMFB loop, and PIPLA's own rows hold it to at least 2. Neither figure shows how the real switched CMFB settles, because the servos force a balanced DC point, so a clocked common-mode start-up test must also show the common mode settling at every code and corner. That test is not built yet, and it stands on signoff/pending.
 
 ## Loop bench results
 
-The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 at commit df083a8, read from its spec/values.csv. Each gives the least value over the six codes.
+The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the tree of the commit that added this table, read from its spec/values.csv. Each gives the least value over the six codes.
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 71.7 | 80.2 | 65.7 | no figure in 23 samples |
-| phase_margin_crosscheck (deg) | -5 to 5 | -2.00 to -0.003 | -1.84 to -0.002 | -2.05 to -0.002 | |
-| cmfb_first_margin (deg) | at least 55 | 70.6 | 79.6 | 53.8, missed | no figure in 23 samples |
-| cmfb_out_margin (deg) | at least 55 | 78.4 | 88.2 | 59.7 | no figure in 23 samples |
+| phase_margin (deg) | at least 55 | 69.4 | 78.2 | 63.2 | no figure in 23 samples |
+| phase_margin_crosscheck (deg) | -5 to 5 | -2.08 to -0.003 | -1.92 to -0.002 | -2.07 to -0.003 | |
+| cmfb_first_margin (deg) | at least 55 | 90.6 | 92.2 | 87.0 | no figure in 23 samples |
+| cmfb_out_margin (deg) | at least 55 | 91.2 | 90.3 | 89.6 | no figure in 23 samples |
+| cmfb_first_low_gain | at least 2 | 5.85 | 8.00 | 4.18 | |
+| cmfb_out_low_gain | at least 2 | 6.78 | 7.00 | 6.49 | |
 
 In 23 of the 30 mismatch samples, the output common mode of the operating point sits 5 to 7 mV from VCM, outside the bench's guard, so those samples give no margin. The stand-in bias sets both CMFB references from replica devices, and their mismatch moves the common mode by that much. The rows stay on signoff/pending until the real bias generator takes the stand-in's place or the references are mended.
 
-At code 1 and tt the loop bench gives 71.7 degrees and the hand analysis 65.7 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node.
+At code 1 and tt the loop bench gives 69.4 degrees and the hand analysis 63.1 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node.
