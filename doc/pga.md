@@ -4,7 +4,7 @@ The PGA's op-amp is a two-stage amplifier. Its first stage is six telescopic cas
 
 ## Sizes
 
-Every device is nfet_01v8_lvt or pfet_01v8_lvt. W is the total width of one device, which the layout may split into fingers. Currents are per device at the nominal bias.
+These are the sizes that the hand analysis first proposed. The schematic keeps them but for the changes listed under Schematic below, and analysis/pga.params now holds the built values. Every device is nfet_01v8_lvt or pfet_01v8_lvt. W is the total width of one device, which the layout may split into fingers. Currents are per device at the nominal bias.
 
 | Role | Type | W (um) | L (um) | Current (uA) | gm/Id at tt (1/V) |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The gm/Id column was read off the device sweeps of doc/devices.md at each device
 | Unit tail current | 38 uA, 228 uA for six units |
 | Second-stage current | 290 uA per side at codes 4 and 5, 145 uA below |
 | Bias, references, replica and logic | 100 uA |
-| Supply current at code 5 | 0.908 mA |
+| Supply current at code 5 | 0.908 mA in the first proposal, 0.923 mA as built |
 
 The Cc switches of every group are sized in proportion to the group, so the nulling resistance of a code is the resistance of one unit's pair of switches divided by the units in place. At code 1 this resistance (about 700 ohm at tt, against a 1/gm2 of 515 ohm) moves the Miller zero into the left half-plane, above 1 GHz. At code 5 the resistance is 5.3 times larger, and the zero lands in the left half-plane near the third pole that the resistance adds (about 320 MHz at tt). The always-on group of three units has its own pair of switches, held on, so that every group sees the same resistance per unit.
 
