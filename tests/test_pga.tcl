@@ -85,13 +85,11 @@ proc pga_agree {held servo} {
 }
 
 set seed 1
-# At code 0 the switched CMFB holds both outputs about 7 mV below the servo point; the cause is not found yet
-set servo_misses [dict create 0 "both held outputs sit about 7 mV below the servo point at code 0 (run of 2026-12-24); the differential output agrees, and the cause of the common-mode gap is not found yet" 5 ""]
 foreach code {0 5} {
     set held($code) [pga_held $code $seed]
     test "the servo point at code $code agrees with the held amplify phase within 5 mV" {
         pga_agree $held($code) [pga_servo $code $seed]
-    } -result 1 -miss [dict get $servo_misses $code]
+    } -result 1
 }
 test "a servo of gain 1 at code 5 misses the held amplify phase" {pga_agree $held(5) [pga_servo 5 $seed 1.0]} -result 0
 test "a held point that still moves fails" {
