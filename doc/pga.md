@@ -146,6 +146,6 @@ The figures below come from `signoff run signoff/pga.toml` on the schematic, run
 | cmfb_first_low_gain | at least 2 | 5.85 | 8.00 | 4.18 | |
 | cmfb_out_low_gain | at least 2 | 6.78 | 7.00 | 6.49 | |
 
-In 23 of the 30 mismatch samples, the output common mode of the operating point sits 5 to 7 mV from VCM, outside the bench's guard, so those samples give no margin. The stand-in bias sets both CMFB references from replica devices, and their mismatch moves the common mode by that much. The rows stay on signoff/pending until the real bias generator takes the stand-in's place or the references are mended.
+In 23 of the 30 mismatch samples, the output common mode of the operating point sits 5 to 20 mV from VCM, outside the bench's guard, so those samples give no margin. The stand-in bias sets both CMFB references from replica devices, and their mismatch moves the common mode by that much. The rows stay on signoff/pending until the real bias generator takes the stand-in's place or the references are mended.
 
 At code 1 and tt the loop bench gives 69.4 degrees and the hand analysis 63.1 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node.
