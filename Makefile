@@ -17,7 +17,11 @@ PICTURED := mos_n1x035f4 guard_ring_n1 switch_n1p2 mim_array_q4 pair_n2x05f8 mir
 PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
 PGA_CELLS := pga pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga_inv pga_nand2 pga_nor2
+PGA_PRIMITIVES := switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 \
+	switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4
 PGA := $(PGA_CELLS:%=pga/spice/%.spice) benches/loop.sp
+PGA_SCH := $(PGA_CELLS:%=pga/xschem/%.sch) $(PGA_CELLS:%=pga/xschem/%.sym) $(PGA_PRIMITIVES:%=pga/xschem/%.sym) \
+	pga/xschem/servo.sym pga/xschem/xschemrc benches/loop.sch
 
 .PHONY: all test structure signoff pending clean
 
@@ -33,7 +37,7 @@ SIGNOFF = status=0; \
 	exit $$status
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md $(PGA)
+all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md $(PGA) $(PGA_SCH)
 
 # Layouts, one Magic run a cell
 build/gds/%.gds: $(SETS) $(GENERATORS)
@@ -51,9 +55,9 @@ prims/spice/%.spice: $(SETS) prims/netlist.tcl prims/check.tcl tech/$(KIT).tcl
 $(BENCHES) &: $(SETS) benches/write.tcl prims/netlist.tcl prims/check.tcl
 	@tclsh benches/write.tcl
 
-# PGA schematics and loop bench, written by one script
-$(PGA) &: pga/netlist.tcl
-	@tclsh pga/netlist.tcl
+# PGA schematics, symbols and loop bench, written by one script, which then has xschem netlist them
+$(PGA) $(PGA_SCH) &: pga/netlist.tcl pga/schematic.tcl $(PGA_PRIMITIVES:%=prims/spice/%.spice)
+	@PDK_ROOT=$(PDK_ROOT) tclsh pga/netlist.tcl
 
 # Device figures from the kit's models, one ngspice run a corner
 analysis/devices.txt doc/devices.md &: analysis/devices.tcl

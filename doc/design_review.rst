@@ -188,4 +188,23 @@ Building the schematic changed the plan in five places: the first-stage CMFB act
      - The standby bench must switch the IBIAS source off with PD and say so, and both rows are run again once the bias generator exists.
      - * ``unbuilt:pga:bias_standin``
 
+Findings of the work on the schematic
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The plan's loop bench gives no margin when the output common mode is more than 5 mV from VCM, on the premise that no offset within 4 sigma moves it that far. A switched-capacitor CMFB senses with a gain of one, so the output common mode rests at VCM plus whatever offset of the second stage's control its replica leaves. Over 30 mismatch samples at tt the output common mode has a sigma of about 11 mV at codes 0 and 5, and 17 of the 30 samples fall outside 5 mV. With the mismatch of the stand-in bias left out it is still 4.0 mV at code 0 (11 of 30 outside), from the second stage and the always-on first-stage unit in equal parts, so no bias generator alone brings every sample inside. The samples outside give no phase or CMFB margin.
+     - major
+     - Not fixed. The guard stays as the plan states it, and the three mismatch rows stay on signoff/pending with the figures of analysis/cm_spread.tcl. Meeting the guard needs either an output common-mode loop with gain or a guard that compares the output common mode with the point that the CMFB holds, and either is a change to the plan that needs its own review.
+     - * ``pga:spec:phase_margin_mc/schematic`` and both CMFB rows of signoff/pending
+       * analysis/cm_spread.tcl and tests/test_cm_spread.tcl
+
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

@@ -3,7 +3,6 @@
 
 namespace eval pga {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable out [file join $root pga spice]
     variable nfet sky130_fd_pr__nfet_01v8_lvt
     variable pfet sky130_fd_pr__pfet_01v8_lvt
     variable mim sky130_fd_pr__cap_mim_m3_1
@@ -33,6 +32,8 @@ namespace eval pga {
         pga {VDD VSS INP INN OUTP OUTN VCM CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3
             GAIN_SEL GAIN0 GAIN1 GAIN2 IBIAS}]
 }
+
+source [file join $pga::root pga schematic.tcl]
 
 # One transistor line
 proc pga::fet {name type d g s b w l} {
@@ -386,31 +387,38 @@ proc pga::top {} {
     return [subckt pga $lines]
 }
 
-# Write every cell into its own file
-proc pga::write {} {
-    variable out
-    variable root
-    variable root
-    file mkdir $out
+# Text of every cell, gates first and the top cell last
+proc pga::cells {} {
     lassign [gates] inv nand nor
-    set cells [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
+    return [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
         pga_logic [logic] pga_bias [bias] pga_core [core] \
         pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
         pga_network [network] pga [top]]
-    dict for {cell text} $cells {
-        set path [file join $out $cell.spice]
-        set handle [open $path.partial w]
-        puts $handle $text
-        close $handle
-        file rename -force $path.partial $path
+}
+
+# Write every cell's schematic and symbol and the loop bench's, then have xschem netlist them
+proc pga::write {{folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set paths [dict create xschem [file join $root pga xschem] spice [file join $root pga spice] bench [file join $root benches]]
+    } else {
+        set paths [dict create xschem [file join $folder xschem] spice [file join $folder spice] bench [file join $folder benches]]
     }
-    puts "netlist: wrote [dict size $cells] cells to pga/spice"
-    set path [file join $root benches loop.sp]
-    set handle [open $path.partial w]
-    puts $handle [loop_bench]
-    close $handle
-    file rename -force $path.partial $path
-    puts "netlist: wrote benches/loop.sp"
+    set cells [cells]
+    set bench [loop_bench]
+    set count [schematics $cells $bench $paths]
+    puts "netlist: wrote $count schematics, symbols and the xschem rc"
+
+    # Netlist one schematic at a time
+    set rc [file join [dict get $paths xschem] xschemrc]
+    set start [clock milliseconds]
+    file mkdir [dict get $paths spice]
+    dict for {cell text} $cells {
+        netlist $cell [file join [dict get $paths xschem] $cell.sch] [file join [dict get $paths spice] $cell.spice] $text 1 $rc
+    }
+    netlist "PGA loop bench" [file join [dict get $paths bench] loop.sch] [file join [dict get $paths bench] loop.sp] $bench 0 $rc
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts "netlist: xschem wrote [dict size $cells] cells and the loop bench in $seconds s, each equal to its line list"
 }
 
 # Loop bench
@@ -510,6 +518,9 @@ proc pga::loop_control {} {
         "  alter @vop\[acmag\] = 0.5" "  alter @von\[acmag\] = 0.5" "  alter @von\[acphase\] = 180" \
         "  ac dec 10 100k 3g" "  let tloop = -(v(corep) - v(coren)) / (v(netp) - v(netn))" {*}[margin_lines] \
         "  let pm_gap = \$pm_probe - margin" "  echo \"pm_gap_deg = \$&pm_gap\"" \
+        "  * Open-loop DC gain at 100 Hz, below the first pole and above the servos' 16 Hz corner" \
+        "  ac lin 1 100 100" "  let gain_db = db((v(corep) - v(coren)) / (v(sp) - v(sn)))" \
+        "  echo \"open_loop_gain_db = \$&gain_db\"" \
         "  alter rkp = 1m" "  alter rkn = 1m" "  alter rlp = 1e12" "  alter rln = 1e12" "  alter cop = 1e-18" "  alter con = 1e-18" \
         "  alter @vop\[acmag\] = 0" "  alter @von\[acmag\] = 0"
     lappend lines {*}[probe_run cmfb1 Vb1 Ib1 "v(c1core)" "v(c1cm)" "i(vb1)" 1 cmfb_first_pm_deg]
@@ -555,7 +566,14 @@ proc pga::probe_run {name sources currents forward returning current level figur
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {pga::write} message]} {
+    set folder ""
+    if {[lindex $::argv 0] eq "-out" && [llength $::argv] == 2} {
+        set folder [file normalize [lindex $::argv 1]]
+    } elseif {[llength $::argv]} {
+        puts stderr "usage: tclsh pga/netlist.tcl ?-out FOLDER?"
+        exit 1
+    }
+    if {[catch {pga::write $folder} message]} {
         puts stderr $message
         exit 1
     }

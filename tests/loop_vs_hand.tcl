@@ -28,10 +28,10 @@ proc row_values {path row where} {
     return $values
 }
 
-# Margin at one code from the bench's six values, one a code
+# Value at one code from the bench's six values, one a code
 proc bench_margin {values code} {
     if {[llength $values] != 6} {
-        error "values: [llength $values] phase margins instead of one for each of the six codes"
+        error "values: [llength $values] values instead of one for each of the six codes"
     }
     return [lindex $values $code]
 }
@@ -43,7 +43,7 @@ set cases [file join $::root tests cases]
 test "a values table is read in the order of its rows" {row_values [file join $cases loop_values.csv] phase_margin tt} -result {70.1 72.9 76.3 79.0 87.1 85.7}
 test "a missing values table fails" {row_values [file join $cases no_values.csv] phase_margin tt} -error "values: cannot read *"
 test "a garbled values line fails" {row_values [file join $cases loop_values_garbled.csv] phase_margin tt} -error "values: * line 3 is not *"
-test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "values: 5 phase margins *"
+test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "values: 5 values instead *"
 test "margins 10 degrees apart agree, in either order" {list [margins_close 70 60] [margins_close 60 70]} -result {1 1}
 test "margins just over 10 degrees apart disagree, in either order" {list [margins_close 70.01 60] [margins_close 60 70.01]} -result {0 0}
 
@@ -56,4 +56,17 @@ test "the loop bench's phase margin at code 1 at tt is within 10 degrees of the 
     set bench [bench_margin [row_values $table phase_margin tt] 1]
     puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f $hand_margin] deg at code 1, tt"
     margins_close $bench $hand_margin
+} -result 1
+
+# Open-loop gains within 4 dB, so that a gain off by a factor of 2 (6 dB) disagrees
+proc gains_close {bench hand} {expr {abs($bench - $hand) <= 4}}
+
+test "gains 4 dB apart agree, in either order" {list [gains_close 90 86] [gains_close 86 90]} -result {1 1}
+test "gains just over 4 dB apart disagree, in either order" {list [gains_close 90.01 86] [gains_close 86 90.01]} -result {0 0}
+
+set hand_gain [dict get [hand::evaluate $data $params tt 0] a0_db]
+test "the loop bench's open-loop gain at code 0 at tt is within 4 dB of the hand analysis" {
+    set bench [bench_margin [row_values $table open_loop_gain tt] 0]
+    puts "test: loop bench [format %.1f $bench] dB, hand analysis [format %.1f $hand_gain] dB at code 0, tt"
+    gains_close $bench $hand_gain
 } -result 1

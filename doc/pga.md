@@ -96,7 +96,9 @@ The unit-2 entry, which the architecture added to catch a stuck unit on the sett
 
 ## Schematic
 
-pga/netlist.tcl writes the PGA's schematic as SPICE, one file a cell in pga/spice, together with the loop bench (benches/loop.sp). `make` runs it whenever the script changes. The script places the primitive cells of prims/spice for the input pairs (pair_n2x07f4), the switches (switch_n05p1, switch_n1p2, switch_n2p4, switch_n1p2u, switch_n07p14) and the sampling arrays (mim_array_pga). The Cc units are single cap_mim_m3_1 devices, because the Cc array with switches at both plates is not drawn yet. Every repeated device is its own instance, with no m=.
+The PGA's schematics are xschem files, one a cell in pga/xschem, and the loop bench is benches/loop.sch. pga/netlist.tcl builds each cell as a list of elements, and pga/schematic.tcl types each list out as a schematic and a symbol: every instance on a grid, with a label on each of its pins. xschem then writes the netlists that the benches and sign-off read (pga/spice, one file a cell, and benches/loop.sp), and the script requires each netlist to hold exactly the elements of its list. `make` runs both scripts whenever they change. You can open any cell in xschem with the rc file pga/xschem/xschemrc. The symbols of the PGA's own cells and of the primitives are netlisted without descending, so each cell's netlist holds its own subcircuit alone.
+
+The schematics place the primitive cells of prims/spice for the input pairs (pair_n2x07f4), the switches (switch_n05p1, switch_n1p2, switch_n2p4, switch_n1p2u, switch_n07p14) and the sampling arrays (mim_array_pga). The Cc units are single cap_mim_m3_1 devices, because the Cc array with switches at both plates is not drawn yet. Every repeated cell is its own instance, with no m=. The transistors use the kit's symbols, whose netlist lines carry the drain and source areas and perimeters of a single finger, so the junction capacitances are simulated. The primitive netlists of prims/spice carry no areas.
 
 | Cell | Contents |
 |---|---|
@@ -124,28 +126,46 @@ The loop bench holds CLK high, so that the PGA rests in its amplify phase, and s
 
 DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times half the differential output, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
 
-At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node or the output common mode is more than 5 mV from its servo target, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
+At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node is more than 5 mV from its servo target, the output common mode is more than 5 mV from VCM, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
 - A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
-- An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg.
+- An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg. The same broken loop at 100 Hz gives the op-amp's open-loop gain, open_loop_gain_db, from its inputs to its outputs, which PIPLA's own row holds to at least 76 dB.
 - A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg, and the magnitude of each loop gain at 100 kHz, cmfb_first_low_gain and cmfb_out_low_gain.
 
-tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
+tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 and the open-loop gain at code 0 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
 
 The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one, and it follows the magnitude of the loop gain at low frequency, where a magnitude of one would be a latch. The bench therefore also prints that magnitude at 100 kHz for each CMFB loop, and PIPLA's own rows hold it to at least 2. Neither figure shows how the real switched CMFB settles, because the servos force a balanced DC point, so a clocked common-mode start-up test must also show the common mode settling at every code and corner. That test is not built yet, and it stands on signoff/pending.
 
 ## Loop bench results
 
-The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the tree of the commit that added this table, read from its spec/values.csv. Each gives the least value over the six codes.
+The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the working tree of the commit that added this table (netlists written by xschem), read from its spec/values.csv. Each gives the least value over the six codes.
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 69.4 | 78.2 | 63.2 | no figure in 23 samples |
-| phase_margin_crosscheck (deg) | -5 to 5 | -2.08 to -0.003 | -1.92 to -0.002 | -2.07 to -0.003 | |
-| cmfb_first_margin (deg) | at least 55 | 90.6 | 92.2 | 87.0 | no figure in 23 samples |
-| cmfb_out_margin (deg) | at least 55 | 91.2 | 90.3 | 89.6 | no figure in 23 samples |
-| cmfb_first_low_gain | at least 2 | 5.85 | 8.00 | 4.18 | |
-| cmfb_out_low_gain | at least 2 | 6.78 | 7.00 | 6.49 | |
+| phase_margin (deg) | at least 55 | 67.9 | 76.7 | 61.7 | no figure in 22 samples |
+| phase_margin_crosscheck (deg) | -5 to 5 | -2.11 to -0.003 | -1.95 to -0.003 | -2.10 to -0.003 | |
+| cmfb_first_margin (deg) | at least 55 | 90.8 | 92.9 | 87.4 | no figure in 22 samples |
+| cmfb_out_margin (deg) | at least 55 | 91.4 | 90.5 | 90.1 | no figure in 22 samples |
+| cmfb_first_low_gain | at least 2 | 5.95 | 8.13 | 4.27 | |
+| cmfb_out_low_gain | at least 2 | 6.80 | 7.01 | 6.51 | |
+| open_loop_gain (dB) | at least 76 | 90.1 | 80.9 | 93.6 | |
 
-In 23 of the 30 mismatch samples, the output common mode of the operating point sits 5 to 20 mV from VCM, outside the bench's guard, so those samples give no margin. The stand-in bias sets both CMFB references from replica devices, and their mismatch moves the common mode by that much. The rows stay on signoff/pending until the real bias generator takes the stand-in's place or the references are mended.
+At code 1 and tt the loop bench gives a phase margin of 67.9 degrees and the hand analysis 63.1 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node. At code 0 and tt the open-loop gain is 90.1 dB against 87.3 dB from the hand analysis, and the test holds them within 4 dB.
 
-At code 1 and tt the loop bench gives 69.4 degrees and the hand analysis 63.1 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node.
+## Output common mode in mismatch
+
+In 22 of the 30 mismatch samples the output common mode of the operating point sits 5 to 28 mV from VCM at one code or more, outside the bench's guard, so those samples give no margin. Both CMFB circuits sense with a gain of one, so the output common mode rests at VCM plus the offset that the second stage needs at its load gate, which its replica does not provide. analysis/cm_spread.tcl runs the loop bench's operating point at codes 0 and 5 over the same 30 samples at tt, and leaves out the mismatch of chosen devices by giving them a huge mult (which scales only the kit's mismatch term). The table below comes from its run of 2026-12-24, after the sign-off run above.
+
+| Study | Code | Mean (mV) | Sigma (mV) | Worst (mV) | Outside 5 mV | First-stage sigma (mV) |
+|---|---|---|---|---|---|---|
+| as_built | 0 | 5.80 | 11.37 | 27.79 | 17 of 30 | 3.38 |
+| as_built | 5 | 2.69 | 10.46 | 28.38 | 16 of 30 | 2.46 |
+| no_second_replica | 0 | 2.76 | 5.58 | 17.73 | 14 of 30 | 3.38 |
+| no_second_replica | 5 | -0.16 | 3.81 | 10.53 | 5 of 30 | 2.46 |
+| no_bias | 0 | 2.59 | 4.03 | 10.21 | 11 of 30 | 1.94 |
+| no_bias | 5 | -0.37 | 2.02 | 4.10 | 0 of 30 | 0.53 |
+| no_bias_no_second | 0 | 2.39 | 2.65 | 7.56 | 3 of 30 | 1.94 |
+| no_bias_no_second | 5 | -0.67 | 0.69 | 2.24 | 0 of 30 | 0.53 |
+| no_bias_no_unit1 | 0 | 2.49 | 2.13 | 7.48 | 3 of 30 | 0.03 |
+| no_bias_no_unit1 | 5 | -0.39 | 1.82 | 3.42 | 0 of 30 | 0.50 |
+
+The single-finger replica of the second stage (XNR2 and XPB2 of pga_bias) carries most of the spread. A hand calculation with the kit's mismatch coefficients (5.46 mV um for the nfet and 10.9 mV um for the pfet) gives 8.0 mV for XNR2 and 3.85 mV for XPB2, and the gm ratio of the second stage's nfet to its load of 1.36 at code 5 (from the operating point) turns them into 11.5 mV at the output. The study attributes 9.7 mV to them. With the stand-in bias free of mismatch, the second stage and the always-on first-stage unit still leave 4.0 mV at code 0 in about equal parts, plus a mean of 2.6 mV. The real bias generator can therefore bring code 5 inside the guard, but not code 0. The rows stay on signoff/pending, and design review case 27 names the change of plan that meeting them needs.
