@@ -26,7 +26,7 @@ proc spread::fail {message} {
 
 proc spread::slurp {path} {
     if {![file readable $path]} {
-        fail "cannot read $path; run 'signoff sim signoff/pga.toml loop --corner tt --schematic' with samples first"
+        fail "cannot read $path"
     }
     set handle [open $path]
     set text [read $handle]
@@ -105,7 +105,7 @@ proc spread::run {decks} {
     while {[llength $pending] || [llength $running]} {
         while {[llength $running] < $parallel && [llength $pending]} {
             set pending [lassign $pending run]
-            set pid [exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1; echo \$? > status" &]
+            set pid [exec sh -c "cd '$run' && ngspice -b run.sp > run.out 2>&1; echo \$? > status" &]
             lappend running $run
         }
         after 200
@@ -130,7 +130,7 @@ proc spread::read_run {run} {
         fail "ngspice ended with status $status in $run"
     }
     set figures {}
-    foreach line [split [slurp [file join $run run.log]] \n] {
+    foreach line [split [slurp [file join $run run.out]] \n] {
         if {[regexp {^spread: code (\d+) out_cm_mv (\S+) first_cm_mv (\S+)$} $line -> code out first]} {
             if {![string is double -strict $out] || ![string is double -strict $first]} {
                 fail "unreadable line in $run: $line"
@@ -172,6 +172,9 @@ proc spread::main {} {
     variable studies
     variable codes
     variable samples
+    if {![file readable [file join $sample run.sp]]} {
+        fail "no mismatch sample of the loop bench in $sample; run 'signoff run signoff/pga.toml' first"
+    }
     set head [slurp [file join $sample run.sp]]
     set head [string range $head 0 [expr {[string first .control $head] - 1}]]
     set cells [slurp [file join $sample cells.spice]]
