@@ -26,7 +26,7 @@ PGA_SCH := $(PGA_CELLS:%=pga/xschem/%.sch) $(PGA_CELLS:%=pga/xschem/%.sym) $(PGA
 .PHONY: all test structure signoff pending clean
 
 # Recipes shared by several targets, written out so that make -n runs none of them
-STRUCTURE = $(PYTHON_EXE) rules/structure.py $(GDS)
+STRUCTURE = $(PYTHON_EXE) rules/structure.py --sets $(SETS) $(GDS)
 PENDING = echo "Open items (signoff/pending):"; grep -v '^\#' signoff/pending
 SIGNOFF = status=0; \
 	for config in $(CONFIGS); do \

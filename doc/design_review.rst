@@ -92,7 +92,7 @@ The review found no fault in these parts of the plan:
 Second review of the plan
 -------------------------
 
-Two more cases were found later by reading the plan and the specification. Both hold for the plan as written. Neither part exists yet, so each case stands on signoff/pending with the rule that the part must follow when it is designed, and the fix gets its own design review then.
+Six more cases were found later by reading the plan and the specification, and each holds for the plan as written. Rows 10 and 11 are its first two cases, and rows 12 to 15 its cases 3 to 6. Where the part does not exist yet, the case stands on signoff/pending with the rule that the part must follow when it is designed. The structure check of row 15 is built.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,27 @@ Two more cases were found later by reading the plan and the specification. Both 
      - Let PD high set the synchronizer and reset the wake sequencer asynchronously, and synchronize only the release. The wake bench adds a case with CLK stopped right after PD rises and a case with a PD pulse shorter than a clock period.
      - * ``unbuilt:pga:case:pd_stopped_clock``
        * ``unbuilt:pga:case:pd_short_pulse``
+   * - 12
+     - The trim latches are loaded only by the wake sequence, and the benches that set the code with GAIN_SEL skip it. The latches then rest wherever the operating point leaves them. A bench that finds the highest trim while the word programs a lower one passes settling that the shipped PGA misses, and the reverse hides supply current.
+     - major
+     - GAIN_SEL replaces only the gain code. Every bench that skips the wake-up forces the trim latches to the programmed trim, prints the latched trim, and gives no figure when it differs from the word.
+     - * ``unbuilt:pga:case:trim_forced``
+   * - 13
+     - A PGA crossing bench that is a standby point passes with a PGA that never turns on, for example at ss, 1.425 V and -40 C, where the reference may not start and the telescopic stage has the least headroom. Sign-off runs ss only at 85 C, so nothing else sees that point.
+     - major
+     - The PGA's crossing bench is a short wake-up followed by steps at codes 0, 1 and 5, and the ROM's is its read bench.
+     - * ``unbuilt:pga:case:crossing_bench``
+   * - 14
+     - A wake bench with a 0 dB word passes while the first sample of a 30 dB word is not settled. A 1% drift of the input offset while the bias settles (14 uV) is 0.014 mV at the output at 0 dB but 0.47 mV at 30 dB, against 0.4 mV for 0.1% of a 0.4 V output.
+     - major
+     - The wake bench reads a 30 dB word and then a 0 dB word, each with an input that gives 0.4 V at the output, and both must settle in time. The locked wake_time row names both words.
+     - * ``unbuilt:pga:case:wake_both_words``
+   * - 15
+     - The structure check trusted each generator's sidecar and skipped the switch. A gap cut through every ring layer of the p ring of switch_n1p2 passed, as did the same cut in guard_ring_p1, and pair_p2x05f4 without its dummy rows passed once its sidecar promised none. DRC and LVS were clean in each case.
+     - major
+     - rules/structure.py holds every cell to a fixed table of rings and dummies by its generator type, which it takes from prims/sets.txt. A sidecar may ask for more, never less, and an unknown type fails.
+     - * faults switch_pfet_ring_side_cut, guard_ring_side_cut and pair_dummy_row_promise_dropped of signoff/prims.toml
+       * tests/test_structure.tcl, with small layouts inside and past each rule of the switch's two rings
 
 Review of the amended plan
 --------------------------

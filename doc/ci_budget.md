@@ -21,6 +21,8 @@ An earlier pair of runs on commit 1eeab7e, before the pair and mirror generators
 
 The crossings of signoff/crossings/prims.toml are run outside CI with `signoff sim`, so they are not part of this budget.
 
+The faults check of signoff/prims.toml now holds eight planted faults. `signoff run signoff/prims.toml --only faults -j 2` took 82 s for them on 2026-12-24, on the working tree that became the commit adding this sentence.
+
 ## PGA on the schematic
 
 The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`: 25 s for all six codes, at commit df083a8. At ss and ff each operating point needs gmin stepping, which makes those runs several times longer. The whole `signoff run signoff/pga.toml` of the same commit took 258 s for the spec check (3 corners and 30 samples of the loop bench) and 93 s for the two faults on 8 cores, while tests/test_pga.tcl ran beside it. One transient of tests/test_pga.tcl (3 us of the top cell, about 600 devices) takes about 75 s on one core, and the test runs three of them with four operating points.

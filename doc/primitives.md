@@ -235,33 +235,38 @@ The pair and mirror cells are extracted with wire resistance (parasitics = "rc" 
 
 ## Structure check
 
-rules/structure.py checks the rings and dummies of the matched cells with the klayout Python module. prims/build.tcl writes a sidecar build/gds/CELL.json beside each layout, which gives the cell's kind (matched or not) and what its generator promises about ring, end dummies, dummy rows and dummy ring. The check holds each matched cell to the promises in its sidecar and passes every other cell as not matched.
+rules/structure.py checks the rings and dummies of every built cell with the klayout Python module. It holds each cell to a fixed table of what its generator type must have, and it takes the type from the generator that prims/sets.txt names for the cell, never from the build. prims/build.tcl writes a sidecar build/gds/CELL.json beside each layout. The sidecar may ask the check for more than the table, never for less, and a sidecar that asks for less is a miss that names the cell. A cell whose type is unknown, or that prims/sets.txt does not list, fails.
 
-| Generator | Kind | Ring | End dummies | Dummy rows | Dummy ring |
+| Generator | Ring | End dummies | Dummy rows | Dummy ring | Body tap |
 |---|---|---|---|---|---|
-| mos, guard_ring, switch | not matched | | | | |
-| pair | matched | p for nfet, n for pfet | yes | one below, one above | no |
-| mirror | matched | p for nfet, n for pfet | yes | none | no |
-| mim_array | matched | none | no | none | yes |
+| pair | p for nfet, n for pfet | yes | one below, one above | no | |
+| mirror | p for nfet, n for pfet | yes | none | no | |
+| switch | a p ring around the nfet and an n ring around the pfet | no | none | no | |
+| guard_ring | p for nfet, n for pfet | no | none | no | |
+| mim_array | none | no | none | yes | |
+| mos | none | no | none | no | yes |
 
-A promised rule holds a cell to the following:
+A rule holds a cell to the following:
 
-- Ring. A closed tap ring surrounds all diffusion. An n ring lies inside an n-well, and a p ring lies outside every n-well.
+- Ring. A closed tap ring surrounds all diffusion of its device. An n ring (n+ tap) lies inside the n-well of its pfet, and a p ring (p+ tap) lies outside every n-well. In a switch, the nfet diffusion lies inside the p ring and the pfet diffusion inside the n ring.
 - End dummies. The gate at both ends of every row of diffusion is a dummy tied to the ring.
 - Dummy rows. A row whose gates are all tied to the ring lies below the active rows, and another lies above them.
 - Dummy ring. The units of a MIM array sit on a regular grid with none missing, every outer unit is a dummy with its plates shorted, and no inner unit is shorted.
+- Body tap. A contacted tap of the body's type (p+ for an nfet, n+ for a pfet) is drawn.
 
-You run the check on every built cell with `make structure`, which uses $PYTHON_EXE and first builds any layout that is missing. It prints a line for each cell and then a summary. For four of the cells the output reads as below.
+You run the check on every built cell with `make structure`, which uses $PYTHON_EXE and first builds any layout that is missing. It prints a line for each cell and then a summary. For six of the cells the output reads as below.
 
 ```
-structure: mos_n1x035f4: pass (not matched)
+structure: mos_n1x035f4: pass
+structure: guard_ring_p1: pass
+structure: switch_n1p2: pass
+structure: mim_array_q4: pass
 structure: pair_p2x05f4: pass
 structure: mirror_n1x05r14: pass
-structure: mim_array_q4: pass
-structure: 4 cells, 0 misses
+structure: 6 cells, 0 misses
 ```
 
-A miss is printed as `structure: CELL: RULE: MESSAGE at (X, Y)`, with the place in um. The check also fails with an error line when a layout or its sidecar is missing or when the sidecar gives no kind. Any miss or error makes it exit with a non-zero status.
+A miss is printed as `structure: CELL: RULE: MESSAGE at (X, Y)`, with the place in um. The check also fails with an error line that names the cell when a layout or its sidecar is missing or unreadable, or when the cell's type is unknown. Any miss or error makes it exit with a non-zero status. The check looks at the tap alone when it decides whether a ring is closed, so a ring whose li or metal1 is cut while its tap is whole still passes, and it does not check that the body tap of a mos cell is wired.
 
 The faults in tests/faults are planted to show that the check reports what it should. Sign-off applies each patch, runs `make all` and then `make structure`, and expects the line given for it in the [[fault]] entries of signoff/prims.toml.
 
@@ -271,7 +276,10 @@ The faults in tests/faults are planted to show that the check reports what it sh
 | mirror_ring_side_cut.patch | mirror cuts a gap of one contact pitch in the right side of its ring | mirror_n1x05r14: ring: ring is not closed |
 | end_dummy_left_out.patch | Every active row of pair and mirror loses its left dummy gate | mirror_n1x05r14: end_dummies: end gate is not a dummy |
 | pair_dummy_row_left_out.patch | pair draws no dummy row above its active rows | pair_p2x05f4: dummy_rows: no dummy row above |
+| pair_dummy_row_promise_dropped.patch | pair draws no dummy row above, and its sidecar asks for no dummy rows | pair_p2x05f4: sidecar: dummy_rows 0 asks for less than a pair needs (2), then pair_p2x05f4: dummy_rows: no dummy row above |
 | mim_dummy_unit_left_out.patch | mim_array leaves out one dummy unit of its bottom row | mim_array_pga: dummy_ring: missing unit |
+| switch_pfet_ring_side_cut.patch | switch cuts a gap of 0.59 um through the right side of the n ring around its pfet | switch_n1p2: ring: n ring is not closed |
+| guard_ring_side_cut.patch | guard_ring cuts a gap of 0.59 um through the right side of its ring | guard_ring_p1: ring: ring is not closed |
 
 ## Results
 
