@@ -140,7 +140,7 @@ Six more cases were found later by reading the plan and the specification, and e
 Review of the amended plan
 --------------------------
 
-Three cases of the review of the amended plan bear on the loop bench, which now exists. The other cases of that review belong to parts that are not built yet.
+Three cases of the review of the amended plan bear on the loop bench, which now exists, and row 21 on the pair and mirror generators. The other cases of that review belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,13 @@ Three cases of the review of the amended plan bear on the loop bench, which now 
      - major
      - Inject in antiphase on both sides, break both sides alike for the open-loop check, and give each CMFB loop its own probe.
      - * the loop bench: a double-injection probe in antiphase at both op-amp outputs (pm_deg), an open-loop run broken at both outputs with a second sampling network loading the op-amp (pm_gap_deg), and a probe at each CMFB control net (rows cmfb_first_margin and cmfb_out_margin of signoff/pga.toml)
+   * - 21
+     - The netlists that sign-off extracts carry no sa or sb, so the kit's length-of-diffusion stress model never ran. With SA and SB measured from the GDS, the one-row pair_p2x05f4 (B at both ends) showed -3.06 mV of offset against ±0.5 mV, pair_n1x035f8 -1.04 mV, and mirror_p2x05r12 a ratio error of +2.00 % against ±1 %, at tt on the extracted netlists. The signed-off figures were -0.31 mV, +0.10 mV and +0.26 %. A mirror with ratios {1 1} or {1 3} was accepted and placed off centre.
+     - major
+     - A one-row pair places its slots so that each device holds one end of the row (A B B A B A A B), and one row needs at least 8 slots, so pair_p2x05f4 became two crossed rows. Every mirror slot has its own diffusion with dummy ends. A ratio list that cannot be centred is drawn at twice its slots, or refused when that exceeds 64. PIPLA's own lod bench measures SA and SB and holds the new rows; every pair is within 0.01 mV and every mirror output within 0.22 % at tt, ss and ff.
+     - * rows pair_offset_lod and mirror_ratio_lod of signoff/prims.toml, and fault pair_one_row_ends
+       * tests/test_lod.tcl (SA and SB against hand values, and of pair_p2x05f4 against the drawing rules) and tests/test_placement.tcl
+       * ``unbuilt:prims:lod_extraction`` (tool: no sa or sb in the extraction)
 
 Review of the changed PGA plan
 ------------------------------

@@ -84,6 +84,17 @@ proc results::corner_rows {row values labels corners digits} {
     return $rows
 }
 
+# Append to each table row the corner values of a second row of the same items
+proc results::beside {rows more labels} {
+    set joined {}
+    foreach line $rows extra $more label $labels {
+        set prefix "| [join $label " | "] |"
+        if {[string first $prefix $extra] != 0} {error "rows of '$label' do not line up"}
+        lappend joined "$line[string range $extra [string length $prefix] end]"
+    }
+    return $joined
+}
+
 proc results::number {value {digits 3}} {
     return [format %.${digits}f $value]
 }
@@ -110,6 +121,8 @@ proc results::main {argv} {
     set offset [values $csv pair_offset]
     set offset_mc [values $csv pair_offset_mc]
     set ratio [values $csv mirror_ratio]
+    set offset_lod [values $csv pair_offset_lod]
+    set ratio_lod [values $csv mirror_ratio_lod]
     set corners {tt ss ff}
     set mim_labels [labels $sets mim_array]
     set switch_labels [labels $sets switch]
@@ -155,8 +168,8 @@ proc results::main {argv} {
     }
 
     # Pair offset, and its spread over the mismatch samples
-    lappend out "" "## Pair offset" "" "Systematic input offset in mV with equal loads (limit -0.5 to 0.5), and the least and greatest offset over the mismatch samples at tt (stretch row, no limit)." ""
-    lappend out "| Cell | tt | ss | ff | least of samples | greatest of samples | samples |" "|---|---|---|---|---|---|---|"
+    lappend out "" "## Pair offset" "" "Systematic input offset in mV with equal loads (limit -0.5 to 0.5), from the signed-off pair bench and from the lod bench, which runs the same deck with the SA and SB of every finger so that the kit's length-of-diffusion stress model applies (pair_offset_lod, same limit). The last columns give the least and greatest offset over the mismatch samples at tt (stretch row, no limit)." ""
+    lappend out "| Cell | tt | ss | ff | tt with LOD | ss with LOD | ff with LOD | least of samples | greatest of samples | samples |" "|---|---|---|---|---|---|---|---|---|---|"
     set spread [dict create]
     dict for {where values} $offset_mc {
         if {![string match "tt sample *" $where]} {error "$csv: unexpected place '$where' of pair_offset_mc"}
@@ -164,22 +177,28 @@ proc results::main {argv} {
         foreach label $pair_labels value $values {dict lappend spread $label $value}
     }
     if {[llength $pair_labels] && ![dict size $spread]} {error "$csv: no pair_offset_mc values"}
-    set pair_rows [expr {[llength $pair_labels] ? [corner_rows pair_offset $offset $pair_labels $corners 3] : {}}]
+    set pair_rows {}
+    if {[llength $pair_labels]} {
+        set pair_rows [beside [corner_rows pair_offset $offset $pair_labels $corners 3] \
+            [corner_rows pair_offset_lod $offset_lod $pair_labels $corners 3] $pair_labels]
+    }
     foreach line $pair_rows label $pair_labels {
         set sorted [lsort -real [dict get $spread $label]]
         lappend out "$line [number [lindex $sorted 0] 2] | [number [lindex $sorted end] 2] | [llength $sorted] |"
     }
 
     # Mirror ratio error
-    lappend out "" "## Mirror ratio error" "" "Output over reference current divided by the drawn ratio, minus one, in percent (limit -1 to 1)." ""
-    lappend out "| Cell | Output | Ratio | tt | ss | ff |" "|---|---|---|---|---|---|"
+    lappend out "" "## Mirror ratio error" "" "Output over reference current divided by the drawn ratio, minus one, in percent (limit -1 to 1), from the signed-off mirror bench and from the lod bench (mirror_ratio_lod, same limit)." ""
+    lappend out "| Cell | Output | Ratio | tt | ss | ff | tt with LOD | ss with LOD | ff with LOD |" "|---|---|---|---|---|---|---|---|---|"
     if {[llength $mirror_labels]} {
-        lappend out {*}[corner_rows mirror_ratio $ratio $mirror_labels $corners 3]
+        lappend out {*}[beside [corner_rows mirror_ratio $ratio $mirror_labels $corners 3] \
+            [corner_rows mirror_ratio_lod $ratio_lod $mirror_labels $corners 3] $mirror_labels]
     }
 
     # Crossings, where they were run
     lappend out "" "## Crossings" ""
-    set benches {mim mim_ratio mim_array % switch switch_ron switch ohm pair pair_offset pair mV mirror mirror_ratio mirror %}
+    set benches {mim mim_ratio mim_array % switch switch_ron switch ohm pair pair_offset pair mV mirror mirror_ratio mirror %
+        lod pair_offset_lod pair mV lod mirror_ratio_lod mirror %}
     set found {}
     foreach {bench row generator unit} $benches {
         set path [file join [dict get $options -crossings] prims-crossings.sim.$bench spec values.csv]

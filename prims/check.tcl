@@ -135,7 +135,12 @@ proc check::pair {cell params} {
     if {$nf % 4 != 0} {
         fail $cell nf "$nf is not a multiple of 4, so the pair cannot be placed in common centroid"
     }
-    count $cell $params rows 1 2
+    set rows [count $cell $params rows 1 2]
+
+    # One row needs 8 slots to give each device one row end about the centre
+    if {$rows == 1 && $nf < 8} {
+        fail $cell nf "$nf slots in one row cannot give each device one row end about the centre (use rows 2, or nf 8 or more)"
+    }
 }
 
 proc check::mirror {cell params} {
@@ -155,6 +160,26 @@ proc check::mirror {cell params} {
     if {$total > 64} {
         fail $cell ratios "the ratios add up to $total slots, more than 64"
     }
+    set slots [check::mirror_slots $cell $ratios]
+    if {$slots ne $ratios} {
+        puts "check: $cell: ratios: {$ratios} cannot sit about the centre with more than one odd ratio, so it is drawn as {$slots}"
+    }
+}
+
+# Give the slots of each mirror device. Only one device can hold the centre slot,
+# so a list with two or more odd ratios is drawn at twice its slots, or refused
+# when that takes more than 64.
+proc check::mirror_slots {cell ratios} {
+    set odd [llength [lmap ratio $ratios {if {$ratio % 2 == 0} continue; set ratio}]]
+    if {$odd < 2} {
+        return $ratios
+    }
+    set doubled [lmap ratio $ratios {expr {2 * $ratio}}]
+    set total [tcl::mathop::+ {*}$doubled]
+    if {$total > 64} {
+        fail $cell ratios "{$ratios} has $odd odd ratios, which cannot all sit about the centre, and doubled to {$doubled} it takes $total slots, more than 64"
+    }
+    return $doubled
 }
 
 proc check::guard_ring {cell params} {

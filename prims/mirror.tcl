@@ -6,24 +6,32 @@ proc mirror::cell {params} {
     set type [dict get $params type]
     set w [dict get $params w]
     set l [dict get $params l]
-    set ratios [dict get $params ratios]
-    set slots [tcl::mathop::+ {*}$ratios]
-    set map [draw::centroid 1 $slots $ratios]
-    set count [llength $ratios]
+    set counts [check::mirror_slots mirror [dict get $params ratios]]
+    set order [mirror::plan $counts]
+    set count [llength $counts]
     set buses [rows::bus_y $w [expr {$count + 1}] 1]
 
-    # One row of slots, each output spread about the centre
-    set drains {}
-    set gates {}
-    for {set c 0} {$c < $slots} {incr c} {
-        lappend drains [expr {[dict get $map [list 0 $c]] + 1}]
-        lappend gates 0
-    }
+    # Slots side by side, each on its own diffusion between its own end dummies, as far apart as pair rows
+    set width [rows::width $l 1]
+    set pitch [expr {$width + [tech::r row_gap]}]
     set space [tech::r ring_space]
     set dummy_low [expr {-[tech::r polycont_diff_space] - [tech::r cont] - [tech::r cont_poly_enc]}]
     set inner [list [expr {-$space}] [expr {min([dict get $buses bottom], $dummy_low) - $space}] \
-        [expr {[rows::width $l $slots] + $space}] [expr {[dict get $buses top] + $space}]]
-    set row [rows::active $type $w $l $drains $gates 0 0 [expr {$count + 1}] 1 [lindex $inner 0] [lindex $inner 2]]
+        [expr {([llength $order] - 1) * $pitch + $width + $space}] [expr {[dict get $buses top] + $space}]]
+    set slots {}
+    set x 0
+    foreach device [join $order] {
+        lappend slots [rows::active $type $w $l [list [expr {$device + 1}]] {0} $x 0 [expr {$count + 1}] 1 \
+            [lindex $inner 0] [lindex $inner 2]]
+        set x [expr {$x + $pitch}]
+    }
+    set row [rows::join $slots]
+
+    # Widen the source bus up to the diffusion, because it carries every slot's current
+    # along the whole row. It stays under 3 um tall, clear of the wide-metal spacing rule.
+    lassign [dict get $row down0] bx0 by0 bx1
+    dict set row down0 [list $bx0 $by0 $bx1 0]
+    draw::rect m2 {*}[dict get $row down0]
 
     set pins [dict create]
     for {set k 0} {$k < $count} {incr k} {
@@ -34,6 +42,21 @@ proc mirror::cell {params} {
     set ring [rows::ring $type $inner]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins]
+}
+
+# Give the device of every slot, one slot a diffusion, so that every slot sees
+# its diffusion ends and end sources alike and only the centroids need placing
+proc mirror::plan {counts} {
+    set slots [tcl::mathop::+ {*}$counts]
+    set map [draw::centroid 1 $slots $counts]
+    set order {}
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        lappend order [dict get $map [list 0 $slot]]
+    }
+    if {![rows::centred $order]} {
+        error "mirror: ratios {$counts} cannot be placed about the centre of the row"
+    }
+    return [lmap device $order {list $device}]
 }
 
 # What the structure check may hold this cell to

@@ -101,21 +101,23 @@ proc netlist::devices_pair {params} {
     }
 }
 
+# Every slot of a mirror has its own diffusion and its own two end dummies
 proc netlist::devices_mirror {params} {
     dict with params {
         set model [dict get $::tech::device $type]
         set size [list w=$w l=$l]
+        set counts [check::mirror_slots mirror $ratios]
         set lines {}
         set ports {}
         set index 0
-        foreach ratio $ratios {
+        foreach count $counts {
             lappend ports D$index
-            for {set i 1} {$i <= 2 * $ratio} {incr i} {
+            for {set i 1} {$i <= 2 * $count} {incr i} {
                 lappend lines [device M${index}_$i [list D$index G S B] $model {*}$size]
             }
             incr index
         }
-        lappend lines {*}[end_dummies E $model $size 1]
+        lappend lines {*}[end_dummies E $model $size [tcl::mathop::+ {*}$counts]]
         return [list [list {*}$ports G S B] $lines]
     }
 }

@@ -9,7 +9,7 @@ proc pair::cell {params} {
     set nf [dict get $params nf]
     set rows [dict get $params rows]
     set cols [expr {$nf / $rows}]
-    set map [draw::centroid $rows $cols [list [expr {$nf / 2}] [expr {$nf / 2}]]]
+    set map [pair::plan $rows $cols]
     set nets {S DA DB}
     set gate_nets {GA GB}
     set width [rows::width $l $cols]
@@ -39,7 +39,7 @@ proc pair::cell {params} {
         set drains {}
         set gates {}
         for {set c 0} {$c < $cols} {incr c} {
-            set group [dict get $map [list $r $c]]
+            set group [lindex $map $r $c]
             lappend drains [expr {$group + 1}]
             lappend gates $group
         }
@@ -62,6 +62,19 @@ proc pair::cell {params} {
     set ring [rows::ring $type $inner]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins]
+}
+
+# Give the device of every slot, row by row. The second row is the first with
+# its devices swapped, so each column holds both and the rows cross.
+proc pair::plan {rows cols} {
+    set order [rows::order $cols]
+    if {$rows == 1} {
+        if {![rows::centred $order]} {
+            error "pair: $cols slots in one row cannot give each device one row end about the centre"
+        }
+        return [list $order]
+    }
+    return [list $order [lmap device $order {expr {1 - $device}}]]
 }
 
 # Run a metal3 strap at x through the metal2 buses of one net, and return the buses as extended

@@ -136,3 +136,58 @@ proc rows::promise {type dummy_rows} {
     set ring [expr {$type eq "nfet" ? "p" : "n"}]
     return [dict create matched 1 ring $ring end_dummies 1 dummy_rows $dummy_rows dummy_ring 0]
 }
+
+# Order two equal devices along a row of an even count of slots, device 0 first.
+# Slots k and slots-1-k always hold different devices, so both devices see the
+# row ends and the end sources alike. Device 0 takes the low slot of the outer
+# pairs in the pattern 1 0 0 1, whose spans cancel four pairs at a time, and the
+# six inner pairs of a row of 8n+4 slots take 1 0 1 0 0 0 (11 + 7 = 9 + 5 + 3 + 1).
+# Rows of fewer than 8 slots or of 4n+2 slots cannot be centred this way and are
+# left off centre, which the crossed second row of a pair corrects.
+proc rows::order {slots} {
+    set pairs [expr {$slots / 2}]
+    set inner [expr {$pairs % 4 == 2 && $pairs >= 6 ? 6 : $pairs % 4}]
+    set lows {}
+    for {set i 0} {$i < $pairs - $inner} {incr i} {
+        lappend lows [lindex {1 0 0 1} [expr {$i % 4}]]
+    }
+    lappend lows {*}[dict get {0 {} 1 {1} 2 {1 0} 3 {1 0 0} 6 {1 0 1 0 0 0}} $inner]
+
+    set order [lrepeat $slots 0]
+    for {set i 0} {$i < $pairs} {incr i} {
+        lset order [expr {[lindex $lows $i] ? $slots - 1 - $i : $i}] 1
+    }
+    return $order
+}
+
+# Tell whether every device of a row has its centroid on the row's centre
+proc rows::centred {order} {
+    set last [expr {[llength $order] - 1}]
+    set sums [dict create]
+    set index 0
+    foreach device $order {
+        dict incr sums $device [expr {2 * $index - $last}]
+        incr index
+    }
+    dict for {device sum} $sums {
+        if {$sum != 0} {return 0}
+    }
+    return 1
+}
+
+# Join the metal2 buses of rows drawn side by side, one bus a net
+proc rows::join {rows} {
+    set joined [dict create]
+    foreach row $rows {
+        dict for {net box} $row {
+            if {[dict exists $joined $net]} {
+                set box [draw::union [dict get $joined $net] $box]
+            }
+            dict set joined $net $box
+        }
+    }
+    dict for {net box} $joined {
+        draw::rect m2 {*}$box
+    }
+    return $joined
+}

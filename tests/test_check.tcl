@@ -93,7 +93,7 @@ test "the kit nokit is refused" {check::kit $::root nokit} \
 # Pair and mirror
 set pair {generator pair type nfet w 1.0 l 0.35 nf 8 rows 2}
 set mirror {generator mirror type nfet w 1.0 l 0.5 ratios {1 2 4 8}}
-test "a pair of 4 fingers is accepted" {check::params pair_t [dict replace $pair nf 4 rows 1]}
+test "a pair of 4 fingers in two rows is accepted" {check::params pair_t [dict replace $pair nf 4 rows 2]}
 test "a pair of 6 fingers is refused" {check::params pair_t [dict replace $pair nf 6]} \
     -error "pair_t: nf: 6 is not a multiple of 4*"
 test "a pair of 3 rows is refused" {check::params pair_t [dict replace $pair rows 3]} \

@@ -41,10 +41,13 @@ test "a pair of 8 fingers in 2 rows has 16 fingers, 4 end dummies and 2 dummy ro
         [llength [lsearch -all $devices "XR* B B B B *"]]
 } -result {16 4 20}
 test "a mirror has a drain port an output, then G S B" {lindex [schematic mirror_t1] 1} -result {D0 D1 D2 G S B}
-test "a mirror of 2:1:3 has 4, 2 and 6 fingers" {
+test "a mirror of 2:1:3, two odd ratios, is drawn at 8, 4 and 12 fingers" {
     set devices [lindex [schematic mirror_t1] 2]
     lmap drain {D0 D1 D2} {llength [lsearch -all $devices "XM* $drain G S B *"]}
-} -result {4 2 6}
+} -result {8 4 12}
+test "a mirror of 12 slots has 24 end dummies, two a slot" {
+    llength [lsearch -all [lindex [schematic mirror_t1] 2] "XE* S B B B *"]
+} -result 24
 
 # Failures
 test "the netlister refuses the kit nokit" {

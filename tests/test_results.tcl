@@ -42,10 +42,10 @@ test "the switch row keeps tt, ss and ff apart" {
 } -result {| switch_r | 1000 | 2000 | 500 |}
 test "the pair rows take the least and greatest sample whichever comes first" {
     lrange [lsearch -inline -all -glob [table_lines [file join $cases report]] "| pair_* |*"] end-1 end
-} -result {{| pair_r | 0.100 | 0.200 | 0.300 | -0.30 | 0.90 | 2 |} {| pair_s | -0.100 | -0.200 | -0.300 | -0.30 | 0.90 | 2 |}}
+} -result {{| pair_r | 0.100 | 0.200 | 0.300 | 0.010 | 0.020 | 0.030 | -0.30 | 0.90 | 2 |} {| pair_s | -0.100 | -0.200 | -0.300 | -0.020 | -0.040 | -0.060 | -0.30 | 0.90 | 2 |}}
 test "each mirror output keeps its own ratio and values" {
     lrange [lsearch -inline -all -glob [table_lines [file join $cases report]] "| mirror_r |*"] end-1 end
-} -result {{| mirror_r | D1 | 2:1 | 0.100 | 0.200 | 0.300 |} {| mirror_r | D2 | 4:1 | -0.200 | -0.400 | -0.600 |}}
+} -result {{| mirror_r | D1 | 2:1 | 0.100 | 0.200 | 0.300 | 0.050 | 0.100 | 0.150 |} {| mirror_r | D2 | 4:1 | -0.200 | -0.400 | -0.600 | -0.070 | -0.140 | -0.210 |}}
 test "a missing report fails" {table_lines [file join $::scratch no_report]} -error "*cannot read*report.json*"
 test "a garbled values line fails" {
     table_lines [spoilt_report garbled spec/values.csv "row,where,value,unit,netlist\nmim_ratio,tt,zero,%,layout\n"]
@@ -62,3 +62,10 @@ test "a value too few fails" {
 test "a report without figures fails" {
     table_lines [spoilt_report no_figures report.json {{"verdict": "OPEN", "checks": {}}}]
 } -error "*no figures*"
+
+test "a missing LOD value of one mirror output fails" {
+    set handle [open [file join $cases report spec values.csv]]
+    set text [read $handle]
+    close $handle
+    table_lines [spoilt_report lod_short spec/values.csv [string map {"mirror_ratio_lod,ff,-0.21,%,layout\n" ""} $text]]
+} -error "*mirror_ratio_lod at ff: 1 values for 2 items*"

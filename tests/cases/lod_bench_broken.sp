@@ -1,0 +1,14 @@
+* lod test bench that reads a vector no source gives
+Vg g 0 0.8
+Vs0 n0 0 0
+Vs2 n2 0 0
+Vd1 n1 0 {vdd}
+Vd3 n3 0 {vdd}
+Xrow n0 n1 n2 n3 g g g 0 lod_row
+
+.control
+op
+let first = abs(i(vnothing)) * 1e6
+echo "current_ua = $&first"
+.endc
+.end

@@ -48,7 +48,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | pga | PGA schematic generator (pga/netlist.tcl with pga/schematic.tcl), the xschem schematics and symbols it writes into pga/xschem, and the netlists that xschem writes from them into pga/spice |
-| benches | Bench decks, written by benches/write.tcl, and the PGA's loop bench (benches/loop.sch, written by pga/netlist.tcl, netlisted by xschem into benches/loop.sp) |
+| benches | Bench decks, written by benches/write.tcl, the length-of-diffusion bench of the pairs and mirrors (benches/lod.py), and the PGA's loop bench (benches/loop.sch, written by pga/netlist.tcl, netlisted by xschem into benches/loop.sp) |
 | rules | PIPLA's own structure check of rings and dummies |
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |

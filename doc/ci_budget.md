@@ -21,7 +21,7 @@ An earlier pair of runs on commit 1eeab7e, before the pair and mirror generators
 
 The crossings of signoff/crossings/prims.toml are run outside CI with `signoff sim`, so they are not part of this budget.
 
-The faults check of signoff/prims.toml now holds eight planted faults. `signoff run signoff/prims.toml --only faults -j 2` took 82 s for them on 2026-12-24, on the working tree that became the commit adding this sentence.
+The faults check of signoff/prims.toml now holds nine planted faults, and its spec check runs the lod bench at tt, ss and ff beside the others. The whole `signoff run signoff/prims.toml` took 63 s on 8 cores on 2026-12-24 (spec check 10 s, faults 52 s), on the working tree that became the commit adding the lod bench.
 
 ## PGA on the schematic
 

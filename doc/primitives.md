@@ -118,7 +118,7 @@ mim_array_pga has the group sizes of one side of the PGA's sampling array, and m
 
 pair draws a differential pair of two matched devices, A and B, in common centroid. Each active row is a run of slots, and each slot holds two fingers round a shared drain with a source on either side. Neighbouring slots share a source. nf counts the fingers of each device, and the pair therefore has nf slots, half of them for each device, spread evenly over its active rows.
 
-The slots are placed by the same site pairing as mim_array (draw::centroid), with A and B as two groups of equal size. A one-row pair of four slots is placed as B A A B, with A in the centre slots and B at both ends. In a pair of two rows the rows are crossed, and the lower row reads A A B B while the upper one reads B B A A.
+The slots are placed so that both devices keep a common centroid and see the ends of every row alike, because the kit's length-of-diffusion stress model changes a finger's current with its distance to the ends of its diffusion. In one row, the k-th slot from the left and the k-th slot from the right always hold different devices, so each device holds one end of the row and one of its end source regions. Such a row is centred only with 8, 12, 16 or more slots, so the generator refuses one row of fewer than 8. Eight slots read A B B A B A A B. In a pair of two rows the lower row takes the same pattern and the upper row swaps the devices, so every column holds both. A two-row pair of four slots reads A B over B A.
 
 Every active row has a dummy gate at each end. The dummy gate and the source and drain region outside it are tied on local interconnect to the ring. The gates of each device are contacted above the diffusion and joined on a metal2 bus above the row (GA and GB). The sources and drains run down on metal1 to three metal2 buses below the row (S, DA and DB). A dummy row lies below the active rows and another above them, and every gate and every region of a dummy row is tied to the ring. With two rows, each of the five nets is joined across the rows by a metal3 strap to the right of the rows.
 
@@ -129,7 +129,7 @@ A guard ring surrounds the whole pair and is its body contact. It is p+ tap for 
 | type | Device, nfet_01v8_lvt or pfet_01v8_lvt | | nfet or pfet |
 | w | Width of each finger | um | 0.42 or more |
 | l | Gate length | um | 0.35 or more |
-| nf | Fingers of each device | | 4 to 64, a multiple of 4 |
+| nf | Fingers of each device | | 4 to 64, a multiple of 4, and at least 8 in one row |
 | rows | Active rows | | 1 or 2 |
 
 | Port | Layer | Description |
@@ -146,16 +146,17 @@ The pins of a two-row pair are labelled on the buses of the lower active row.
 | Cell | type | w | l | nf | rows |
 |---|---|---|---|---|---|
 | pair_n2x05f8 | nfet | 2.0 | 0.5 | 8 | 2 |
-| pair_p2x05f4 | pfet | 2.0 | 0.5 | 4 | 1 |
+| pair_p2x05f4 | pfet | 2.0 | 0.5 | 4 | 2 |
 | pair_n1x035f8 | nfet | 1.0 | 0.35 | 8 | 1 |
+| pair_n2x07f4 | nfet | 2.0 | 0.7 | 4 | 2 |
 
 ## mirror
 
-mirror draws a ratioed current mirror in one active row, built from the same slots of two fingers as pair. The first entry of ratios is the number of slots of the reference (D0), and each further entry is the number of slots of one output (D1, D2 and so on). An output of 4 slots beside a reference of 1 therefore carries four times the reference current.
+mirror draws a ratioed current mirror in one row of the same slots of two fingers as pair. Each slot sits on its own diffusion with a dummy gate at both ends, so every slot sees the same stress from the ends of its diffusion and the same end source regions. The first entry of ratios is the number of slots of the reference (D0), and each further entry is the number of slots of one output (D1, D2 and so on). An output of 4 slots beside a reference of 1 therefore carries four times the reference current.
 
-The slots are placed by draw::centroid on one row, which spreads each output about the centre of the row. When the slot count is odd, the centre slot goes to the first group of odd size, which is the reference in every set below. mirror_n1x05r14, for example, is placed as D1 D1 D0 D1 D1.
+The slots are placed by draw::centroid on one row, which spreads each output about the centre of the row, and the generator refuses a placement whose centroids differ. When the slot count is odd, the centre slot goes to the one group of odd size, which is the reference in every set below. mirror_n1x05r14, for example, is placed as D1 D1 D0 D1 D1. A list with two or more odd entries cannot be placed about the centre, so the generator draws it at twice its slots and says so (the list {1 3} is drawn as {2 6}). A list that then needs more than 64 slots is refused with a message that names it.
 
-The ends of the row, the ring and the wiring follow pair. All gates are joined on one metal2 bus above the row (G). The sources and the drains of the reference and of each output run down to metal2 buses below the row. The mirror has no dummy rows.
+The ring and the wiring follow pair, except that the source bus on metal2 is widened up to the diffusion edge to lower its resistance along the longer row. All gates are joined on one metal2 bus above the row (G). The sources and the drains of the reference and of each output run down to metal2 buses below the row. The mirror has no dummy rows.
 
 The cell does not tie D0 to G. You or the bench must make that connection.
 
@@ -231,7 +232,9 @@ benches/pair.sp measures the systematic input offset of each pair with equal loa
 
 benches/mirror.sp measures the current ratio of each mirror output. A current source drives 10 uA per slot of the reference into D0, which the bench ties to G. Every output drain is held at V(D0) by a voltage-controlled source, so the reference and the outputs see the same drain voltage. An operating point gives the current Iout of each output, and the bench prints ratio_error_pct = (Iout / (Iref x ratio) - 1) x 100, where ratio is the output's slots over the reference's. Sign-off holds it to the specification's mirror_ratio row.
 
-The pair and mirror cells are extracted with wire resistance (parasitics = "rc" in their [[cell]] entries of signoff/prims.toml), because wire resistance sets their systematic offset and ratio error.
+The pair and mirror cells are extracted with wire resistance (parasitics = "rc" in their [[cell]] entries of signoff/prims.toml).
+
+The netlists that sign-off extracts carry no sa or sb, so the kit's length-of-diffusion stress model does not run in the benches above. benches/lod.py stands in, as the `lod` command bench of signoff/prims.toml at every corner. It measures SA and SB of every gate from the GDS, over the whole diffusion strip that the gate sits in, writes them onto the matching fingers of the extracted netlist, and runs benches/pair.sp and benches/mirror.sp again on that netlist. It prints offset_mv and ratio_error_pct, which PIPLA's own rows pair_offset_lod and mirror_ratio_lod hold to the limits of pair_offset and mirror_ratio. Fingers are matched to gates within a group that shares type, size, gate net and source and drain nets, from left to right, and a finger or gate that it cannot match fails the run. You can print the measured values of any layout with `$PYTHON_EXE benches/lod.py measure build/gds/CELL.gds`. signoff/pending keeps the missing sa and sb of the extraction as a 'tool:' row.
 
 ## Structure check
 
@@ -285,4 +288,4 @@ The faults in tests/faults are planted to show that the check reports what it sh
 
 The results (area and wiring capacitance of each set, ratio error, on-resistance and pair offset at tt, ss and ff, and the spread of the pair offset over the mismatch samples) are in doc/primitives_results.md, which doc/results.tcl writes from the report of a named signoff run, and the results at the four crossings are listed there too.
 
-The one-row pairs show a small systematic offset, and the two-row pair almost none. In a row of slots the source regions at both ends carry the current of one finger, while every inner source region carries two. The fingers at the row ends therefore see less source drop than the others. A one-row pair has B in both end slots. B's end fingers therefore see less source drop than A's fingers, and B carries slightly more current at zero input. In the crossed two-row pair each device holds one end of each row, so the effect cancels.
+Before the row ends were balanced, a one-row pair held one device at both ends of its row. With SA and SB applied, that placement gave pair_p2x05f4 (then one row of four slots) an offset of -3.06 mV and pair_n1x035f8 -1.04 mV at tt, and mirror_p2x05r12 a ratio error of +2.00 % (lod bench on the placement of commit e859977, 2026-12-24). The balanced placement brings every pair within 0.01 mV and every mirror output within 0.22 % at every corner, with and without stress. The planted fault pair_one_row_ends.patch puts the old one-row placement back, and sign-off expects it to fail pair_offset_lod.
