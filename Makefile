@@ -17,7 +17,7 @@ PICTURED := mos_n1x035f4 guard_ring_n1 switch_n1p2 mim_array_q4 pair_n2x05f8 mir
 PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
 PGA_CELLS := pga pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga_inv pga_nand2 pga_nor2
-PGA_PRIMITIVES := switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 \
+PGA_PRIMITIVES := mirror_p1x1r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 \
 	switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4
 PGA := $(PGA_CELLS:%=pga/spice/%.spice) benches/loop.sp
 PGA_SCH := $(PGA_CELLS:%=pga/xschem/%.sch) $(PGA_CELLS:%=pga/xschem/%.sym) $(PGA_PRIMITIVES:%=pga/xschem/%.sym) \
@@ -37,7 +37,7 @@ SIGNOFF = status=0; \
 	exit $$status
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md $(PGA) $(PGA_SCH)
+all: $(GDS) $(SPICE) $(BENCHES) $(PICTURES) doc/devices.md doc/hand_analysis.md analysis/bias_range.txt $(PGA) $(PGA_SCH)
 
 # Layouts, one Magic run a cell
 build/gds/%.gds: $(SETS) $(GENERATORS)
@@ -63,8 +63,8 @@ $(PGA) $(PGA_SCH) &: pga/netlist.tcl pga/schematic.tcl $(PGA_PRIMITIVES:%=prims/
 analysis/devices.txt doc/devices.md &: analysis/devices.tcl
 	@PDK_ROOT=$(PDK_ROOT) tclsh analysis/devices.tcl
 
-# Hand analysis of the PGA schedule on those figures
-doc/hand_analysis.md: analysis/hand.tcl analysis/pga.params analysis/devices.txt analysis/devices.tcl
+# Hand analysis of the PGA schedule on those figures, with the bias range that benches/bias_range.tcl reads
+doc/hand_analysis.md analysis/bias_range.txt &: analysis/hand.tcl analysis/pga.params analysis/devices.txt analysis/devices.tcl
 	@mkdir -p build/logs
 	@tclsh analysis/hand.tcl >build/logs/hand.log 2>&1 || { tail -5 build/logs/hand.log; exit 1; }
 	@grep '^hand: ' build/logs/hand.log | grep -v '^hand: code\|^hand: fault\|^hand: bias' || true
@@ -78,7 +78,7 @@ test: all
 	@tclsh tests/run.tcl
 	@$(STRUCTURE)
 	@$(SIGNOFF)
-	@tclsh tests/run.tcl tests/loop_vs_hand.tcl
+	@tclsh tests/run.tcl tests/loop_vs_hand.tcl tests/bias_vs_hand.tcl
 
 # Rings and dummies of every matched cell
 structure: $(GDS)

@@ -29,6 +29,29 @@ namespace eval hand {
         phase_margin_deg 60 linear_settle_ns 30 slew_ns 8 settle_ns 40 \
         crossover_mhz 40 crossover_tt_mhz 50 pole_ratio 2 open_loop_db 76 \
         noise_mvrms 3 supply_ma 1 second_gm_id 10 headroom_v 0.1]
+
+    # Limits of the specification itself
+    variable specification [dict create \
+        phase_margin_deg 55 settle_ns 40 noise_mvrms 4 supply_ma 1.5 gain_error_db 0.2 open_loop_db 76]
+
+    # Checks of the bias current range: label, key, scale, min or max, limit and codes of each
+    variable limit_sets [dict create \
+        budget [dict create headroom_v [dict get $budget headroom_v] checks [list \
+            [list "phase margin" margin 1 min [dict get $budget phase_margin_deg] $codes] \
+            [list "linear settling" linear_time 1e9 max [dict get $budget linear_settle_ns] $codes] \
+            [list "slewing" slew_time 1e9 max [dict get $budget slew_ns] $codes] \
+            [list "crossover" beta_omega1 [expr {1e-6 / (2 * acos(-1))}] min [dict get $budget crossover_mhz] $codes] \
+            [list "pole ratio" pole_ratio 1 min [dict get $budget pole_ratio] $codes] \
+            [list "open-loop gain" a0_db 1 min [dict get $budget open_loop_db] $codes] \
+            [list "supply current" supply 1e3 max [dict get $budget supply_ma] 5]]] \
+        specification [dict create headroom_v "" checks [list \
+            [list "phase margin" margin 1 min [dict get $specification phase_margin_deg] $codes] \
+            [list "slewing and settling" settle_time 1e9 max [dict get $specification settle_ns] $codes] \
+            [list "gain error" gain_error_db 1 min [expr {-[dict get $specification gain_error_db]}] $codes] \
+            [list "gain error" gain_error_db 1 max [dict get $specification gain_error_db] $codes] \
+            [list "open-loop gain" a0_db 1 min [dict get $specification open_loop_db] $codes] \
+            [list "output noise" total_noise 1e3 max [dict get $specification noise_mvrms] 5] \
+            [list "supply current" supply 1e3 max [dict get $specification supply_ma] 5]]]]
 }
 
 # Read the parameter file into a dictionary, failing on any key that is missing, unknown, repeated or malformed
@@ -742,54 +765,83 @@ proc hand::analyse {data params} {
     }
     set headroom [dict create]
     set ranges [dict create]
+    set specification_ranges [dict create]
     foreach corner $corners {
         foreach type {nmos pmos} {
             dict set headroom $corner $type [hand::headroom $data $params $corner $type]
         }
         puts "hand: bias current range at $corner"
         dict set ranges $corner [hand::current_range $data $params $corner]
+        puts "hand: bias current range of the specification at $corner"
+        dict set specification_ranges $corner [hand::current_range $data $params $corner specification]
     }
-    return [dict create results $results faults $faults headroom $headroom ranges $ranges]
+    return [dict create results $results faults $faults headroom $headroom ranges $ranges specification_ranges $specification_ranges]
 }
 
-# First budget that one corner misses at every code with every bias current scaled, or "" when all hold
-proc hand::corner_miss {data params corner scale} {
-    variable budget
+# First limit of a set that one corner misses at every code with every bias current scaled, or "" when all hold
+proc hand::corner_miss {data params corner scale {set budget}} {
+    variable limit_sets
+    if {![dict exists $limit_sets $set]} {
+        error "range: no limit set '$set'"
+    }
+    set limits [dict get $limit_sets $set]
     foreach key {unit_tail_current second_current bias_current} {
         dict set params $key [expr {[dict get $params $key] * $scale}]
     }
-    if {[catch {
-        set headroom [dict get [hand::headroom $data $params $corner [dict get $params input_type]] margin]
-        set entries [lmap code {0 1 2 3 4 5} {hand::evaluate $data $params $corner $code "" 1}]
-    } message]} {
-        return "no analysis ($message)"
-    }
-    if {$headroom < [dict get $budget headroom_v]} {
-        return headroom
-    }
-    foreach entry $entries {
-        set code [dict get $entry code]
-        foreach {label value limit mode} [list \
-            "phase margin" [dict get $entry margin] [dict get $budget phase_margin_deg] min \
-            "linear settling" [expr {[dict get $entry linear_time] * 1e9}] [dict get $budget linear_settle_ns] max \
-            "slewing" [expr {[dict get $entry slew_time] * 1e9}] [dict get $budget slew_ns] max \
-            "crossover" [expr {[dict get $entry beta_omega1] / (2 * acos(-1)) * 1e-6}] [dict get $budget crossover_mhz] min \
-            "pole ratio" [dict get $entry pole_ratio] [dict get $budget pole_ratio] min \
-            "open-loop gain" [dict get $entry a0_db] [dict get $budget open_loop_db] min] {
-            if {($mode eq "min" && $value < $limit) || ($mode eq "max" && $value > $limit)} {
-                return "$label at code $code"
-            }
+
+    # Find the codes whose noise a limit covers
+    set noisy {}
+    foreach check [dict get $limits checks] {
+        lassign $check label key
+        if {[string match *noise $key]} {
+            lappend noisy {*}[lindex $check 5]
         }
-        if {$code == 5 && [dict get $entry supply] * 1e3 > [dict get $budget supply_ma]} {
-            return "supply current at code 5"
+    }
+    if {[dict get $limits headroom_v] ne ""} {
+        if {[catch {hand::headroom $data $params $corner [dict get $params input_type]} headroom]} {
+            return "no analysis ($headroom)"
+        }
+        if {[dict get $headroom margin] < [dict get $limits headroom_v]} {
+            return headroom
+        }
+    }
+
+    # Stop at the first code that misses
+    foreach code {0 1 2 3 4 5} {
+        if {[catch {hand::evaluate $data $params $corner $code "" [expr {$code ni $noisy}]} entry]} {
+            return "no analysis ($entry)"
+        }
+        set miss [hand::first_miss [list $entry] [dict get $limits checks]]
+        if {$miss ne ""} {
+            return $miss
         }
     }
     return ""
 }
 
-# Least and greatest common scale of the bias currents at which a corner meets every budget but noise
-proc hand::current_range {data params corner} {
-    set miss [hand::corner_miss $data $params $corner 1.0]
+# First check that a list of evaluated codes misses, as "LABEL at code N", or ""
+proc hand::first_miss {entries checks} {
+    foreach entry $entries {
+        set code [dict get $entry code]
+        foreach check $checks {
+            lassign $check label key scale mode limit codes
+            if {$code ni $codes} continue
+            set value [dict get $entry $key]
+            if {![string is double -strict $value] || $value != $value} {
+                return "$label at code $code (no number: $value)"
+            }
+            set value [expr {$value * $scale}]
+            if {($mode eq "min" && $value < $limit) || ($mode eq "max" && $value > $limit)} {
+                return "$label at code $code"
+            }
+        }
+    }
+    return ""
+}
+
+# Least and greatest common scale of the bias currents, from 0.4 to 2.5, at which a corner meets every limit of a set
+proc hand::current_range {data params corner {set budget}} {
+    set miss [hand::corner_miss $data $params $corner 1.0 $set]
     if {$miss ne ""} {
         return [list "" "" $miss $miss]
     }
@@ -797,14 +849,14 @@ proc hand::current_range {data params corner} {
     foreach far {0.4 2.5} {
         set inside 1.0
         set outside $far
-        set reason [hand::corner_miss $data $params $corner $far]
+        set reason [hand::corner_miss $data $params $corner $far $set]
         if {$reason eq ""} {
-            lappend bounds [list $far "none up to $far"]
+            lappend bounds [list $far "none [expr {$far < 1 ? "down" : "up"}] to $far"]
             continue
         }
         for {set step 0} {$step < 7} {incr step} {
             set middle [expr {sqrt($inside * $outside)}]
-            set miss [hand::corner_miss $data $params $corner $middle]
+            set miss [hand::corner_miss $data $params $corner $middle $set]
             if {$miss eq ""} {
                 set inside $middle
             } else {
@@ -816,6 +868,15 @@ proc hand::current_range {data params corner} {
     }
     lassign $bounds low high
     return [list [lindex $low 0] [lindex $high 0] [lindex $low 1] [lindex $high 1]]
+}
+
+# Range ends rounded inward to 0.001, or "none"
+proc hand::range_ends {range} {
+    lassign $range low high
+    if {$low eq ""} {
+        return {none none}
+    }
+    return [list [format %.3f [expr {ceil($low * 1000) / 1000.0}]] [format %.3f [expr {floor($high * 1000) / 1000.0}]]]
 }
 
 # Pairs of {value "code N at CORNER"} for one quantity over chosen codes
@@ -980,11 +1041,25 @@ proc hand::report {analysis params} {
     lappend lines ""
 
     lappend lines "## Bias current range" ""
-    lappend lines "Every bias current (the first-stage tails, the second stage and the bias branches) is scaled together, as a reference that leaves its nominal value would scale them. The range is the least and greatest scale, found to about 5%, at which the corner still meets every budget above at every code except noise, which depends little on the current. The bias generator must hold its trim-8 current inside this range at every corner." ""
+    set budget_count [llength [lmap range [dict values [dict get $analysis ranges]] {expr {[lindex $range 0] eq "" ? [continue] : 1}}]]
+    set specification_count [llength [lmap range [dict values [dict get $analysis specification_ranges]] {expr {[lindex $range 0] eq "" ? [continue] : 1}}]]
+    set corner_count [dict size [dict get $analysis ranges]]
+    lappend lines "Every bias current (the first-stage tails, the second stage and the bias branches) is scaled together, as a reference that leaves its nominal value would scale them. Each range is the least and greatest scale, searched from 0.4 to 2.5 and found to within 1%, at which the corner still meets a set of limits at every code. A corner that misses a limit at its nominal current has no range." ""
+    lappend lines "The budget range (first table) holds the corner to every budget above except noise, which depends little on the current. [expr {$budget_count == 0 ? "The budget range does not exist at any corner, because every corner misses a budget at its nominal current." : "The budget range exists at $budget_count of $corner_count corners."}]" ""
     lappend lines "| Corner | Least scale | Missed below it | Greatest scale | Missed above it |" "|---|---|---|---|---|"
     dict for {corner range} [dict get $analysis ranges] {
         lassign $range low high below above
         lappend lines "| $corner | [expr {$low eq "" ? "none" : [format %.2f $low]}] | $below | [expr {$high eq "" ? "none" : [format %.2f $high]}] | $above |"
+    }
+    lappend lines ""
+    variable specification
+    set own $specification
+    lappend lines "The specification range (second table) holds the corner only to the specification's own limits: a phase margin with the zero and switch of at least [dict get $own phase_margin_deg] degrees, slewing and settling within [dict get $own settle_ns] ns, a static gain error of at most [dict get $own gain_error_db] dB either way and an open-loop DC gain of at least [dict get $own open_loop_db] dB at every code, and at code 5 an output noise of at most [dict get $own noise_mvrms] mVrms and a supply current of at most [dict get $own supply_ma] mA. [expr {$specification_count == $corner_count ? "It exists at every corner." : "It exists at $specification_count of $corner_count corners. At a corner marked none the model already misses a limit at the nominal current, so the sign-off bench fails there whatever the current."}] The ends are rounded inward to 0.001. You must hold the bias generator's trim-8 current inside this range at every corner. analysis/bias_range.txt holds the same ends for the sign-off bench (benches/bias_range.tcl)." ""
+    lappend lines "| Corner | Least scale | Missed below it | Greatest scale | Missed above it |" "|---|---|---|---|---|"
+    dict for {corner range} [dict get $analysis specification_ranges] {
+        lassign $range low high below above
+        lassign [hand::range_ends $range] least greatest
+        lappend lines "| $corner | $least | $below | $greatest | $above |"
     }
     lappend lines ""
 
@@ -1048,11 +1123,21 @@ proc hand::report {analysis params} {
     return [join $lines \n]
 }
 
-# Read the inputs, analyse and write the report
+# Specification range of every corner for the sign-off bench, one line a corner
+proc hand::range_text {analysis} {
+    set lines [list "# Generated by analysis/hand.tcl (make doc/hand_analysis.md): least and greatest bias-current scale of each corner, do not edit"]
+    dict for {corner range} [dict get $analysis specification_ranges] {
+        lappend lines "$corner [join [hand::range_ends $range]]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Read the inputs, analyse and write the report and the range
 proc hand::main {arguments} {
     variable root
     set options [dict create -params [file join $root analysis pga.params] \
-        -devices [file join $root analysis devices.txt] -out [file join $root doc hand_analysis.md]]
+        -devices [file join $root analysis devices.txt] -out [file join $root doc hand_analysis.md] \
+        -range [file join $root analysis bias_range.txt]]
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "hand: unknown option $name"
@@ -1062,13 +1147,14 @@ proc hand::main {arguments} {
     set params [hand::read_params [dict get $options -params]]
     set data [hand::read_devices [dict get $options -devices]]
     set analysis [hand::analyse $data $params]
-    set text [hand::report $analysis $params]
-    set out [dict get $options -out]
-    set handle [open $out.partial w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $out.partial $out
-    puts "hand: wrote $out"
+    foreach {option text} [list -out [hand::report $analysis $params] -range [hand::range_text $analysis]] {
+        set out [dict get $options $option]
+        set handle [open $out.partial w]
+        puts -nonewline $handle $text
+        close $handle
+        file rename -force $out.partial $out
+        puts "hand: wrote $out"
+    }
     set unmet [lmap row [hand::budgets $analysis $params] {expr {[lindex $row 4] ? [continue] : [lindex $row 0]}}]
     foreach label $unmet {
         puts "hand: budget not met: $label"

@@ -21,16 +21,16 @@ namespace eval pga {
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6
             CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 GMF GMFB VDD VSS} \
-        pga_bias {VBN PD GMF GMFB VBNC VBPC VICM VLOAD VREP VBP2 VDD VSS} \
+        pga_bias {PD TRIM0 TRIM1 TRIM2 TRIM3 GMF GMFB VBN VBNC VBPC VICM VLOAD VREP VBP2 VDDM VDD VSS} \
         pga_core {SP SN OUTP OUTN V1P V1N CMFB1 CMFB2 VLOAD VBNC VBPC VCM PH1 PH1B
-            EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6 CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 VDD VSS} \
+            EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6 CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 PD VDD VSS} \
         pga_cmfb1 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
         pga_cmfb2 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
         pga_network {INP INN SP SN OUTP OUTN VCM VICM PH1 PH1B PH1E PH1EB
             PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5 VDD VSS} \
         pga {VDD VSS INP INN OUTP OUTN VCM CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3
-            GAIN_SEL GAIN0 GAIN1 GAIN2 IBIAS}]
+            GAIN_SEL GAIN0 GAIN1 GAIN2}]
 }
 
 source [file join $pga::root pga schematic.tcl]
@@ -189,39 +189,64 @@ proc pga::logic {} {
     return [subckt pga_logic $lines]
 }
 
-# Bias stand-in, fed at VBN by the IBIAS pin until the reference exists
+# Bias generator: a self-biased reference, its 4-bit trim into the master diode, and the mirrors
 proc pga::bias {} {
     set lines {}
-
-    # Master diode, one NMOS unit of 4 um at 9.5 uA, turned off by PD
-    lappend lines [fet NB n VBN VBN VSS VSS 4 1.0]
-    lappend lines [fet NPD n VBN PD VSS VSS 1.0 0.35]
     lappend lines [gate pga_inv PDI PD PDB]
-    lappend lines [fet PPD p VBP1 PDB VDD VDD 1.0 0.35]
 
-    # First-stage load replica, which is also the PMOS master of 11 um units
-    lappend lines {*}[fingers NS1 2 n VBP1 VBN VSS VSS 4 1.0]
-    lappend lines {*}[fingers PM 2 p VBP1 VBP1 VDD VDD 11 1.0]
+    # Reference: a weakly inverted pair of 1:8 over a triode nfet whose gate is a strongly inverted diode
+    lappend lines {*}[fingers RPA 8 p RA RG VDD VDD 1 1]
+    lappend lines {*}[fingers RPB 8 p RG RG VDD VDD 1 1]
+    lappend lines {*}[fingers RPC 8 p RD RG VDD VDD 1 1]
+    lappend lines [fet RNA n RA RA VSS VSS 4 1]
+    lappend lines {*}[fingers RNB 8 n RG RA RX VSS 4 1]
+    lappend lines [fet RNR n RX RD VSS VSS 0.91 4]
+    lappend lines [fet RND n RD RD VSS VSS 0.5 4]
+
+    # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off
+    lappend lines [fet SP p SY PD VDD VDD 0.42 20]
+    lappend lines [fet SN n SY RA VSS VSS 3 1]
+    lappend lines [fet SYP p SY PDB VDD VDD 0.42 0.35]
+    lappend lines [gate pga_inv SI1 SY SYB]
+    lappend lines [gate pga_inv SI2 SYB SZ]
+    lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
+    lappend lines [fet SS n RG PDB SU VSS 0.42 0.35]
+
+    # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
+    lappend lines [fet RPD p RG PDB VDD VDD 0.42 2]
+    lappend lines [fet RNPA n RA PD VSS VSS 0.42 2]
+    lappend lines [fet RNPD n RD PD VSS VSS 0.42 2]
+
+    # Trim: 16 fixed units and binary units 1, 2, 4 and 8 of the reference's pfet, into the master diode; VDDM, tied to VDD in the top cell, lets a bench measure the master current
+    lappend lines "XTRIM VBN T0 T1 T2 T3 RG VDDM VDD mirror_p1x1r161248"
+    foreach bit {0 1 2 3} {
+        lappend lines [gate pga_inv TI$bit TRIM$bit TRIMB$bit]
+        lappend lines [fet TS$bit p VBN TRIMB$bit T$bit VDD 1.0 0.35]
+    }
+
+    # Master diode and the NMOS mirror: first-stage load replica, half-unit replica, PMOS cascode diode
+    lappend lines "XNM VBN VBP1 HS VBPC VBN VSS VSS mirror_n2x1r1222"
+    lappend lines [fet NPD n VBN PD VSS VSS 0.42 2]
+
+    # PMOS master of 11 um units, with the summing-node bias and the NMOS cascode gate
+    lappend lines "XPM VBP1 VICM VBNC VBP1 VDD VDD mirror_p55x1r221"
+    lappend lines [fet PPD p VBP1 PDB VDD VDD 0.42 2]
 
     # Half-unit replica whose load gate rests where the first-stage loads carry the nominal tail current
-    lappend lines {*}[fingers HT 2 n HS VBN VSS VSS 4 1.0]
     lappend lines {*}[fingers HI 4 n HA VICM HS VSS 2 0.7]
     lappend lines [fet HC n VLOAD VBNC HA VSS 5 0.5]
     lappend lines [fet HPC p VLOAD VBPC HP VDD 22 1.0]
     lappend lines {*}[fingers HL 2 p HP VLOAD VDD VDD 11 1.0]
 
     # Summing-node bias: input device Vgs plus room for the tail
-    lappend lines {*}[fingers PI 2 p VICM VBP1 VDD VDD 11 1.0]
     lappend lines [fet NI n VICM VICM VSS VSS 1.0 1.0]
 
     # NMOS cascode gate from two stacked diodes
-    lappend lines [fet PC p VBNC VBP1 VDD VDD 11 1.0]
     lappend lines [fet NC1 n VBNC VBNC NCX VSS 8 0.5]
     lappend lines [fet NC2 n NCX NCX VSS VSS 8 0.35]
 
-    # PMOS cascode gate from a strongly inverted diode
-    lappend lines [fet NS2 n VBPC VBN VSS VSS 4 1.0]
-    lappend lines [fet PC2 p VBPC VBPC VDD VDD 1.0 1.0]
+    # PMOS cascode gate from a strongly inverted diode at twice the unit current
+    lappend lines {*}[fingers PC2 2 p VBPC VBPC VDD VDD 1.0 1.0]
 
     # Second-stage gate replica: one of its 15 fingers at 9.5 uA, or 19 uA for full gm2
     lappend lines [fet PR1 p VREP VBP1 VDD VDD 11 1.0]
@@ -232,6 +257,14 @@ proc pga::bias {} {
     # Second-stage load replica: one finger of each device, its nfet at the replica gate
     lappend lines [fet NR2 n VBP2 VREP VSS VSS 1.33 0.35]
     lappend lines [fet PB2 p VBP2 VBP2 VDD VDD 8 1.0]
+
+    # Power-down: every bias gate to its off rail
+    lappend lines [fet PDNC n VBNC PD VSS VSS 0.42 1.0]
+    lappend lines [fet PDPC p VBPC PDB VDD VDD 0.42 1.0]
+    lappend lines [fet PDIC n VICM PD VSS VSS 0.42 1.0]
+    lappend lines [fet PDLD p VLOAD PDB VDD VDD 0.42 1.0]
+    lappend lines [fet PDRP n VREP PD VSS VSS 0.42 1.0]
+    lappend lines [fet PDB2 p VBP2 PDB VDD VDD 0.42 1.0]
     return [subckt pga_bias $lines]
 }
 
@@ -255,7 +288,7 @@ proc pga::core {} {
             lappend lines [fet PU$unit p $pcas EN$unit VDD VDD 0.42 0.35]
         }
         lappend lines "XIN$unit A$unit B$unit SP SN T$unit VSS pair_n2x07f4"
-        lappend lines {*}[fingers T$unit 4 n T$unit $tail VSS VSS 4 1.0]
+        lappend lines {*}[fingers T$unit 8 n T$unit $tail VSS VSS 2 1.0]
         lappend lines [fet CA$unit n V1N $ncas A$unit VSS 5 0.5]
         lappend lines [fet CB$unit n V1P $ncas B$unit VSS 5 0.5]
         lappend lines [fet PCA$unit p V1N $pcas PA$unit VDD 22 1.0]
@@ -296,6 +329,11 @@ proc pga::core {} {
     # Phase-1 shorts of both stages
     lappend lines [switch S1 switch_n1p2 V1P V1N PH1 PH1B]
     lappend lines [switch S2 switch_n2p4 OUTP OUTN PH1 PH1B]
+
+    # Power-down: tails and second-stage loads off
+    lappend lines [gate pga_inv PDI PD PDB]
+    lappend lines [fet PDT n CMFB1 PD VSS VSS 0.42 1.0]
+    lappend lines [fet PDL p CMFB2 PDB VDD VDD 0.42 1.0]
     return [subckt pga_core $lines]
 }
 
@@ -346,7 +384,7 @@ proc pga::top_instances {{rename {}}} {
     }
     set instances [list \
         logic pga_logic $logic_nets \
-        bias pga_bias [dict create VBN IBIAS PD PD GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC \
+        bias pga_bias [dict create VBN VBN PD PD TRIM0 VSS TRIM1 VSS TRIM2 VSS TRIM3 VDD VDDM VDD GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC \
             VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]]
     set core_nets [dict create SP SP SN SN OUTP OUTP OUTN OUTN V1P V1P V1N V1N CMFB1 CMFB1 CMFB2 CMFB2 \
         VLOAD VLOAD VBNC VBNC VBPC VBPC VCM VCM PH1 PH1 PH1B PH1B VDD VDD VSS VSS]
@@ -356,7 +394,7 @@ proc pga::top_instances {{rename {}}} {
         }
     }
     lappend instances core pga_core $core_nets
-    lappend instances cmfb1 pga_cmfb1 [dict create SENSEP V1P SENSEN V1N CTRL CMFB1 REFCM VREP REFBIAS IBIAS \
+    lappend instances cmfb1 pga_cmfb1 [dict create SENSEP V1P SENSEN V1N CTRL CMFB1 REFCM VREP REFBIAS VBN \
         PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 VDD VDD VSS VSS]
     lappend instances cmfb2 pga_cmfb2 [dict create SENSEP OUTP SENSEN OUTN CTRL CMFB2 REFCM VCM REFBIAS VBP2 \
         PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 VDD VDD VSS VSS]
@@ -405,8 +443,8 @@ proc pga::write {{folder ""}} {
         set paths [dict create xschem [file join $folder xschem] spice [file join $folder spice] bench [file join $folder benches]]
     }
     set cells [cells]
-    set bench [loop_bench]
-    set count [schematics $cells $bench $paths]
+    set benches [benches]
+    set count [schematics $cells $benches $paths]
     puts "netlist: wrote $count schematics, symbols and the xschem rc"
 
     # Netlist one schematic at a time
@@ -416,9 +454,89 @@ proc pga::write {{folder ""}} {
     dict for {cell text} $cells {
         netlist $cell [file join [dict get $paths xschem] $cell.sch] [file join [dict get $paths spice] $cell.spice] $text 1 $rc
     }
-    netlist "PGA loop bench" [file join [dict get $paths bench] loop.sch] [file join [dict get $paths bench] loop.sp] $bench 0 $rc
+    dict for {name bench} $benches {
+        netlist "PGA $name bench" [file join [dict get $paths bench] $name.sch] [file join [dict get $paths bench] $name.sp] $bench 0 $rc
+    }
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    puts "netlist: xschem wrote [dict size $cells] cells and the loop bench in $seconds s, each equal to its line list"
+    puts "netlist: xschem wrote [dict size $cells] cells and the [join [dict keys $benches] {, }] benches in $seconds s, each equal to its line list"
+}
+
+# Benches that xschem writes, by name
+proc pga::benches {} {
+    return [dict create loop [loop_bench] bias [bias_bench] standby [standby_bench]]
+}
+
+# Bias bench: the bias cell alone, its start-up after PD and after a supply ramp, and every trim code
+proc pga::bias_bench {} {
+    set lines [list "* PGA bias bench: generated by pga/netlist.tcl, do not edit" ""]
+    lappend lines "* Supply as a fraction of its corner value, so that the ramp run scales it" \
+        "Vramp ramp 0 pwl(0 1 10u 1 20u 1 30u 1)" "Bdd vdd 0 V = {vdd} * v(ramp)" "Vm vdd vddm 0" \
+        "Vpd pdin 0 pwl(0 1 200n 1 201n 0 20u 0)" "Bpd pd 0 V = v(vdd) * v(pdin)" ""
+    lappend lines "* Trim bits from a code set by the control lines" \
+        "Vb0 b0 0 0" "Vb1 b1 0 0" "Vb2 b2 0 0" "Vb3 b3 0 1" \
+        "Bt0 trim0 0 V = v(vdd) * v(b0)" "Bt1 trim1 0 V = v(vdd) * v(b1)" "Bt2 trim2 0 V = v(vdd) * v(b2)" "Bt3 trim3 0 V = v(vdd) * v(b3)" \
+        "Vgm gmf 0 0" "Vgmb gmfb 0 {vdd}" ""
+    lappend lines "* The bias cell, with the loads that the op-amp puts on its gates" \
+        [inst bias pga_bias [dict create PD pd TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 TRIM3 trim3 GMF gmf GMFB gmfb \
+            VBN vbn VBNC vbnc VBPC vbpc VICM vicm VLOAD vload VREP vrep VBP2 vbp2 VDDM vddm VDD vdd VSS 0]] \
+        "CLN vbn 0 2p" "CLC vbnc 0 1p" "CLP vbpc 0 1p" "CLL vload 0 2p" "CLI vicm 0 1p" ""
+    lappend lines ".control" {*}[bias_control] ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Control lines of the bias bench
+proc pga::bias_control {} {
+    set lines {}
+    lappend lines "* Release of PD at 200 ns, with the supply at its corner value; a master current under 0.5 uA at the end counts as no start" \
+        "tran 0.5n 1.2u" \
+        "let master = i(vm) * 1e6" "let final = master\[length(master) - 1\]" \
+        "let band = abs(master - final) - 0.02 * final" \
+        "let last_out = 1.2u" \
+        "if final gt 0.5" "  meas tran last_out when band = 0 cross = last" "end" \
+        "let startup_release_ns = (last_out - 201n) * 1e9" \
+        "echo \"startup_release_ns = \$&startup_release_ns\"" "destroy all"
+    lappend lines "* Supply ramp from 0 over 10 us with PD low; the time counts from the end of the ramp" \
+        "alter @vpd\[pwl\] = \[ 0 0 200n 0 201n 0 20u 0 \]" \
+        "alter @vramp\[pwl\] = \[ 0 0 10u 1 20u 1 30u 1 \]" \
+        "tran 5n 14u" \
+        "let master = i(vm) * 1e6" "let final = master\[length(master) - 1\]" \
+        "let band = abs(master - final) - 0.02 * final" \
+        "let last_out = 14u" \
+        "if final gt 0.5" "  meas tran last_out when band = 0 cross = last" "end" \
+        "let after = last_out - 10u" "let startup_ramp_us = (after + abs(after)) / 2 * 1e6" \
+        "echo \"startup_ramp_us = \$&startup_ramp_us\"" "destroy all"
+    lappend lines "* Master current at every trim code, supply held" \
+        "alter @vramp\[pwl\] = \[ 0 1 10u 1 20u 1 30u 1 \]" \
+        "let code = 0" "let previous = 0" \
+        "repeat 16" \
+        "  let b0 = code % 2" "  let b1 = floor(code / 2) % 2" "  let b2 = floor(code / 4) % 2" "  let b3 = floor(code / 8)" \
+        "  alter vb0 dc = \$&b0" "  alter vb1 dc = \$&b1" "  alter vb2 dc = \$&b2" "  alter vb3 dc = \$&b3" \
+        "  op" "  let master = i(vm) * 1e6" \
+        "  echo \"trim \$&code itrim_ua = \$&master\"" \
+        "  if code eq 8" "    echo \"itrim8_ua = \$&master\"" "  end" \
+        "  if code gt 0" "    let step = master - previous" "    echo \"trim_step_ua = \$&step\"" "  end" \
+        "  let previous = master" "  let code = code + 1" "  destroy all" \
+        "end"
+    return $lines
+}
+
+# Standby bench: the top cell with PD high and CLK stopped
+proc pga::standby_bench {} {
+    set lines [list "* PGA standby bench: generated by pga/netlist.tcl, do not edit" ""]
+    lappend lines "* Supply, references and inputs; CLK stopped low and PD high" \
+        "Vdd vdd 0 {vdd}" "Vcm vcm 0 0.75" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
+        "Vclk clk 0 0" "Vpd pd 0 {vdd}" "Vsel gain_sel 0 0" "Vg0 gain0 0 0" "Vg1 gain1 0 0" "Vg2 gain2 0 0" \
+        "Vp0 profile0 0 0" "Vp1 profile1 0 0" "Vp2 profile2 0 0" "Vp3 profile3 0 0" ""
+    set nets [dict create]
+    foreach port [dict get [set [namespace current]::ports] pga] {
+        dict set nets $port [expr {$port eq "VSS" ? 0 : [string tolower $port]}]
+    }
+    lappend lines "* The PGA with 1 pF on each output" [inst dut pga $nets] "CLP outp 0 1p" "CLN outn 0 1p" ""
+    lappend lines ".control" "op" \
+        "let ipd_ua = (abs(i(vdd)) + abs(i(vcm))) * 1e6" "echo \"ipd_ua = \$&ipd_ua\"" \
+        "let isu_na = @m.xdut.xbias.xsu.msky130_fd_pr__nfet_03v3_nvt\[id\] * 1e9" "echo \"startup_device_na = \$&isu_na\"" \
+        ".endc" ".end"
+    return [join $lines \n]
 }
 
 # Loop bench
@@ -460,15 +578,15 @@ proc pga::loop_bench {} {
         "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
         "Vclk clk 0 {vdd}" "Vsel gain_sel 0 {vdd}" "Vs0 s0 0 0" "Vs1 s1 0 0" "Vs2 s2 0 0" \
         "Bg0 gain0 0 V = v(vdd) * v(s0)" "Bg1 gain1 0 V = v(vdd) * v(s1)" "Bg2 gain2 0 V = v(vdd) * v(s2)" "Vpd pd 0 0" \
-        "Ib vdd ibias 9.5u" "Vbeta beta 0 1" ""
+        "Vbeta beta 0 1" ""
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
     lappend lines "* Starting guesses near the amplify-phase point, without which Newton needs gmin stepping" \
         ".nodeset v(sp)=0.8 v(sn)=0.8 v(lsp)=0.8 v(lsn)=0.8 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
         ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.74 v(v1n)=0.74 v(c1core)=0.68 v(c1cm)=0.68" \
-        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(vbp1)=0.86" \
-        ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(ibias)=0.68" ""
+        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(xbias.vbp1)=0.86" \
+        ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(vbn)=0.68 v(xbias.rg)=0.97 v(xbias.ra)=0.46 v(xbias.rd)=0.77 v(xbias.sz)=0" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
@@ -483,7 +601,7 @@ proc pga::loop_bench {} {
         "Etar tin 0 target 0 1" "Rtar tin tout 1 noisy=0" "Ctar tout 0 1e3" \
         "Bsrv srv 0 V = v(fout) + 1e5*(v(tout) - v(fout))" "Rsrv srv node 10g noisy=0" ".ends servo" \
         "BSP srvp 0 V = v(vicm) + v(beta)*(v(corep) - v(coren))/2" "BSN srvn 0 V = v(vicm) + v(beta)*(v(coren) - v(corep))/2" \
-        "BS1 srv1 0 V = v(ibias) + (v(v1p) + v(v1n))/2 - v(vrep)" "BS2 srv2 0 V = v(vbp2) + (v(corep) + v(coren))/2 - v(vcm)" \
+        "BS1 srv1 0 V = v(vbn) + (v(v1p) + v(v1n))/2 - v(vrep)" "BS2 srv2 0 V = v(vbp2) + (v(corep) + v(coren))/2 - v(vcm)" \
         "XSP sp srvp servo" "XSN sn srvn servo" "XLP lsp srvp servo" "XLN lsn srvn servo" "XS1 c1cm srv1 servo" "XS2 c2cm srv2 servo" ""
     lappend lines ".control" {*}[loop_control] ".endc" ".end"
     return [join $lines \n]

@@ -179,6 +179,74 @@ test "a corner just over 40 MHz of crossover no longer misses it" {
     string match "crossover*" [hand::corner_miss $flat $good tt 1.19]
 } -result 0
 test "a corner that misses a budget at its nominal current has no range" {lrange [hand::current_range $flat $good tt] 0 1} -result {{} {}}
+
+# Limits of the specification on made-up figures, every code passing unless told otherwise
+proc specification_entries {args} {
+    set entries {}
+    foreach code {0 1 2 3 4 5} {
+        set entry [dict create code $code margin 60.0 settle_time 30e-9 gain_error_db -0.01 a0_db 80.0 total_noise 2e-3 supply 1e-3]
+        foreach {at key value} $args {
+            if {$at == $code} {dict set entry $key $value}
+        }
+        lappend entries $entry
+    }
+    return $entries
+}
+proc specification_miss {args} {hand::first_miss [specification_entries {*}$args] [dict get $hand::limit_sets specification checks]}
+test "made-up figures inside every limit of the specification miss none" {specification_miss} -result ""
+foreach {label key inside outside} {
+    "phase margin" margin 55.01 54.99
+    "slewing and settling" settle_time 39.99e-9 40.01e-9
+    "gain error" gain_error_db -0.199 -0.201
+    "gain error" gain_error_db 0.199 0.201
+    "open-loop gain" a0_db 76.01 75.99} {
+    test "$key of $inside at code 2 holds and $outside misses" {
+        list [specification_miss 2 $key $inside] [specification_miss 2 $key $outside]
+    } -result [list "" "$label at code 2"]
+}
+foreach {label key inside outside} {"output noise" total_noise 3.99e-3 4.01e-3 "supply current" supply 1.499e-3 1.501e-3} {
+    test "$key of $outside misses at code 5 alone" {
+        list [specification_miss 5 $key $inside] [specification_miss 5 $key $outside] [specification_miss 4 $key $outside]
+    } -result [list "" "$label at code 5" ""]
+}
+test "of two misses the one at the lower code is named, whichever comes first in the checks" {
+    list [specification_miss 1 supply 2e-3 1 margin 50.0 5 supply 2e-3] [specification_miss 1 settle_time 50e-9 3 margin 50.0]
+} -result {{phase margin at code 1} {slewing and settling at code 1}}
+test "an unknown limit set fails" {hand::corner_miss $flat $good tt 1.0 budgets} -error "range: no limit set 'budgets'"
+
+# Noise of the specification range is integrated, 2.3 mVrms at code 5 on the flat table against 0.3 mVrms of kT/C alone
+dict set hand::limit_sets noise_trial [dict create headroom_v "" checks {{"output noise" total_noise 1e3 max 2.0 5}}]
+test "the range integrates the noise at code 5, so a 2 mVrms limit misses" {hand::corner_miss $flat $good tt 1.0 noise_trial} -result "output noise at code 5"
+dict set hand::limit_sets noise_trial checks {{"output noise" total_noise 1e3 max 2.5 5}}
+test "a 2.5 mVrms limit holds" {hand::corner_miss $flat $good tt 1.0 noise_trial} -result ""
+dict unset hand::limit_sets noise_trial
+
+# Specification range on the flat table with a 0.5 pF load: settling below, supply above at 1.5 mA / 690 uA = 2.174
+set light [dict replace $good load_cap 0.5e-12]
+test "the supply current of 1.497 mA at scale 2.17 holds and 1.504 mA at 2.18 misses" {
+    list [hand::corner_miss $flat $light tt 2.17 specification] [hand::corner_miss $flat $light tt 2.18 specification]
+} -result {{} {supply current at code 5}}
+set light_range [hand::current_range $flat $light tt specification]
+test "the specification range is limited below by settling and above by the supply current" {lrange $light_range 2 3} -result {{slewing and settling at code 1} {supply current at code 5}}
+test "the greatest scale lies within 1% under 1.5 mA / 690 uA" {
+    set greatest [lindex $light_range 1]
+    expr {$greatest <= 1.5 / 0.69 && $greatest > 1.5 / 0.69 / 1.01}
+} -result 1
+test "the least scale holds and 1% below it settling misses" {
+    set least [lindex $light_range 0]
+    list [expr {$least > 0.4 && $least < 1.0}] [hand::corner_miss $flat $light tt $least specification] [hand::corner_miss $flat $light tt [expr {$least / 1.01}] specification]
+} -result {1 {} {slewing and settling at code 1}}
+test "the range ends are rounded inward to 0.001" {
+    lassign $light_range least greatest
+    lassign [hand::range_ends $light_range] low high
+    list [expr {$low >= $least && $low - $least < 0.001}] [expr {$high <= $greatest && $greatest - $high < 0.001}] [regexp {^\d\.\d{3} \d\.\d{3}$} "$low $high"]
+} -result {1 1 1}
+test "ends of 0.8001 and 2.1669 round to 0.801 and 2.166" {hand::range_ends {0.8001 2.1669}} -result {0.801 2.166}
+test "a corner that misses the 55 degree margin at its nominal current has no specification range" {
+    list [format %.1f [dict get [hand::evaluate $flat $good tt 1] margin]] [hand::current_range $flat $good tt specification] [hand::range_ends [hand::current_range $flat $good tt specification]]
+} -result {54.6 {{} {} {phase margin at code 1} {phase margin at code 1}} {none none}}
+test "the budget range of the same light load has none, for its crossover" {lrange [hand::current_range $flat $light tt] 0 2} -result {{} {} {crossover at code 0}}
+
 test "a left-half-plane zero on the second pole leaves a one-pole settling" {
     set model {beta 0.5 a0 1e4 t1 1.0001e-5 t2 1e-9 t3 0.0 tz -1e-9}
     set tau [expr {1.0001e-5 / (1 + 0.5e4)}]
@@ -197,18 +265,23 @@ foreach {key claim step} {saving_gm 0.40 0.10 saving_cc 0.60 0.10 power_cc 2.6 0
 test "margins 0.21 degrees apart are told apart" {margins_agree 60.0 60.21} -result 0
 
 # Whole run from the command line
-test "the script writes a report from the flat table" {
+test "the script writes a report and a range file from the flat table" {
     set out [file join $::scratch hand report.md]
-    lassign [run tclsh [file join $::root analysis hand.tcl] -params [file join $cases hand_good.params] -devices [flat_devices] -out $out] status output
+    set range [file join $::scratch hand bias_range.txt]
+    lassign [run tclsh [file join $::root analysis hand.tcl] -params [file join $cases hand_good.params] -devices [flat_devices] -out $out -range $range] status output
     set handle [open $out]
     set text [read $handle]
     close $handle
-    list $status [regexp -all {\n### Code [0-5] } $text] [string match "*## Headroom*## Bias current range*## Comparison with the paper*## Planted faults*" $text]
-} -result {0 6 1}
+    set handle [open $range]
+    set ranges [split [string trim [read $handle]] \n]
+    close $handle
+    list $status [regexp -all {\n### Code [0-5] } $text] [string match "*## Headroom*## Bias current range*| Corner |*| Corner |*## Comparison with the paper*## Planted faults*" $text] \
+        [string match "# Generated by analysis/hand.tcl*" [lindex $ranges 0]] [lrange $ranges 1 end]
+} -result {0 6 1 1 {{tt none none}}}
 test "the script stops with a message on a garbled parameter file" {
-    lassign [run tclsh [file join $::root analysis hand.tcl] -params [file join $cases hand_garbled.params] -devices [flat_devices] -out [file join $::scratch hand bad.md]] status output
-    list $status [string match "*'unit_cap' must be a positive number*" $output] [file exists [file join $::scratch hand bad.md]]
-} -result {1 1 0}
+    lassign [run tclsh [file join $::root analysis hand.tcl] -params [file join $cases hand_garbled.params] -devices [flat_devices] -out [file join $::scratch hand bad.md] -range [file join $::scratch hand bad_range.txt]] status output
+    list $status [string match "*'unit_cap' must be a positive number*" $output] [file exists [file join $::scratch hand bad.md]] [file exists [file join $::scratch hand bad_range.txt]]
+} -result {1 1 0 0}
 
 # The headroom table of doc/pga.md against the generated one
 proc read_text {path} {

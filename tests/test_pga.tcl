@@ -5,7 +5,7 @@ source [file join $::root pga netlist.tcl]
 # Deck header: the kit's mismatch models with one fixed seed, and every cell the top cell uses
 proc pga_header {title seed} {
     set lines [list "* $title" ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt_mm" ".option seed=$seed"]
-    foreach cell {switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
+    foreach cell {mirror_p1x1r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
         lappend lines ".include [file join $::root prims spice $cell.spice]"
     }
     foreach cell {pga_inv pga_nand2 pga_nor2 pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga} {
@@ -42,13 +42,13 @@ proc pga_held {code seed} {
     set bits [list [expr {$code % 2}] [expr {($code / 2) % 2}] [expr {$code / 4}]]
     set lines [pga_header "pga held outputs, code $code" $seed]
     lappend lines "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
-        "Vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)" "Vsel sel 0 {vdd}" "Vpd pd 0 0" "Ib vdd ibias 9.5u" \
+        "Vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)" "Vsel sel 0 {vdd}" "Vpd pd 0 0" \
         "CLP outp 0 1p" "CLN outn 0 1p"
     foreach bit $bits index {0 1 2} {
         lappend lines "Vg$index g$index 0 [expr {$bit * 1.5}]"
     }
     lappend lines ".ic v(xdut.cmfb1)=0.602 v(xdut.cmfb2)=0.736" \
-        "Xdut vdd 0 inp inn outp outn vcm clk pd 0 0 0 0 sel g0 g1 g2 ibias pga" \
+        "Xdut vdd 0 inp inn outp outn vcm clk pd 0 0 0 0 sel g0 g1 g2 pga" \
         ".control" "tran 0.5n 3000n" \
         "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
         "meas tran before_p find v(outp) at=2898n" "meas tran before_n find v(outn) at=2898n" ".endc" ".end"

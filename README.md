@@ -2,7 +2,7 @@
 
 PIPLA is a library of layout primitives for SKY130, written as Magic Tcl generators. A duty-cycled switched-capacitor programmable gain amplifier (PGA) and a 16x16 via-programmed NOR ROM that holds its control words will later be built from it. Every circuit runs from 1.5 V and uses only nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, and cap_mim_m3_1 capacitors. The one exception is the bias start-up of the PGA, which may also use nfet_03v3_nvt.
 
-Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with stand-ins for its bias generator, phase generator and control, and its loop bench runs in sign-off. It has no layout yet, and the ROM is not built yet.
+Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with its bias generator and with stand-ins for its phase generator, control and trim latches, and its loop, bias and standby benches run in sign-off. It has no layout yet, and the ROM is not built yet.
 
 ## What you need
 
@@ -31,7 +31,7 @@ make test
 
 `make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. It also runs analysis/devices.tcl, which characterises the lvt transistors with ngspice into analysis/devices.txt and doc/devices.md, and analysis/hand.tcl, which works the PGA's op-amp from analysis/pga.params and those figures into doc/hand_analysis.md. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
 
-`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares the loop bench's phase margin at code 1 and its open-loop gain at code 0 with the hand analysis (tests/loop_vs_hand.tcl). Each run leaves its report in build/signoff/NAME/report.json.
+`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares the loop bench's phase margin at code 1 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), and the bias bench's master current at trim 8 at tt (tests/bias_vs_hand.tcl), with hand calculations. Each run leaves its report in build/signoff/NAME/report.json.
 
 CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
 
@@ -48,7 +48,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | pga | PGA schematic generator (pga/netlist.tcl with pga/schematic.tcl), the xschem schematics and symbols it writes into pga/xschem, and the netlists that xschem writes from them into pga/spice |
-| benches | Bench decks, written by benches/write.tcl, the length-of-diffusion bench of the pairs and mirrors (benches/lod.py), and the PGA's loop bench (benches/loop.sch, written by pga/netlist.tcl, netlisted by xschem into benches/loop.sp) |
+| benches | Bench decks, written by benches/write.tcl, the length-of-diffusion bench of the pairs and mirrors (benches/lod.py), and the PGA's loop, bias and standby benches (benches/loop.sch, bias.sch and standby.sch, written by pga/netlist.tcl and netlisted by xschem into .sp decks), with the post script benches/bias_range.tcl |
 | rules | PIPLA's own structure check of rings and dummies |
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |
@@ -57,4 +57,4 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | doc | User guides, results, the CI budget and the design review table |
 | doc/pictures | Layout pictures, rendered by doc/render.py |
 
-The generated files (prims/spice/*.spice, pga/xschem/*, pga/spice/*.spice, benches/loop.sch, benches/*.sp, doc/pictures/*.png, analysis/devices.txt, doc/devices.md and doc/hand_analysis.md) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.
+The generated files (prims/spice/*.spice, pga/xschem/*, pga/spice/*.spice, benches/*.sch, benches/*.sp, doc/pictures/*.png, analysis/devices.txt, doc/devices.md, doc/hand_analysis.md and analysis/bias_range.txt) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.

@@ -31,6 +31,8 @@ A run of `bash .ci/run` on a clean clone of commit 6076674, made on 2026-12-24 w
 
 With the netlists that xschem writes, whose transistors carry junction areas, one loop run at tt (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`) took 36 s on one core, and the whole `signoff run signoff/pga.toml` took 456 s on 8 cores (32 minutes of CPU time), both on 2026-12-24 on the working tree that became the commit adding this paragraph. analysis/cm_spread.tcl (150 operating points, three at a time) takes about 2.6 minutes and runs outside CI.
 
+The bias bench took 9 s at tt and the standby bench 3 s, each on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became the commit adding the bias generator. The hand analysis now also finds the bias-current range against the specification and takes about 24 s.
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured

@@ -297,7 +297,9 @@ Each margin is the voltage left over once every device of the stack has its Vdsa
 
 ## Bias current range
 
-Every bias current (the first-stage tails, the second stage and the bias branches) is scaled together, as a reference that leaves its nominal value would scale them. The range is the least and greatest scale, found to about 5%, at which the corner still meets every budget above at every code except noise, which depends little on the current. The bias generator must hold its trim-8 current inside this range at every corner.
+Every bias current (the first-stage tails, the second stage and the bias branches) is scaled together, as a reference that leaves its nominal value would scale them. Each range is the least and greatest scale, searched from 0.4 to 2.5 and found to within 1%, at which the corner still meets a set of limits at every code. A corner that misses a limit at its nominal current has no range.
+
+The budget range (first table) holds the corner to every budget above except noise, which depends little on the current. The budget range does not exist at any corner, because every corner misses a budget at its nominal current.
 
 | Corner | Least scale | Missed below it | Greatest scale | Missed above it |
 |---|---|---|---|---|
@@ -308,6 +310,18 @@ Every bias current (the first-stage tails, the second stage and the bias branche
 | ff_hot_low | none | pole ratio at code 1 | none | pole ratio at code 1 |
 | ss_low_rc | none | pole ratio at code 1 | none | pole ratio at code 1 |
 | ff_high_rc | none | pole ratio at code 1 | none | pole ratio at code 1 |
+
+The specification range (second table) holds the corner only to the specification's own limits: a phase margin with the zero and switch of at least 55 degrees, slewing and settling within 40 ns, a static gain error of at most 0.2 dB either way and an open-loop DC gain of at least 76 dB at every code, and at code 5 an output noise of at most 4 mVrms and a supply current of at most 1.5 mA. It exists at 6 of 7 corners. At a corner marked none the model already misses a limit at the nominal current, so the sign-off bench fails there whatever the current. The ends are rounded inward to 0.001. You must hold the bias generator's trim-8 current inside this range at every corner. analysis/bias_range.txt holds the same ends for the sign-off bench (benches/bias_range.tcl).
+
+| Corner | Least scale | Missed below it | Greatest scale | Missed above it |
+|---|---|---|---|---|
+| tt | 0.511 | slewing and settling at code 1 | 1.615 | supply current at code 5 |
+| ss | 0.611 | slewing and settling at code 1 | 1.440 | open-loop gain at code 4 |
+| ff | 0.406 | slewing and settling at code 1 | 1.195 | phase margin at code 5 |
+| ss_cold | 0.430 | slewing and settling at code 1 | 1.399 | phase margin at code 5 |
+| ff_hot_low | 0.569 | slewing and settling at code 1 | 1.293 | open-loop gain at code 4 |
+| ss_low_rc | none | phase margin at code 5 | none | phase margin at code 5 |
+| ff_high_rc | 0.469 | slewing and settling at code 1 | 1.615 | supply current at code 5 |
 
 ## Comparison with the paper
 

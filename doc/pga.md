@@ -106,11 +106,11 @@ The schematics place the primitive cells of prims/spice for the input pairs (pai
 | pga_core | Six telescopic units with their enables, the second stage, the Cc groups with switches at both plates, and the phase-1 shorts of both stages |
 | pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
 | pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps |
-| pga_bias | Stand-in for the bias generator, fed from the IBIAS pin |
+| pga_bias | Bias generator: the reference with its start-up, the 4-bit trim, the mirrors and power-down |
 | pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
 | pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
 
-The ports follow the architecture, with one addition. Until the bias generator exists, the top cell takes its 9.5 uA master current at the extra pin IBIAS, which every bench drives from a current source. PROFILE[3:0] is not connected yet, because the ROM and the wake controller are not built, and GAIN_SEL low selects code 0 in their place. These stand-ins are listed on signoff/pending.
+The ports follow the architecture. The trim latches do not exist yet, so the top cell ties TRIM[3:0] of the bias cell to the nominal trim 8. PROFILE[3:0] is not connected yet, because the ROM and the wake controller are not built, and GAIN_SEL low selects code 0 in their place. These stand-ins are listed on signoff/pending.
 
 The built schematic differs from the sizing above in a few places:
 - The tail of each unit is four fingers of 4 um (16 um), which lowers its Vdsat to about 0.13 V at tt.
@@ -119,6 +119,47 @@ The built schematic differs from the sizing above in a few places:
 - The summing-node reset level VICM is the Vgs of a diode-connected nfet (1 um / 1 um) at 19 uA, about 0.9 V at tt, which leaves the tails about 0.27 V.
 
 analysis/pga.params follows the built schematic, so doc/hand_analysis.md describes it.
+
+## Bias generator
+
+pga_bias holds a self-biased reference of lvt devices alone. RNA (4/1, diode) and RNB (eight fingers of 4/1) run in weak inversion at equal currents, set by a 1:1:1 pfet mirror (RPA, RPB and RPC, eight fingers of 1/1 each), so that the source of RNB sits n·UT·ln 8 above ground. That voltage lies across RNR (0.91/4), which is held in triode by the gate voltage of the strongly inverted diode RND (0.5/4), fed by the third branch. The branch current is therefore about 2·µCox·(S_R²/S_G)·(n·UT·ln 8)², which depends on neither threshold. It carries about 1.5 uA a branch at tt.
+
+The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA. Its gate comes through two inverters from a node that a long pfet pulls up and a copy of RA's current pulls down, so it turns off sharply once the reference runs, with its gate at 0 V and its source about 0.5 V higher. In power-down a PD-driven nfet in series with it cuts it off, and its gate rests high so that it is ready at the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
+
+The trim mirror (mirror_p1x1r161248, pfet 1/1, slots of two fingers) copies the branch current into the master diode at VBN: 16 fixed slots, and slots of 1, 2, 4 and 8 switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.38 uA a step. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
+
+PD high turns the reference off (RG to VDD, RA and RD to VSS), pulls VBN, VBNC and VICM and VREP to VSS and VBP1, VBPC, VLOAD and VBP2 to VDD, and in pga_core pulls the tail control CMFB1 to VSS and the second-stage load gate CMFB2 to VDD.
+
+### Bias bench and its rows
+
+benches/bias.sp runs the bias cell alone, with the loads of the op-amp's gates, at trim 8. It releases PD at 200 ns and prints the time from the release until the master current stays within 2% of its final value (startup_release_ns). It then ramps the supply from 0 to its corner value over 10 us with PD low and prints the same time from the end of the ramp (startup_ramp_us, 0 where the current has settled before the end). Last, it prints the master current at every trim code and each step between codes. benches/bias_range.tcl, run after each run, divides the trim-8 current by its nominal 9.5 uA and prints its margins to the range of analysis/bias_range.txt, which the hand analysis finds against the specification's limits. PIPLA's own rows in signoff/pga.toml hold the start-up to 200 ns after the release and 2 us after the ramp, at every corner and in 30 samples, every trim step to at least 0.05 uA, and both margins to at least 0.
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|---|---|
+| Start-up after the release (ns) | at most 200 | 393 | 492 | 337 | 482 | 296 | 492 | 337 |
+| Start-up after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Master current at trim 8 (uA) | in range | 9.07 | 8.26 | 10.69 | 7.24 | 10.91 | 8.26 | 10.69 |
+| Range of the scale, least to greatest | | 0.511 to 1.615 | 0.611 to 1.440 | 0.406 to 1.195 | 0.430 to 1.399 | 0.569 to 1.293 | none | 0.469 to 1.615 |
+
+The master current at every trim code, in uA, from 0 to 15:
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.14 | 6.51 | 6.88 | 7.25 | 7.62 | 7.99 | 8.36 | 8.73 | 9.07 | 9.44 | 9.81 | 10.18 | 10.54 | 10.91 | 11.28 | 11.65 |
+| ss | 5.60 | 5.93 | 6.27 | 6.61 | 6.94 | 7.28 | 7.61 | 7.95 | 8.26 | 8.59 | 8.93 | 9.27 | 9.59 | 9.93 | 10.27 | 10.60 |
+| ff | 7.23 | 7.67 | 8.11 | 8.55 | 8.98 | 9.42 | 9.86 | 10.30 | 10.69 | 11.13 | 11.57 | 12.01 | 12.43 | 12.87 | 13.31 | 13.75 |
+| ss_cold | 4.94 | 5.24 | 5.53 | 5.83 | 6.11 | 6.40 | 6.69 | 6.99 | 7.24 | 7.53 | 7.83 | 8.12 | 8.40 | 8.70 | 8.99 | 9.29 |
+| ff_hot_low | 7.71 | 8.02 | 8.41 | 8.72 | 9.24 | 9.55 | 9.95 | 10.26 | 10.91 | 11.22 | 11.61 | 11.92 | 12.43 | 12.74 | 13.14 | 13.45 |
+
+These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-24 on the working tree that became the commit adding this section; ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets.
+
+The start-up after the release misses its 200 ns at every corner. The reference's own loop settles its last few percent slowly, because its weakly inverted devices charge the gates of the trim mirror with about 1.5 uA. Three attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters now sharpen the start-up gate: the bench measured 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. The cell uses 3 um, which gives 393 ns at tt in the cell as built. A reference with more current, or a start-up that holds until the current is near its final value, is the next step. The row stays on signoff/pending with these figures.
+
+The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference does not start after the release within the 1 us run, and after the supply ramp leakage starts it 1.15 us after the end of the ramp, inside the 2 us limit. Because the release row already fails without the fault, sign-off cannot judge it yet, and it stays on signoff/pending.
+
+### Standby bench
+
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0003 nA (run of 2026-12-24, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
 
 ## Loop bench
 
@@ -137,23 +178,23 @@ The common-mode loops measured at their control nets have a loop gain below zero
 
 ## Loop bench results
 
-The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the working tree of the commit that added this table (netlists written by xschem), read from its spec/values.csv. Each gives the least value over the six codes.
+The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the working tree of the commit that added the bias generator, read from its spec/values.csv. Each gives the least value over the six codes.
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 67.9 | 76.7 | 61.7 | no figure in 22 samples |
-| phase_margin_crosscheck (deg) | -5 to 5 | -2.11 to -0.003 | -1.95 to -0.003 | -2.10 to -0.003 | |
-| cmfb_first_margin (deg) | at least 55 | 90.8 | 92.9 | 87.4 | no figure in 22 samples |
-| cmfb_out_margin (deg) | at least 55 | 91.4 | 90.5 | 90.1 | no figure in 22 samples |
-| cmfb_first_low_gain | at least 2 | 5.95 | 8.13 | 4.27 | |
-| cmfb_out_low_gain | at least 2 | 6.80 | 7.01 | 6.51 | |
-| open_loop_gain (dB) | at least 76 | 90.1 | 80.9 | 93.6 | |
+| phase_margin (deg) | at least 55 | 66.6 | 73.5 | 61.6 | no figure in 21 samples |
+| phase_margin_crosscheck (deg) | -5 to 5 | -2.11 to -0.003 | -1.98 to -0.003 | -2.17 to -0.003 | |
+| cmfb_first_margin (deg) | at least 55 | 91.0 | 92.8 | 88.1 | no figure in 21 samples |
+| cmfb_out_margin (deg) | at least 55 | 91.1 | 89.7 | 90.5 | no figure in 21 samples |
+| cmfb_first_low_gain | at least 2 | 5.93 | 7.70 | 4.37 | |
+| cmfb_out_low_gain | at least 2 | 7.08 | 7.75 | 6.32 | |
+| open_loop_gain (dB) | at least 76 | 90.3 | 84.5 | 93.1 | |
 
-At code 1 and tt the loop bench gives a phase margin of 67.9 degrees and the hand analysis 63.1 degrees. tests/loop_vs_hand.tcl holds the two within 10 degrees, because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node. At code 0 and tt the open-loop gain is 90.1 dB against 87.3 dB from the hand analysis, and the test holds them within 4 dB.
+tests/loop_vs_hand.tcl holds the phase margin at code 1 and tt within 10 degrees of the hand analysis (63.1 degrees), because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node, and the open-loop gain at code 0 and tt within 4 dB of it (87.3 dB).
 
 ## Output common mode in mismatch
 
-In 22 of the 30 mismatch samples the output common mode of the operating point sits 5 to 28 mV from VCM at one code or more, outside the bench's guard, so those samples give no margin. Both CMFB circuits sense with a gain of one, so the output common mode rests at VCM plus the offset that the second stage needs at its load gate, which its replica does not provide. analysis/cm_spread.tcl runs the loop bench's operating point at codes 0 and 5 over the same 30 samples at tt, and leaves out the mismatch of chosen devices by giving them a huge mult (which scales only the kit's mismatch term). The table below comes from its run of 2026-12-24, after the sign-off run above.
+In 21 of the 30 mismatch samples the output common mode of the operating point sits 5 to 29 mV from VCM at one code or more, outside the bench's guard, so those samples give no margin. Both CMFB circuits sense with a gain of one, so the output common mode rests at VCM plus the offset that the second stage needs at its load gate, which its replica does not provide. analysis/cm_spread.tcl runs the loop bench's operating point at codes 0 and 5 over the same 30 samples at tt, and leaves out the mismatch of chosen devices by giving them a huge mult (which scales only the kit's mismatch term). The table below comes from its run of 2026-12-24 on the sign-off samples of the commit before the bias generator, when a stand-in with a single-finger second-stage replica fed the op-amp; the bias generator keeps that replica.
 
 | Study | Code | Mean (mV) | Sigma (mV) | Worst (mV) | Outside 5 mV | First-stage sigma (mV) |
 |---|---|---|---|---|---|---|
@@ -168,4 +209,4 @@ In 22 of the 30 mismatch samples the output common mode of the operating point s
 | no_bias_no_unit1 | 0 | 2.49 | 2.13 | 7.48 | 3 of 30 | 0.03 |
 | no_bias_no_unit1 | 5 | -0.39 | 1.82 | 3.42 | 0 of 30 | 0.50 |
 
-The single-finger replica of the second stage (XNR2 and XPB2 of pga_bias) carries most of the spread. A hand calculation with the kit's mismatch coefficients (5.46 mV um for the nfet and 10.9 mV um for the pfet) gives 8.0 mV for XNR2 and 3.85 mV for XPB2, and the gm ratio of the second stage's nfet to its load of 1.36 at code 5 (from the operating point) turns them into 11.5 mV at the output. The study attributes 9.7 mV to them. With the stand-in bias free of mismatch, the second stage and the always-on first-stage unit still leave 4.0 mV at code 0 in about equal parts, plus a mean of 2.6 mV. The real bias generator can therefore bring code 5 inside the guard, but not code 0. The rows stay on signoff/pending, and design review case 27 names the change of plan that meeting them needs.
+The single-finger replica of the second stage (XNR2 and XPB2 of pga_bias) carries most of the spread. A hand calculation with the kit's mismatch coefficients (5.46 mV um for the nfet and 10.9 mV um for the pfet) gives 8.0 mV for XNR2 and 3.85 mV for XPB2, and the gm ratio of the second stage's nfet to its load of 1.36 at code 5 (from the operating point) turns them into 11.5 mV at the output. The study attributes 9.7 mV to them. With the bias stand-in free of mismatch, the second stage and the always-on first-stage unit still leave 4.0 mV at code 0 in about equal parts, plus a mean of 2.6 mV. A bias generator whose replica and mirrors add no mismatch could therefore bring code 5 inside the guard, but not code 0. The present bias generator keeps the single-finger replica. The rows stay on signoff/pending, and design review case 27 names the change of plan that meeting them needs.
