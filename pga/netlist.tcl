@@ -210,15 +210,20 @@ proc pga::bias {} {
     lappend lines [gate pga_inv SI1 SY SYB]
     lappend lines [gate pga_inv SI2 SYB SZ]
     lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
-    lappend lines [fet SS n RG PDB SU VSS 0.42 0.35]
+    lappend lines [fet SS n RG PDB SU VSS 0.42 1.5]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
     lappend lines [fet RPD p RG PDB VDD VDD 0.42 2]
     lappend lines [fet RNPA n RA PD VSS VSS 0.42 2]
     lappend lines [fet RNPD n RD PD VSS VSS 0.42 2]
 
+    # Buffer branch that drives the trim mirror's gates, so that their capacitance stays out of the reference's own loop
+    lappend lines {*}[fingers RNC 4 n RH RA VSS VSS 4 1]
+    lappend lines {*}[fingers RPH 42 p RH RH VDD VDD 1 1]
+    lappend lines [fet RHPD p RH PDB VDD VDD 0.42 2]
+
     # Trim: 16 fixed units and binary units 1, 2, 4 and 8 of the reference's pfet, into the master diode; VDDM, tied to VDD in the top cell, lets a bench measure the master current
-    lappend lines "XTRIM VBN T0 T1 T2 T3 RG VDDM VDD mirror_p1x1r161248"
+    lappend lines "XTRIM VBN T0 T1 T2 T3 RH VDDM VDD mirror_p1x1r161248"
     foreach bit {0 1 2 3} {
         lappend lines [gate pga_inv TI$bit TRIM$bit TRIMB$bit]
         lappend lines [fet TS$bit p VBN TRIMB$bit T$bit VDD 1.0 0.35]

@@ -29,7 +29,7 @@ The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga
 
 A run of `bash .ci/run` on a clean clone of commit 6076674, made on 2026-12-24 with 8 cores and an empty HOME, took 510 s in all (28 minutes of CPU time): 237 own tests, among them tests/test_pga.tcl, the structure check, `signoff run signoff/pga.toml` (spec check 222 s, faults 98 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and tests/loop_vs_hand.tcl. Its CPU time over 2 cores, with 25% slack, comes to about 18 minutes, inside the 60 minutes. That run was not repeated on 2 cores.
 
-With the netlists that xschem writes, whose transistors carry junction areas, one loop run at tt (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`) took 36 s on one core, and the whole `signoff run signoff/pga.toml` took 456 s on 8 cores (32 minutes of CPU time), both on 2026-12-24 on the working tree that became the commit adding this paragraph. analysis/cm_spread.tcl (150 operating points, three at a time) takes about 2.6 minutes and runs outside CI.
+With the netlists that xschem writes, whose transistors carry junction areas, one loop run at tt (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`) took 36 s on one core, and the whole `signoff run signoff/pga.toml` took 456 s on 8 cores (32 minutes of CPU time), or 862 s (63 minutes of CPU time) once the bias and standby benches were added, both on 2026-12-24 on the working tree that became the commit adding this paragraph. analysis/cm_spread.tcl (150 operating points, three at a time) takes about 2.6 minutes and runs outside CI.
 
 The bias bench took 9 s at tt and the standby bench 3 s, each on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became the commit adding the bias generator. The hand analysis now also finds the bias-current range against the specification and takes about 24 s.
 
