@@ -210,7 +210,7 @@ proc pga::bias {} {
     lappend lines [gate pga_inv SI1 SY SYB]
     lappend lines [gate pga_inv SI2 SYB SZ]
     lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
-    lappend lines [fet SS n RG PDB SU VSS 0.42 1.5]
+    lappend lines [fet SS n RG PDB SU VSS 0.42 0.7]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
     lappend lines [fet RPD p RG PDB VDD VDD 0.42 2]
@@ -481,10 +481,10 @@ proc pga::bias_bench {} {
         "Vb0 b0 0 0" "Vb1 b1 0 0" "Vb2 b2 0 0" "Vb3 b3 0 1" \
         "Bt0 trim0 0 V = v(vdd) * v(b0)" "Bt1 trim1 0 V = v(vdd) * v(b1)" "Bt2 trim2 0 V = v(vdd) * v(b2)" "Bt3 trim3 0 V = v(vdd) * v(b3)" \
         "Vgm gmf 0 0" "Vgmb gmfb 0 {vdd}" ""
-    lappend lines "* The bias cell, with the loads that the op-amp puts on its gates" \
+    lappend lines "* The bias cell, with the gate capacitance that the op-amp's six units put on each bias net" \
         [inst bias pga_bias [dict create PD pd TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 TRIM3 trim3 GMF gmf GMFB gmfb \
             VBN vbn VBNC vbnc VBPC vbpc VICM vicm VLOAD vload VREP vrep VBP2 vbp2 VDDM vddm VDD vdd VSS 0]] \
-        "CLN vbn 0 2p" "CLC vbnc 0 1p" "CLP vbpc 0 1p" "CLL vload 0 2p" "CLI vicm 0 1p" ""
+        "CLN vbn 0 0.3p" "CLC vbnc 0 0.6p" "CLP vbpc 0 2.5p" "CLL vload 0 2.5p" "CLI vicm 0 0.3p" ""
     lappend lines ".control" {*}[bias_control] ".endc" ".end"
     return [join $lines \n]
 }

@@ -124,7 +124,7 @@ analysis/pga.params follows the built schematic, so doc/hand_analysis.md describ
 
 pga_bias holds a self-biased reference of lvt devices alone. RNA (4/1, diode) and RNB (eight fingers of 4/1) run in weak inversion at equal currents, set by a 1:1:1 pfet mirror (RPA, RPB and RPC, eight fingers of 1/1 each), so that the source of RNB sits n·UT·ln 8 above ground. That voltage lies across RNR (0.91/4), which is held in triode by the gate voltage of the strongly inverted diode RND (0.5/4), fed by the third branch. The branch current is therefore about 2·µCox·(S_R²/S_G)·(n·UT·ln 8)², which depends on neither threshold. It carries about 1.5 uA a branch at tt. A fourth branch (RNC, four fingers of RNA, into the pfet diode RPH of 42 fingers of 1/1) copies the current at four times its level and drives the gates of the trim mirror, so that their capacitance stays out of the reference's own loop.
 
-The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 0.42/1.5 that both cuts it off in power-down and limits its current. Its gate comes through two inverters from a node that a long pfet pulls up and a copy of RA's current pulls down, so it turns off sharply once the reference runs, with its gate at 0 V and its source about 0.5 V higher. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
+The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 0.42/0.7 that both cuts it off in power-down and limits its current. Its gate comes through two inverters from a node that a long pfet pulls up and a copy of RA's current pulls down, so it turns off sharply once the reference runs, with its gate at 0 V and its source about 0.5 V higher. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
 
 The trim mirror (mirror_p1x1r161248, pfet 1/1, slots of two fingers) copies the buffer branch into the master diode at VBN: 16 fixed slots, and slots of 1, 2, 4 and 8 switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.37 uA a step at tt. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
 
@@ -132,11 +132,11 @@ PD high turns the reference off (RG and RH to VDD, RA and RD to VSS), pulls VBN,
 
 ### Bias bench and its rows
 
-benches/bias.sp runs the bias cell alone, with the loads of the op-amp's gates, at trim 8. It releases PD at 200 ns and prints the time from the release until the master current stays within 2% of its final value at 1.2 us (startup_release_ns). It then ramps the supply from 0 to its corner value over 10 us with PD low and prints the same time from the end of the ramp (startup_ramp_us, 0 where the current has settled before the end). A master current under 0.5 uA at the end of a run counts as no start, and the bench then prints the whole span of the run. Last, it prints the master current at every trim code and each step between codes. benches/bias_range.tcl, run after each run, divides the trim-8 current by its nominal 9.5 uA and prints its margins to the range of analysis/bias_range.txt, which the hand analysis finds against the specification's limits. PIPLA's own rows in signoff/pga.toml hold the start-up to 200 ns after the release and 2 us after the ramp, at every corner and in 30 samples, every trim step to at least 0.05 uA, and both margins to at least 0.
+benches/bias.sp runs the bias cell alone at trim 8, with the gate capacitance that the op-amp's six units put on each bias net (0.3 pF on VBN and VICM, 0.6 pF on VBNC, 2.5 pF on VBPC and VLOAD, from the gate areas of the cascodes and loads). It releases PD at 200 ns and prints the time from the release until the master current stays within 2% of its final value at 1.2 us (startup_release_ns). It then ramps the supply from 0 to its corner value over 10 us with PD low and prints the same time from the end of the ramp (startup_ramp_us, 0 where the current has settled before the end). A master current under 0.5 uA at the end of a run counts as no start, and the bench then prints the whole span of the run. Last, it prints the master current at every trim code and each step between codes. benches/bias_range.tcl, run after each run, divides the trim-8 current by its nominal 9.5 uA and prints its margins to the range of analysis/bias_range.txt, which the hand analysis finds against the specification's limits. PIPLA's own rows in signoff/pga.toml hold the start-up to 200 ns after the release and 2 us after the ramp, at every corner and in 30 samples, every trim step to at least 0.05 uA, and both margins to at least 0.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|---|
-| Start-up after the release (ns) | at most 200 | 67 | 156 | 118 | 171 | 90 | 156 | 118 |
+| Start-up after the release (ns) | at most 200 | 30 | 186 | 122 | 233 | 89 | 186 | 122 |
 | Start-up after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Master current at trim 8 (uA) | in range | 9.11 | 8.04 | 11.00 | 6.38 | 11.55 | 8.04 | 11.00 |
 | Range of the scale, least to greatest | | 0.511 to 1.615 | 0.611 to 1.440 | 0.406 to 1.195 | 0.430 to 1.399 | 0.569 to 1.293 | none | 0.469 to 1.615 |
@@ -151,11 +151,11 @@ The master current at every trim code, in uA, from 0 to 15:
 | ss_cold | 4.36 | 4.62 | 4.88 | 5.14 | 5.39 | 5.65 | 5.90 | 6.17 | 6.38 | 6.65 | 6.90 | 7.16 | 7.41 | 7.67 | 7.93 | 8.19 |
 | ff_hot_low | 8.15 | 8.48 | 8.90 | 9.24 | 9.78 | 10.12 | 10.54 | 10.88 | 11.55 | 11.89 | 12.31 | 12.64 | 13.18 | 13.52 | 13.94 | 14.28 |
 
-These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-24 on the working tree that became the commit adding the buffer branch. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08).
+These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-24 on the working tree that became the commit adding the buffer branch. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 233 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
 
-Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, same day), the start-up after the release ranges from 50 to 295 ns, and 3 samples exceed 200 ns. In those samples the current overshoots or comes within a few percent quickly and then drifts by about 2% over the following microsecond, which the 2% band of the final value catches. The _mc row stays on signoff/pending with these figures. The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
+Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, same day), the start-up after the release ranges from 26 to 236 ns, and 2 samples exceed 200 ns (215 and 236 ns). In the slow samples the current comes within a few percent quickly and then drifts by about 2% while the cascode and load bias nets, charged by currents of a few microamps through the mirror chain, settle and move the drain voltage of the trim mirror. The _mc row stays on signoff/pending with these figures. The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
 
-The start-up after the release first missed 200 ns at every corner. Four attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen).
+The start-up after the release first missed 200 ns at every corner. Five attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 then gave the figures of the table.
 
 The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference does not start after the release within the run, and bias_startup_release fails. After the supply ramp, leakage starts the reference about 1.1 us after the end of the ramp, inside the 2 us of bias_startup_ramp, so the release row is the one that catches it.
 
