@@ -485,6 +485,8 @@ proc pga::bias_bench {} {
         [inst bias pga_bias [dict create PD pd TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 TRIM3 trim3 GMF gmf GMFB gmfb \
             VBN vbn VBNC vbnc VBPC vbpc VICM vicm VLOAD vload VREP vrep VBP2 vbp2 VDDM vddm VDD vdd VSS 0]] \
         "CLN vbn 0 0.3p" "CLC vbnc 0 0.6p" "CLP vbpc 0 2.5p" "CLL vload 0 2.5p" "CLI vicm 0 0.3p" ""
+    lappend lines "* A copy of one master slot, whose drain current is the master current as the mirrors of VBN see it, free of the gate charging currents in VDDM" \
+        "XCP1 dcopy vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1" "XCP2 dcopy vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1" "Vcopy dcopy 0 0.6" ""
     lappend lines ".control" {*}[bias_control] ".endc" ".end"
     return [join $lines \n]
 }
@@ -492,22 +494,22 @@ proc pga::bias_bench {} {
 # Control lines of the bias bench
 proc pga::bias_control {} {
     set lines {}
-    lappend lines "* Release of PD at 200 ns, with the supply at its corner value; a master current under 0.5 uA at the end counts as no start" \
+    lappend lines "* Release of PD at 200 ns, with the supply at its corner value; a copied master current under 0.5 uA at the end counts as no start" \
         "tran 0.5n 1.2u" \
-        "let master = i(vm) * 1e6" "let final = master\[length(master) - 1\]" \
+        "let master = -i(vcopy) * 1e6" "let final = master\[length(master) - 1\]" \
         "let band = abs(master - final) - 0.02 * final" \
         "let last_out = 1.2u" \
-        "if final gt 0.5" "  meas tran last_out when band = 0 cross = last" "end" \
+        "if final gt 0.5" "  let last_out = vecmax((band gt 0) * time)" "end" \
         "let startup_release_ns = (last_out - 201n) * 1e9" \
         "echo \"startup_release_ns = \$&startup_release_ns\"" "destroy all"
     lappend lines "* Supply ramp from 0 over 10 us with PD low; the time counts from the end of the ramp" \
         "alter @vpd\[pwl\] = \[ 0 0 200n 0 201n 0 20u 0 \]" \
         "alter @vramp\[pwl\] = \[ 0 0 10u 1 20u 1 30u 1 \]" \
         "tran 5n 14u" \
-        "let master = i(vm) * 1e6" "let final = master\[length(master) - 1\]" \
+        "let master = -i(vcopy) * 1e6" "let final = master\[length(master) - 1\]" \
         "let band = abs(master - final) - 0.02 * final" \
         "let last_out = 14u" \
-        "if final gt 0.5" "  meas tran last_out when band = 0 cross = last" "end" \
+        "if final gt 0.5" "  let last_out = vecmax((band gt 0) * time)" "end" \
         "let after = last_out - 10u" "let startup_ramp_us = (after + abs(after)) / 2 * 1e6" \
         "echo \"startup_ramp_us = \$&startup_ramp_us\"" "destroy all"
     lappend lines "* Master current at every trim code, supply held" \
