@@ -33,6 +33,8 @@ With the netlists that xschem writes, whose transistors carry junction areas, on
 
 The bias bench took 9 s at tt and the standby bench 3 s, each on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became the commit adding the bias generator. The hand analysis now also finds the bias-current range against the specification and takes about 24 s.
 
+A run of `bash .ci/run` on a clean clone of commit 6a1e127, made on 2026-12-24 with 8 cores and an empty HOME, took 1459 s in all (72 minutes of CPU time): 430 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 613 s, faults 434 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and the comparisons with the hand analysis. Its CPU time over 2 cores, with 25% slack, comes to about 45 minutes, inside the 60 minutes but with little room left for the step, noise and wake benches. That run was not repeated on 2 cores.
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured
