@@ -151,9 +151,9 @@ The master current at every trim code, in uA, from 0 to 15:
 | ss_cold | 4.36 | 4.62 | 4.88 | 5.14 | 5.39 | 5.65 | 5.90 | 6.17 | 6.38 | 6.65 | 6.90 | 7.16 | 7.41 | 7.67 | 7.93 | 8.19 |
 | ff_hot_low | 8.15 | 8.48 | 8.90 | 9.24 | 9.78 | 10.12 | 10.54 | 10.88 | 11.55 | 11.89 | 12.31 | 12.64 | 13.18 | 13.52 | 13.94 | 14.28 |
 
-These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-24 on the working tree that became the commit adding the buffer branch. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 240 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
+These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, runs of 2026-12-24: the start-up times from the run on the working tree that became commit 6a1e127, the currents from the run on the working tree that became commit e856a76. The changes between the two (the bench's loads, the length of the start-up's series device and the current copy that times the start-up) leave the operating points at every trim code unchanged. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 240 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
 
-Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, same day), the start-up after the release ranges from 58 to 197 ns, inside the 200 ns but with little room, as at ss (192 ns). The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
+Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, run of 2026-12-24 on the working tree that became commit 6a1e127), the start-up after the release ranges from 58 to 197 ns, inside the 200 ns but with little room, as at ss (192 ns). The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
 
 The start-up after the release first missed 200 ns at every corner. The attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gives the figures of the table.
 
@@ -161,7 +161,7 @@ The planted fault bias_startup_left_out.patch leaves the start-up device out. Wi
 
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0002 nA (run of 2026-12-24, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0002 nA (run of 2026-12-24 on the working tree that became commit e856a76, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
 
 ## Loop bench
 
