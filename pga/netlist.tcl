@@ -16,6 +16,11 @@ namespace eval pga {
         pga_inv {A Y VDD VSS} \
         pga_nand2 {A B Y VDD VSS} \
         pga_nor2 {A B Y VDD VSS} \
+        pga_inv_x4 {A Y VDD VSS} \
+        pga_inv_x8 {A Y VDD VSS} \
+        pga_nand2_x4 {A B Y VDD VSS} \
+        pga_nor2_x2 {A B Y VDD VSS} \
+        pga_phases {CLK RUN PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS} \
         pga_logic {CLK GAIN_SEL GAIN0 GAIN1 GAIN2 PD
             PH1 PH1B PH1E PH1EB PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
@@ -29,11 +34,24 @@ namespace eval pga {
         pga_network {INP INN SP SN OUTP OUTN VCM VICM PH1 PH1B PH1E PH1EB
             PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5 VDD VSS} \
+        pga_nand3 {A B C Y VDD VSS} \
+        pga_xor2 {A B Y VDD VSS} \
+        pga_dffsr {D CLK SETB RSTB Q QB VDD VSS} \
+        pga_control {CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3 GAIN_SEL GAIN0 GAIN1 GAIN2
+            BITLINE0 BITLINE1 BITLINE2 BITLINE3 BITLINE4 BITLINE5 BITLINE6 BITLINE7
+            BITLINE8 BITLINE9 BITLINE10 BITLINE11 BITLINE12 BITLINE13 BITLINE14 BITLINE15
+            RUN CMFB_PRESET TRIM0 TRIM1 TRIM2 TRIM3 WORD0 WORD1 WORD2 CODE0 CODE1 CODE2 PARITY_ERROR
+            ROM_PREB ROM_EN ROW0 ROW1 ROW2 ROW3 VDD VSS} \
+        pga_romstub {PREB EN ROW0 ROW1 ROW2 ROW3
+            BITLINE0 BITLINE1 BITLINE2 BITLINE3 BITLINE4 BITLINE5 BITLINE6 BITLINE7
+            BITLINE8 BITLINE9 BITLINE10 BITLINE11 BITLINE12 BITLINE13 BITLINE14 BITLINE15 VDD VSS} \
         pga {VDD VSS INP INN OUTP OUTN VCM CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3
             GAIN_SEL GAIN0 GAIN1 GAIN2}]
 }
 
 source [file join $pga::root pga schematic.tcl]
+source [file join $pga::root pga phases.tcl]
+source [file join $pga::root pga control.tcl]
 
 # One transistor line
 proc pga::fet {name type d g s b w l} {
@@ -434,9 +452,11 @@ proc pga::top {} {
 proc pga::cells {} {
     lassign [gates] inv nand nor
     return [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
+        {*}[phase_gates] pga_phases [phases] \
+        pga_nand3 [nand3] pga_xor2 [xor2] pga_dffsr [dffsr] \
         pga_logic [logic] pga_bias [bias] pga_core [core] \
         pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
-        pga_network [network] pga [top]]
+        pga_network [network] pga_control [control] pga_romstub [romstub] pga [top]]
 }
 
 # Write every cell's schematic and symbol and the loop bench's, then have xschem netlist them
@@ -468,7 +488,7 @@ proc pga::write {{folder ""}} {
 
 # Benches that xschem writes, by name
 proc pga::benches {} {
-    return [dict create loop [loop_bench] bias [bias_bench] standby [standby_bench]]
+    return [dict create loop [loop_bench] bias [bias_bench] standby [standby_bench] control [control_bench]]
 }
 
 # Bias bench: the bias cell alone, its start-up after PD and after a supply ramp, and every trim code

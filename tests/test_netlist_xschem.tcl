@@ -79,7 +79,7 @@ test "the generator writes and checks every netlist under an empty HOME" {
     set start [clock milliseconds]
     lassign [run env HOME=$home tclsh $generator -out $fresh] status output
     puts "test: generator and xschem took [expr {[clock milliseconds] - $start}] ms"
-    list $status [string match "*xschem wrote 10 cells and the loop, bias, standby benches*" $output]
+    list $status [string match "*xschem wrote [dict size $lists] cells and the [join [dict keys [pga::benches]] {, }] benches*" $output]
 } -result {0 1}
 test "the committed schematics, symbols and netlists equal freshly written ones" {
     set stale {}
@@ -95,7 +95,7 @@ test "the committed schematics, symbols and netlists equal freshly written ones"
             lappend stale $cell.spice
         }
     }
-    foreach deck {loop bias standby} {
+    foreach deck [dict keys [pga::benches]] {
         if {[lrange [split [read_text [file join $fresh benches $deck.sp]] \n] 1 end] ne [lrange [split [read_text [file join $::root benches $deck.sp]] \n] 1 end]} {
             lappend stale $deck.sp
         }

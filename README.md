@@ -2,7 +2,7 @@
 
 PIPLA is a library of layout primitives for SKY130, written as Magic Tcl generators. A duty-cycled switched-capacitor programmable gain amplifier (PGA) and a 16x16 via-programmed NOR ROM that holds its control words will later be built from it. Every circuit runs from 1.5 V and uses only nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, and cap_mim_m3_1 capacitors. The one exception is the bias start-up of the PGA, which may also use nfet_03v3_nvt.
 
-Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with its bias generator and with stand-ins for its phase generator, control and trim latches, and its loop, bias and standby benches run in sign-off. It has no layout yet, and the ROM is not built yet.
+Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with its bias generator, and its control and phase generator exist as cells of their own that the top cell does not use yet. Its loop, bias, standby and control benches run in sign-off. It has no layout yet, and the ROM is not built yet.
 
 ## What you need
 
@@ -33,7 +33,7 @@ make test
 
 `make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares the loop bench's phase margin at code 1 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), and the bias bench's master current at trim 8 at tt (tests/bias_vs_hand.tcl), with hand calculations. Each run leaves its report in build/signoff/NAME/report.json.
 
-CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
+CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs, gnuplot from gnuplot-nox, which ngspice's gnuplot command uses for doc/wake_diagram.tcl), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
 
 ## Crossings
 
