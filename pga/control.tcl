@@ -298,26 +298,6 @@ proc pga::next_edge {time} {
     return [expr {(int(floor($time / $control_period)) + 1) * $control_period}]
 }
 
-# Start of the cycle whose phase gaps are measured: the sample phase of the second cycle after the last rise of RUN
-proc pga::phase_from {cases} {
-    set last [lindex $cases end]
-    return [expr {[next_edge [expr {[dict get $last release] + [dict get $last hand] + 1}]] + 10}]
-}
-
-# Piecewise-linear source with a corner every step over each window, to force time points there
-proc pga::fine_steps {starts length step} {
-    set points [list 0 0]
-    set value 0
-    foreach start $starts {
-        set count [expr {int(round($length / $step))}]
-        for {set i 0} {$i <= $count} {incr i} {
-            set value [expr {1 - $value}]
-            lappend points [format %.2fn [expr {$start + $i * $step}]] $value
-        }
-    }
-    return "pwl([join $points { }])"
-}
-
 # Piecewise-linear source text of a 0/1 signal from {time value ...}, edges of 0.1 ns centred on each time
 proc pga::pwl {start changes} {
     set points [list 0 $start]
@@ -356,9 +336,9 @@ proc pga::control_stimulus {cases} {
         lappend pd [dict get $case release] 0
     }
 
-    # GAIN_SEL high for 50 ns after the last check, with GAIN at code 2; run on through the cycle of the phase gaps
+    # GAIN_SEL high for 50 ns after the last check, with GAIN at code 2
     set select [expr {[dict get [lindex $cases end] check] + 5}]
-    set end [expr {max($select + 100, [phase_from $cases] + 120)}]
+    set end [expr {$select + 100}]
     set nets [list pdin [pwl 1 $pd] clock_enable [pwl 1 $enable] \
         selin [pwl 0 [list $select 1 [expr {$select + 50}] 0]] gain0in [pwl 0 {}] gain1in [pwl 0 [list $select 1]] gain2in [pwl 0 {}]]
     foreach bit {0 1 2 3} {
@@ -519,31 +499,60 @@ proc pga::control_bench {} {
     lappend lines "* Loads of the outputs: the bias trim inverters, the gain decoder and the CMFB preset switches" \
         "CTR0 trim0 0 5f" "CTR1 trim1 0 5f" "CTR2 trim2 0 5f" "CTR3 trim3 0 5f" \
         "CCD0 code0 0 20f" "CCD1 code1 0 20f" "CCD2 code2 0 20f" "CPS cmfb_preset 0 100f" ""
-    lappend lines {*}[phase_instance] ""
-
-    # Step finely across the measured phase edges alone
-    set from [phase_from $cases]
-    lappend lines "* Breakpoints every 0.1 ns across both measured phase edges. The 10 ns step of the rest of the run reads each gap" \
-        "* about 0.15 ns wide at tt, and a tighter time-step tolerance (trtol=1) over the whole run doubled its time." \
-        "Vfine fine 0 [fine_steps [list [expr {$from + 39}] [expr {$from + 89}]] 15 0.1]" "Rfine fine 0 1k" ""
     lappend lines "* Skip the evaluation of devices whose terminals have not moved; at tt this cut the run from 119 to 91 s and moved no printed time by more than 0.003 ns" \
         ".option bypass=1" ""
-    lappend lines ".control" "tran 1n ${end}n 0 10n" {*}[control_measure $cases $select] \
-        "* Gaps of the phases in their second cycle after the last release" \
-        {*}[phase_lines ${from}n] ".endc" ".end"
+    lappend lines ".control" "tran 1n ${end}n 0 10n" {*}[control_measure $cases $select] ".endc" ".end"
     return [join $lines \n]
 }
 
-# Phase generator with the switch gates that it drives in the top cell
-proc pga::phase_instance {} {
-    variable phase_loads
-    set nets [dict create CLK clk RUN run VDD vdd VSS 0]
-    foreach port {PH1 PH1B PH1E PH1EB PH2 PH2B} {
-        dict set nets $port [string tolower $port]
+# State after a finished wake sequence
+
+# Flip-flops of the control cell, as {instance Q-net QB-net clock}; the sequencer takes CLK inverted, the latches
+# the word clock, which rests high outside a read
+proc pga::control_flops {} {
+    set flops {SYNC1 SYNC1 SYNC1B sequencer SYNC2 SYNC2 SYNC2B sequencer READ1 READ1 READ1B sequencer
+        READ2 READ2 READ2B sequencer PRESET PRESET PRESETB sequencer RUNFF RUNQ RUNB sequencer}
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend flops LATCH$bit LATCH${bit}Q LATCH${bit}B word
     }
-    set lines [list "* Phase generator, released by RUN, and its loads" [inst phases pga_phases $nets]]
-    dict for {port load} $phase_loads {
-        lappend lines "C$port [string tolower $port] 0 $load"
+    lappend flops ERROR ERRORQ ERRORB word
+    return $flops
+}
+
+# Levels (0 or 1) of the control's storage nodes after a wake sequence that latched a word, with CLK at a level:
+# every flip-flop's Q and QB and, where its clock rests high, the inner latch that holds the captured value.
+# Paths are below the control instance, then the phase generator's arming latch below its own.
+proc pga::control_state {word clk} {
+    set word [expr {$word}]
+    if {$clk ni {0 1}} {
+        error "control: CLK level '$clk' is not 0 or 1"
     }
-    return $lines
+    set values [dict create SYNC1 0 SYNC2 0 READ1 0 READ2 0 PRESET 0 RUNFF 1 ERROR 0]
+    foreach bit {0 1 2 3 4 5 6} {
+        dict set values LATCH$bit [expr {($word >> $bit) & 1}]
+    }
+    set control [dict create]
+    foreach {flop q qb clock} [control_flops] {
+        set value [dict get $values $flop]
+        dict set control [string tolower $q] $value
+        dict set control [string tolower $qb] [expr {1 - $value}]
+        if {$clock eq "word" || $clk == 0} {
+            set inner [string tolower x$flop]
+            dict set control $inner.sn [expr {1 - $value}]
+            dict set control $inner.sh $value
+            dict set control $inner.rn $value
+        }
+    }
+    return [dict create xcontrol $control xphases {arm 1 armb 0}]
+}
+
+# Nodes of the state as {path level ...}, below a prefix such as "xdut." or ""
+proc pga::state_nodes {word clk {prefix ""}} {
+    set nodes {}
+    dict for {instance levels} [control_state $word $clk] {
+        dict for {node level} $levels {
+            lappend nodes $prefix$instance.$node $level
+        }
+    }
+    return $nodes
 }

@@ -125,11 +125,6 @@ test "the word of wrong parity is expected to be read twice and to set the flag"
 } -result {0x8045 2 1}
 test "RUN is due four falling edges after a release just after an edge" {dict get [lindex $schedule 0] hand} -result 399.9
 test "RUN is due five falling edges after a release just before an edge" {dict get [lindex $schedule 3] hand} -result 400.1
-test "the phase gaps are taken in a sample phase a whole cycle after RUN" {
-    set last [lindex $schedule end]
-    set from [pga::phase_from $schedule]
-    list [expr {fmod($from, 100) < 50}] [expr {$from - [dict get $last release] - [dict get $last hand] >= 100}]
-} -result {1 1}
 test "a signal change that does not follow the one before is refused" {pga::pwl 0 {10 1 10 0}} -error "*is not after the one before"
 test "a piecewise-linear signal has edges of 0.1 ns centred on each change" {pga::pwl 0 {10 1 20 1 30 0}} -result "pwl(0 0 9.95n 0 10.05n 1 29.95n 1 30.05n 0)"
 
