@@ -107,7 +107,7 @@ The schematics place the primitive cells of prims/spice for the input pairs (pai
 | pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
 | pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps |
 | pga_bias | Bias generator: the reference with its start-up, the 4-bit trim, the mirrors and power-down |
-| pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
+| pga_decoder | Gain decoder from CODE[2:0] into the thermometer controls, and the feedback switch controls from phase 2 |
 | pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
 
 The ports follow the architecture. The trim latches do not exist yet, so the top cell ties TRIM[3:0] of the bias cell to the nominal trim 8. PROFILE[3:0] is not connected yet, because the ROM and the wake controller are not built, and GAIN_SEL low selects code 0 in their place. These stand-ins are listed on signoff/pending.
@@ -186,7 +186,7 @@ The control bench (benches/control.sp) runs pga_control, pga_romstub and pga_pha
 
 These figures come from `signoff sim signoff/pga.toml control --corner CORNER --schematic --samples 0`, runs of 2026-12-24 on the working tree that became the commit adding the control. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the bench (2.53 against 2.52 ns at the rising edge, 2.79 against 2.78 ns at the falling edge). The two gaps differ by 0.26 ns on purpose, so that the test sees a swapped edge.
 
-The top cell does not use these cells yet. It still takes its phases from the stand-in in pga_logic and ties TRIM[3:0] to trim 8, so the loop bench's bits do not name the real latches. That step is on signoff/pending.
+The top cell places these cells: its phases come from pga_phases, its trim from the control's latches and its code from pga_decoder. The loop bench sets the control's flip-flops with .nodeset to the state after a wake sequence that latched the word at PROFILE 0 (0x0045), prints op_state_wrong and op_trim, and gives no margin when either differs. That loop bench took 345 s at tt on one core (commit 36032bd) against 36 s before, so it is not yet fit for CI; signoff/pending holds the item. The phase gaps are measured by the phases bench, the phase generator alone, because in the control bench it doubled the run time.
 
 ## Loop bench
 
