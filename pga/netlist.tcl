@@ -21,7 +21,8 @@ namespace eval pga {
         pga_nand2_x4 {A B Y VDD VSS} \
         pga_nor2_x2 {A B Y VDD VSS} \
         pga_phases {CLK RUN PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS} \
-        pga_decoder {CODE0 CODE1 CODE2 PH2 PH2B PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
+        pga_logic {CLK GAIN_SEL GAIN0 GAIN1 GAIN2 PD
+            PH1 PH1B PH1E PH1EB PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6
             CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 GMF GMFB VDD VSS} \
@@ -141,14 +142,30 @@ proc pga::chain {prefix from to count} {
     return $lines
 }
 
-# Gain decoder and switch controls
-proc pga::decoder {} {
+# Phase generator stand-in, gain decoder and switch controls
+proc pga::logic {} {
     set lines {}
 
-    # Buffer the code and its complement
+    # Non-overlapping phases from CLK, with phase 1e leading phase 1 at its fall
+    lappend lines [gate pga_inv CK CLK CLKB]
+    lappend lines [gate pga_nor2 NA CLK D2 A]
+    lappend lines [gate pga_nor2 NB CLKB D1 B]
+    lappend lines {*}[chain E A PH1E_0 2]
+    lappend lines {*}[chain EB PH1E_0 PH1EB 1]
+    lappend lines [gate pga_inv EO PH1EB PH1E]
+    lappend lines {*}[chain L PH1E_0 PH1_0 6]
+    lappend lines [gate pga_inv LB PH1_0 PH1B]
+    lappend lines [gate pga_inv LO PH1B PH1]
+    lappend lines {*}[chain DA PH1 D1 4]
+    lappend lines {*}[chain F B PH2_0 2]
+    lappend lines [gate pga_inv FB PH2_0 PH2B]
+    lappend lines [gate pga_inv FO PH2B PH2]
+    lappend lines {*}[chain DB PH2 D2 4]
+
+    # Gain code from GAIN while GAIN_SEL is high, else code 0 (ROM stand-in)
     foreach bit {0 1 2} {
-        lappend lines [gate pga_inv CBI$bit CODE$bit CB$bit]
-        lappend lines [gate pga_inv CI$bit CB$bit C$bit]
+        lappend lines [gate pga_nand2 SEL$bit GAIN_SEL GAIN$bit CB$bit]
+        lappend lines [gate pga_inv SELI$bit CB$bit C$bit]
     }
 
     # Thermometer code: T_k is high for codes k and above
@@ -187,7 +204,7 @@ proc pga::decoder {} {
         lappend lines [gate pga_nand2 PSN$group PH2 T$k PSB$group]
         lappend lines [gate pga_inv PSI$group PSB$group PS$group]
     }
-    return [subckt pga_decoder $lines]
+    return [subckt pga_logic $lines]
 }
 
 # Bias generator: a self-biased reference, its 4-bit trim into the master diode, and the mirrors
@@ -382,21 +399,16 @@ proc pga::network {} {
 # Connections of the top cell, instance by instance; the loop bench breaks some of them
 proc pga::top_instances {{rename {}}} {
     variable ports
-
-    # Control, ROM stand-in, phase generator and gain decoder, each port on the net of its own name
-    set instances {}
-    foreach {name cell} {control pga_control rom pga_romstub phases pga_phases decoder pga_decoder} {
-        set nets [dict create]
-        foreach port [dict get $ports $cell] {
-            dict set nets $port $port
+    set logic_nets [dict create CLK CLK GAIN_SEL GAIN_SEL GAIN0 GAIN0 GAIN1 GAIN1 GAIN2 GAIN2 PD PD VDD VDD VSS VSS]
+    foreach port [dict get $ports pga_logic] {
+        if {![dict exists $logic_nets $port]} {
+            dict set logic_nets $port $port
         }
-        lappend instances $name $cell $nets
     }
-    lset instances 5 [dict merge [lindex $instances 5] [dict create PREB ROM_PREB EN ROM_EN]]
-
-    # Bias generator, trimmed by the control's latches
-    lappend instances bias pga_bias [dict create VBN VBN PD PD TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 VDDM VDD \
-        GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]
+    set instances [list \
+        logic pga_logic $logic_nets \
+        bias pga_bias [dict create VBN VBN PD PD TRIM0 VSS TRIM1 VSS TRIM2 VSS TRIM3 VDD VDDM VDD GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC \
+            VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]]
     set core_nets [dict create SP SP SN SN OUTP OUTP OUTN OUTN V1P V1P V1N V1N CMFB1 CMFB1 CMFB2 CMFB2 \
         VLOAD VLOAD VBNC VBNC VBPC VBPC VCM VCM PH1 PH1 PH1B PH1B VDD VDD VSS VSS]
     foreach port [dict get $ports pga_core] {
@@ -442,7 +454,7 @@ proc pga::cells {} {
     return [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
         {*}[phase_gates] pga_phases [phases] \
         pga_nand3 [nand3] pga_xor2 [xor2] pga_dffsr [dffsr] \
-        pga_decoder [decoder] pga_bias [bias] pga_core [core] \
+        pga_logic [logic] pga_bias [bias] pga_core [core] \
         pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
         pga_network [network] pga_control [control] pga_romstub [romstub] pga [top]]
 }
@@ -593,7 +605,7 @@ proc pga::loop_bench {} {
         "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
         "Vclk clk 0 {vdd}" "Vsel gain_sel 0 {vdd}" "Vs0 s0 0 0" "Vs1 s1 0 0" "Vs2 s2 0 0" \
         "Bg0 gain0 0 V = v(vdd) * v(s0)" "Bg1 gain1 0 V = v(vdd) * v(s1)" "Bg2 gain2 0 V = v(vdd) * v(s2)" "Vpd pd 0 0" \
-        "Vp0 profile0 0 0" "Vp1 profile1 0 0" "Vp2 profile2 0 0" "Vp3 profile3 0 0" "Vbeta beta 0 1" ""
+        "Vbeta beta 0 1" ""
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
@@ -602,8 +614,6 @@ proc pga::loop_bench {} {
         ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.74 v(v1n)=0.74 v(c1core)=0.68 v(c1cm)=0.68" \
         ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(xbias.vbp1)=0.86" \
         ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(vbn)=0.68 v(xbias.rg)=0.97 v(xbias.ra)=0.46 v(xbias.rd)=0.77 v(xbias.sz)=0" ""
-    lappend lines "* Control after a finished wake sequence that latched the word at PROFILE 0, phase generator armed" \
-        {*}[state_cards .nodeset [loop_word] 1] ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
@@ -624,42 +634,6 @@ proc pga::loop_bench {} {
     return [join $lines \n]
 }
 
-# Word that the loop bench names: the stand-in's word at PROFILE 0
-proc pga::loop_word {} {
-    variable stub_words
-    return [dict get [stub_table $stub_words] 0]
-}
-
-# .nodeset or .ic lines of the control's state after a wake sequence, a few nodes a line, below a prefix
-proc pga::state_cards {card word clk {prefix ""}} {
-    set lines {}
-    set line {}
-    foreach {node level} [state_nodes $word $clk $prefix] {
-        lappend line "v($node)=[expr {$level ? 1.5 : 0}]"
-        if {[llength $line] == 6} {
-            lappend lines "$card [join $line { }]"
-            set line {}
-        }
-    }
-    if {[llength $line]} {
-        lappend lines "$card [join $line { }]"
-    }
-    return $lines
-}
-
-# Control lines that count the state's nodes off their set level and read the latched trim, and print both
-proc pga::state_checks {word clk {prefix ""}} {
-    set terms {}
-    foreach {node level} [state_nodes $word $clk $prefix] {
-        lappend terms "((v($node) gt half) ne $level)"
-    }
-    set trim [expr {([expr {$word}] >> 3) & 15}]
-    return [list "  let state_wrong = [join $terms { + }]" \
-        "  let trim = (v(${prefix}trim0) gt half) + 2 * (v(${prefix}trim1) gt half) + 4 * (v(${prefix}trim2) gt half) + 8 * (v(${prefix}trim3) gt half)" \
-        "  let trim_set = $trim" \
-        "  echo \"op_state_wrong = \$&state_wrong\"" "  echo \"op_trim = \$&trim\"" "  echo \"op_trim_set = \$&trim_set\""]
-}
-
 # Control script of the loop bench: every code, its operating point, then the probe, open-loop and CMFB runs
 proc pga::loop_control {} {
     set lines {}
@@ -674,14 +648,12 @@ proc pga::loop_control {} {
         "  let ocm_mv = ((v(corep) + v(coren)) / 2 - v(vcm)) * 1000" "  let diff_out_v = v(corep) - v(coren)" \
         "  let first_cm_mv = ((v(v1p) + v(v1n)) / 2 - v(vrep)) * 1000" \
         "  let half = v(vdd) / 2" \
-        "  let bits = (v(xdecoder.t1) gt half) + 2 * (v(xdecoder.t2) gt half) + 4 * (v(xdecoder.t3) gt half) + 8 * (v(xdecoder.t4) gt half) + 16 * (v(xdecoder.t5) gt half)" \
+        "  let bits = (v(xlogic.t1) gt half) + 2 * (v(xlogic.t2) gt half) + 4 * (v(xlogic.t3) gt half) + 8 * (v(xlogic.t4) gt half) + 16 * (v(xlogic.t5) gt half)" \
         "  let wanted = 2^kcode - 1" \
-        {*}[state_checks [loop_word] 1] \
         "  echo \"code = \$&kcode\"" "  echo \"op_sum_p_mv = \$&sum_p_mv\"" "  echo \"op_sum_n_mv = \$&sum_n_mv\"" \
         "  echo \"op_out_cm_mv = \$&ocm_mv\"" "  echo \"op_out_diff_v = \$&diff_out_v\"" "  echo \"op_first_cm_mv = \$&first_cm_mv\"" \
         "  echo \"op_bits = \$&bits\"" "  echo \"op_bits_set = \$&wanted\""
     lappend lines "  let guard = (abs(sum_p_mv) lt 5) and (abs(sum_n_mv) lt 5) and (abs(ocm_mv) lt 5) and (abs(diff_out_v) lt 0.2) and (bits eq wanted)" \
-        "  let guard = guard and (state_wrong eq 0) and (trim eq trim_set)" \
         "  if guard eq 0" "    echo \"loop: code \$&kcode: operating point outside the guard, no margin is given\"" \
         "    let no_margin = margin_not_given" "  end"
     lappend lines {*}[probe_run dm "Vbp Vbn" "Ibp Ibn" "v(netp) - v(netn)" "v(midp) - v(midn)" "(i(vbp) - i(vbn)) / 2" 0.5 pm_deg]

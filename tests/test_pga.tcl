@@ -8,7 +8,7 @@ proc pga_header {title seed} {
     foreach cell {mirror_p1x1r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
         lappend lines ".include [file join $::root prims spice $cell.spice]"
     }
-    foreach cell [dict keys [pga::cells]] {
+    foreach cell {pga_inv pga_nand2 pga_nor2 pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga} {
         lappend lines ".include [file join $::root pga spice $cell.spice]"
     }
     lappend lines ".param vdd=1.5"
@@ -47,7 +47,7 @@ proc pga_held {code seed} {
     foreach bit $bits index {0 1 2} {
         lappend lines "Vg$index g$index 0 [expr {$bit * 1.5}]"
     }
-    lappend lines ".ic v(xdut.cmfb1)=0.602 v(xdut.cmfb2)=0.736" {*}[pga::state_cards .ic [pga::loop_word] 0 xdut.] \
+    lappend lines ".ic v(xdut.cmfb1)=0.602 v(xdut.cmfb2)=0.736" \
         "Xdut vdd 0 inp inn outp outn vcm clk pd 0 0 0 0 sel g0 g1 g2 pga" \
         ".control" "tran 0.5n 3000n" \
         "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
