@@ -2,7 +2,7 @@
 
 PIPLA is a library of layout primitives for SKY130, written as Magic Tcl generators. A duty-cycled switched-capacitor programmable gain amplifier (PGA) and a 16x16 via-programmed NOR ROM that holds its control words will later be built from it. Every circuit runs from 1.5 V and uses only nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, and cap_mim_m3_1 capacitors. The one exception is the bias start-up of the PGA, which may also use nfet_03v3_nvt.
 
-Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with its bias generator, and its control and phase generator exist as cells of their own that the top cell does not use yet. Its loop, bias, standby and control benches run in sign-off. It has no layout yet, and the ROM is not built yet.
+Six generators are done so far (mos, guard_ring, switch, mim_array, pair and mirror), together with PIPLA's own structure check of rings and dummies. doc/primitives.md describes them. For the PGA, the device data of the two lvt transistors (doc/devices.md) and the hand analysis of its op-amp (doc/hand_analysis.md) are done, and doc/pga.md gives the sizing that they propose. The PGA exists as xschem schematics with its bias generator, and its control and phase generator exist as cells of their own that the top cell does not use yet. Its loop, bias, standby, control and phases benches run in sign-off. It has no layout yet, and the ROM is not built yet.
 
 ## What you need
 
@@ -48,7 +48,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | pga | PGA schematic generator (pga/netlist.tcl with pga/schematic.tcl), the xschem schematics and symbols it writes into pga/xschem, and the netlists that xschem writes from them into pga/spice |
-| benches | Bench decks, written by benches/write.tcl, the length-of-diffusion bench of the pairs and mirrors (benches/lod.py), and the PGA's loop, bias and standby benches (benches/loop.sch, bias.sch and standby.sch, written by pga/netlist.tcl and netlisted by xschem into .sp decks), with the post script benches/bias_range.tcl |
+| benches | Bench decks, written by benches/write.tcl, the length-of-diffusion bench of the pairs and mirrors (benches/lod.py), and the PGA's loop, bias, standby, control and phases benches (benches/loop.sch, bias.sch, standby.sch, control.sch and phases.sch, written by pga/netlist.tcl and netlisted by xschem into .sp decks), with the post script benches/bias_range.tcl |
 | rules | PIPLA's own structure check of rings and dummies |
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |

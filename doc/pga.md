@@ -107,10 +107,16 @@ The schematics place the primitive cells of prims/spice for the input pairs (pai
 | pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
 | pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps |
 | pga_bias | Bias generator: the reference with its start-up, the 4-bit trim, the mirrors and power-down |
-| pga_decoder | Gain decoder from CODE[2:0] into the thermometer controls, and the feedback switch controls from phase 2 |
+| pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
 | pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
+| pga_control | PD synchronizer, wake sequencer, trim and code latches, and the GAIN_SEL selection of the code (not placed in the top cell yet) |
+| pga_phases | Phase generator: phase 1, phase 1e and phase 2 from CLK, held while RUN is low (not placed in the top cell yet) |
+| pga_romstub | Stand-in ROM of fixed words, one with wrong parity, for the control bench |
+| pga_dffsr | Flip-flop with asynchronous set and reset, six pga_nand3 |
+| pga_nand3, pga_xor2 | Gates of L = 0.35 um for the control |
+| pga_inv_x4, pga_inv_x8, pga_nand2_x4, pga_nor2_x2 | Sized gates of the phase generator, repeated fingers of the plain gates |
 
-The ports follow the architecture. The trim latches do not exist yet, so the top cell ties TRIM[3:0] of the bias cell to the nominal trim 8. PROFILE[3:0] is not connected yet, because the ROM and the wake controller are not built, and GAIN_SEL low selects code 0 in their place. These stand-ins are listed on signoff/pending.
+The ports follow the architecture. The control with its trim latches and the phase generator exist as cells of their own, but the top cell does not place them yet (Joining the control, below). So the top cell still ties TRIM[3:0] of the bias cell to the nominal trim 8, takes its phases from the stand-in in pga_logic, leaves PROFILE[3:0] unconnected, and selects code 0 while GAIN_SEL is low. These stand-ins are listed on signoff/pending.
 
 The built schematic differs from the sizing above in a few places:
 - The tail of each unit is four fingers of 4 um (16 um), which lowers its Vdsat to about 0.13 V at tt.
@@ -151,9 +157,9 @@ The master current at every trim code, in uA, from 0 to 15:
 | ss_cold | 4.36 | 4.62 | 4.88 | 5.14 | 5.39 | 5.65 | 5.90 | 6.17 | 6.38 | 6.65 | 6.90 | 7.16 | 7.41 | 7.67 | 7.93 | 8.19 |
 | ff_hot_low | 8.15 | 8.48 | 8.90 | 9.24 | 9.78 | 10.12 | 10.54 | 10.88 | 11.55 | 11.89 | 12.31 | 12.64 | 13.18 | 13.52 | 13.94 | 14.28 |
 
-These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-24 on the working tree that became the commit adding the buffer branch. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 240 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
+These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, runs of 2026-12-24: the start-up times from the run on the working tree that became commit 6a1e127, the currents from the run on the working tree that became commit e856a76. The changes between the two (the bench's loads, the length of the start-up's series device and the current copy that times the start-up) leave the operating points at every trim code unchanged. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 240 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
 
-Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, same day), the start-up after the release ranges from 58 to 197 ns, inside the 200 ns but with little room, as at ss (192 ns). The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
+Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, run of 2026-12-24 on the working tree that became commit 6a1e127), the start-up after the release ranges from 58 to 197 ns, inside the 200 ns but with little room, as at ss (192 ns). The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
 
 The start-up after the release first missed 200 ns at every corner. The attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gives the figures of the table.
 
@@ -161,7 +167,7 @@ The planted fault bias_startup_left_out.patch leaves the start-up device out. Wi
 
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0002 nA (run of 2026-12-24, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0002 nA (run of 2026-12-24 on the working tree that became commit e856a76, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
 
 ## Control and phase generator
 
@@ -171,22 +177,43 @@ PD high sets the synchronizer and resets the sequencer at once, without a clock,
 
 ![Wake sequence](pictures/wake.png)
 
-The control bench (benches/control.sp) runs pga_control, pga_romstub and pga_phases alone, with estimated loads on their outputs (200 fF on each phase and its complement). PIPLA's own rows in signoff/pga.toml hold the figures below at every corner and over 30 mismatch samples.
+The control bench (benches/control.sp) runs pga_control and pga_romstub alone, with estimated loads on their outputs: 50 fF on each bitline, 5 fF on each trim output, 20 fF on each code output and 100 fF on CMFB_PRESET. Its CLK has a period of 100 ns. The phases bench (benches/phases.sp) runs pga_phases alone, with 200 fF on each phase and its complement and 50 fF on phase 1e and its complement. The phase generator left the control bench because it doubled that bench's run time.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 2.52 | 3.48 | 1.81 |
-| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 2.78 | 3.93 | 1.96 |
-| control_wake_word, latched word equals the stand-in's for releases 0.1, 49.9, 50.1 and 99.9 ns after a falling CLK edge | 1 | 1 | 1 | 1 |
-| control_wake_run, release of PD to RUN (ns) | at most 500 | 351 to 402 | 352 to 402 | 351 to 401 |
-| control_stopped_clock, whole sequence when CLK stops right after PD rises | 1 | 1 | 1 | 1 |
-| control_short_pulse, whole sequence after a PD pulse shorter than a clock period | 1 | 1 | 1 | 1 |
-| control_parity_reread, reads of a word of wrong parity | 2 | 2 | 2 | 2 |
-| control_presets_held, every latch at its preset while PD is high | 1 | 1 | 1 | 1 |
+PIPLA's own rows in signoff/pga.toml hold the figures below at every corner and, as the rows ending in _mc, over 30 mismatch samples at tt.
 
-These figures come from `signoff sim signoff/pga.toml control --corner CORNER --schematic --samples 0`, runs of 2026-12-24 on the working tree that became the commit adding the control. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the bench (2.53 against 2.52 ns at the rising edge, 2.79 against 2.78 ns at the falling edge). The two gaps differ by 0.26 ns on purpose, so that the test sees a swapped edge.
+| Row | Limit | tt | ss | ff | 30 samples |
+|---|---|---|---|---|---|
+| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 2.53 | 3.48 | 1.81 | 2.51 to 2.55 |
+| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 2.79 | 3.94 | 1.97 | 2.78 to 2.82 |
+| control_wake_word, latched word equals the stand-in's for releases 0.1, 49.9, 50.1 and 99.9 ns after a falling CLK edge | 1 | 1 | 1 | 1 | 1 in all |
+| control_wake_run, release of PD to RUN (ns) | at most 500 | 351 to 401 | 352 to 402 | 351 to 401 | 351 to 402 |
+| control_stopped_clock, whole sequence when CLK stops right after PD rises | 1 | 1 | 1 | 1 | 1 in all |
+| control_short_pulse, whole sequence after a PD pulse shorter than a clock period | 1 | 1 | 1 | 1 | 1 in all |
+| control_parity_reread, reads of a word of wrong parity | 2 | 2 | 2 | 2 | 2 in all |
+| control_presets_held, every latch at its preset while PD is high | 1 | 1 | 1 | 1 | 1 in all |
+| control_gain_select, GAIN_SEL high puts GAIN on the code, low puts the latched code back | 1 | 1 | 1 | 1 | 1 in all |
 
-The top cell places these cells: its phases come from pga_phases, its trim from the control's latches and its code from pga_decoder. The loop bench sets the control's flip-flops with .nodeset to the state after a wake sequence that latched the word at PROFILE 0 (0x0045), prints op_state_wrong and op_trim, and gives no margin when either differs. That loop bench took 345 s at tt on one core (commit 36032bd) against 36 s before, so it is not yet fit for CI; signoff/pending holds the item. The phase gaps are measured by the phases bench, the phase generator alone, because in the control bench it doubled the run time.
+These figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0` and `--samples 30`, with BENCH control and phases, runs of 2026-12-24 on the working tree that became the commit keeping the control out of the top cell. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.26 ns on purpose, so that the test sees a swapped edge.
+
+The planted faults control_sync_set_left_out.patch (the synchronizer's asynchronous set left out) and control_reread_left_out.patch (the parity re-read left out) must fail control_stopped_clock and control_parity_reread; signoff's faults check runs them.
+
+### Joining the control
+
+The top cell does not place the control yet. On the branch control-wip (commit 8594a88) it did: pga_control, pga_romstub, pga_phases and a gain decoder took the place of pga_logic, the bias took TRIM[3:0] from the latches, and the loop bench set the control's flip-flops with .nodeset to the state after a wake sequence that latched the word at PROFILE 0 (0x0045), printed that state and the latched trim, and gave no margin when either differed. At tt the state came out right and every loop row was met, but one loop run took 345 s on one core against 36 s, and CI runs the loop bench more than 33 times. These figures were measured on 2026-12-24 with ngspice on one core at tt, on the operating point of that branch's loop bench or, where the row says so, on the control alone with its bitlines held high:
+
+| What | Measured |
+|---|---|
+| Devices in the top cell | 2650 against about 1240; each kit transistor adds three body nodes |
+| Operating points a run | 54: ngspice solves the operating point again before each of the 8 ac sweeps of a code, and the bench asks for one more |
+| Newton iterations an operating point, with the branch's nodesets | 74, in 8.1 s of matrix loads (about 110 ms an iteration) |
+| The same, with nodesets on the flip-flops' storage nodes alone | Newton fails within its 100 iterations; with gmin stepping 483 iterations in 8.9 s |
+| The same, with 500 iterations allowed | 116 iterations in 5.0 s, about 270 s a run |
+| The control alone, nodesets on its flip-flops | 58 iterations in 1.0 s |
+| The control alone, nodesets also on every gate output | 28 iterations in 2.1 s |
+| The control alone, nodesets at the exact voltage of every node | 9 iterations in 0.9 s |
+| KLU in place of Sparse, or bypass | no gain (KLU took 2354 iterations) |
+
+Each ac sweep needs an operating point of its own, so the join fits CI only with fewer operating points a code. A multi-port S-parameter sweep (ngspice's sp) gives the response at every probe from one operating point, but in a two-port test its Z parameters came out wrong at 10 MHz and 1 GHz with the 1e6 F capacitors that would keep the ports off the operating point, and right with 1 F; that route was not taken further. The item stays on signoff/pending as unbuilt:pga:control_standin.
 
 ## Loop bench
 
