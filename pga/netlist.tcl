@@ -609,11 +609,17 @@ proc pga::loop_bench {} {
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
-    lappend lines "* Starting guesses near the amplify-phase point, without which Newton needs gmin stepping" \
-        ".nodeset v(sp)=0.8 v(sn)=0.8 v(lsp)=0.8 v(lsn)=0.8 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
-        ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.74 v(v1n)=0.74 v(c1core)=0.68 v(c1cm)=0.68" \
-        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(xbias.vbp1)=0.86" \
-        ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(vbn)=0.68 v(xbias.rg)=0.97 v(xbias.ra)=0.46 v(xbias.rd)=0.77 v(xbias.sz)=0" ""
+    lappend lines "* Starting guesses at the amplify-phase point of tt, without which Newton needs gmin stepping at ff" \
+        ".nodeset v(sp)=0.89 v(sn)=0.89 v(lsp)=0.89 v(lsn)=0.89 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
+        ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.67 v(v1n)=0.67 v(c1core)=0.61 v(c1cm)=0.61" \
+        ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
+        ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=1.06 v(xbias.ra)=0.5 v(xbias.rd)=0.78 v(xbias.sz)=0" \
+        ".nodeset v(xbias.rh)=1.06 v(xbias.rx)=0.09 v(xbias.su)=1.06 v(xbias.sy)=0.04 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
+    lappend lines "* Stand-in phase generator at rest with CLK high; without these, every operating point at ss needs gmin stepping" \
+        ".nodeset v(ph1)=0 v(ph1b)=1.5 v(ph1e)=0 v(ph1eb)=1.5 v(xlogic.clkb)=0 v(xlogic.a)=0 v(xlogic.b)=1.5 v(xlogic.e_1)=1.5" \
+        ".nodeset v(xlogic.ph1e_0)=0 v(xlogic.l_1)=1.5 v(xlogic.l_2)=0 v(xlogic.l_3)=1.5 v(xlogic.l_4)=0 v(xlogic.l_5)=1.5 v(xlogic.ph1_0)=0" \
+        ".nodeset v(xlogic.da_1)=1.5 v(xlogic.da_2)=0 v(xlogic.da_3)=1.5 v(xlogic.d1)=0 v(xlogic.f_1)=0 v(xlogic.ph2_0)=1.5 v(xlogic.ph2b)=0" \
+        ".nodeset v(xlogic.ph2)=1.5 v(xlogic.db_1)=0 v(xlogic.db_2)=1.5 v(xlogic.db_3)=0 v(xlogic.d2)=1.5" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""

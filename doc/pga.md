@@ -213,13 +213,15 @@ The top cell does not place the control yet. On the branch control-wip (commit 8
 | The control alone, nodesets at the exact voltage of every node | 9 iterations in 0.9 s |
 | KLU in place of Sparse, or bypass | no gain (KLU took 2354 iterations) |
 
-Each ac sweep needs an operating point of its own, so the join fits CI only with fewer operating points a code. A multi-port S-parameter sweep (ngspice's sp) gives the response at every probe from one operating point, but in a two-port test its Z parameters came out wrong at 10 MHz and 1 GHz with the 1e6 F capacitors that would keep the ports off the operating point, and right with 1 F; that route was not taken further. The item stays on signoff/pending as unbuilt:pga:control_standin.
+Each ac sweep needs an operating point of its own, so the join fits CI only with fewer and cheaper operating points. A multi-port S-parameter sweep (ngspice's sp) gives the response at every probe from one operating point a code. In a scratch run of 2026-12-24 on the present loop bench at tt, with the probes' series sources replaced by 1 ohm, ports behind 1 uF (whose impedance was taken off the Z parameters) and the same double-injection sums, the sp form gave the same CMFB low-frequency gains (17.3836 at code 0) but a phase margin 0.09 degrees above the ac probe's (69.872 against 69.780 at code 0), a difference not yet explained. The sp run of six codes took 40 s against 65 s for the present bench, both run beside a CI run, and ngspice 45 crashed on `meas sp`. With an operating point of 5 to 8 s, the joined loop bench would still take several times its present time, so that route was not taken further. The item stays on signoff/pending as unbuilt:pga:control_standin.
 
 ## Loop bench
 
 The loop bench holds CLK high, so that the PGA rests in its amplify phase, and sets each code in turn with GAIN_SEL and GAIN[2:0]. The bench wires the top cell's instances itself, as the top cell does, but breaks the loop at both op-amp outputs and at both CMFB control nets. pga/netlist.tcl writes both from one list of connections.
 
 DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times half the differential output, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
+
+Newton starts from guesses (.nodeset) at the amplify-phase point of tt: the summing nodes, outputs and CMFB nets, every bias net including the reference's inner nodes, and the stand-in phase generator at rest with CLK high. With the guesses of the former bias stand-in, every operating point at ss needed true gmin stepping and one run at ss took 431 s on one core; with these guesses ss converges directly and took 62 s, tt 61 s and ff 126 s, the three run at once (runs of 2026-12-24, `signoff sim signoff/pga.toml loop --corner CORNER --schematic --samples 0`, working tree of the commit that added the guesses). At ff the operating points of codes 3 and 5, and two of codes 2 and 4, still need dynamic gmin stepping; exact guesses on the core's or the decoder's nodes remove it, but those nodes change with the code, and one deck holds one set of guesses. Every printed margin, gain and crosscheck of the three runs agrees with the CI run of the former guesses (clean clone of commit 98145ab) within 0.05%, or within 0.0001 degree for the crosscheck gaps near zero; the largest change is a CMFB gain of 76.75 at ss that came out 76.78.
 
 At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node is more than 5 mV from its servo target, the output common mode is more than 5 mV from VCM, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
 - A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
