@@ -25,7 +25,7 @@ The faults check of signoff/prims.toml now holds nine planted faults, and its sp
 
 ## PGA on the schematic
 
-The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`: 25 s for all six codes, at commit df083a8. At ss and ff each operating point needs gmin stepping, which makes those runs several times longer. The whole `signoff run signoff/pga.toml` of the same commit took 258 s for the spec check (3 corners and 30 samples of the loop bench) and 93 s for the two faults on 8 cores, while tests/test_pga.tcl ran beside it. One transient of tests/test_pga.tcl (3 us of the top cell, about 600 devices) takes about 75 s on one core, and the test runs three of them with four operating points.
+The loop bench was timed on one core on 2026-12-24 with `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`: 25 s for all six codes, at commit df083a8. At that time each operating point at ss and ff needed gmin stepping, which made those runs several times longer. The whole `signoff run signoff/pga.toml` of the same commit took 258 s for the spec check (3 corners and 30 samples of the loop bench) and 93 s for the two faults on 8 cores, while tests/test_pga.tcl ran beside it. One transient of tests/test_pga.tcl (3 us of the top cell, about 600 devices) takes about 75 s on one core, and the test runs three of them with four operating points.
 
 A run of `bash .ci/run` on a clean clone of commit 6076674, made on 2026-12-24 with 8 cores and an empty HOME, took 510 s in all (28 minutes of CPU time): 237 own tests, among them tests/test_pga.tcl, the structure check, `signoff run signoff/pga.toml` (spec check 222 s, faults 98 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and tests/loop_vs_hand.tcl. Its CPU time over 2 cores, with 25% slack, comes to about 18 minutes, inside the 60 minutes. That run was not repeated on 2 cores.
 
@@ -34,6 +34,14 @@ With the netlists that xschem writes, whose transistors carry junction areas, on
 The bias bench took 9 s at tt and the standby bench 3 s, each on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became the commit adding the bias generator. The hand analysis now also finds the bias-current range against the specification and takes about 24 s.
 
 A run of `bash .ci/run` on a clean clone of commit 6a1e127, made on 2026-12-24 with 8 cores and an empty HOME, took 1459 s in all (72 minutes of CPU time): 430 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 613 s, faults 434 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and the comparisons with the hand analysis. Its CPU time over 2 cores, with 25% slack, comes to about 45 minutes, inside the 60 minutes but with little room left for the step, noise and wake benches. That run was not repeated on 2 cores.
+
+The control bench took 42 s at tt and the phases bench 5 s, each alone on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became commit 36032bd. Run three or eight at a time on this machine, a control run takes 63 to 120 s, so CPU times measured with all cores busy run high. doc/wake_diagram.tcl, which draws the wake picture, takes about 75 s on one core and runs outside CI.
+
+The loop bench's starting guesses were brought to the present tt point on 2026-12-24 (doc/pga.md, Loop bench). Before, one loop run at ss took 431 s on one core, beside one other run, because every operating point needed true gmin stepping; after, runs at tt, ss and ff took 61, 62 and 126 s, the three run at once.
+
+A run of `bash .ci/run` on a clean clone of commit 98145ab, before those guesses, made on 2026-12-24 with 8 cores and an empty HOME, took 2235 s in all (spec check 881 s, faults 795 s against 434 s before the two control faults). Some of this session's own simulations ran beside it for part of that time.
+
+A run of `bash .ci/run` on a clean clone of commit 4c51292, with the guesses, made on 2026-12-24 with 8 cores and an empty HOME, took 1289 s in all, with 98 minutes of user and 2.4 minutes of system CPU time (read by /usr/bin/time): 485 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 620 s, faults 254 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and the comparisons with the hand analysis (48 cases). Its CPU time over 2 cores, with 25% slack, comes to about 63 minutes, over the 60 minutes, though that CPU time was measured with all eight cores busy.
 
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
