@@ -16,6 +16,11 @@ namespace eval pga {
         pga_inv {A Y VDD VSS} \
         pga_nand2 {A B Y VDD VSS} \
         pga_nor2 {A B Y VDD VSS} \
+        pga_inv_x4 {A Y VDD VSS} \
+        pga_inv_x8 {A Y VDD VSS} \
+        pga_nand2_x4 {A B Y VDD VSS} \
+        pga_nor2_x2 {A B Y VDD VSS} \
+        pga_phases {CLK RUN PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS} \
         pga_logic {CLK GAIN_SEL GAIN0 GAIN1 GAIN2 PD
             PH1 PH1B PH1E PH1EB PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
@@ -29,11 +34,24 @@ namespace eval pga {
         pga_network {INP INN SP SN OUTP OUTN VCM VICM PH1 PH1B PH1E PH1EB
             PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5 VDD VSS} \
+        pga_nand3 {A B C Y VDD VSS} \
+        pga_xor2 {A B Y VDD VSS} \
+        pga_dffsr {D CLK SETB RSTB Q QB VDD VSS} \
+        pga_control {CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3 GAIN_SEL GAIN0 GAIN1 GAIN2
+            BITLINE0 BITLINE1 BITLINE2 BITLINE3 BITLINE4 BITLINE5 BITLINE6 BITLINE7
+            BITLINE8 BITLINE9 BITLINE10 BITLINE11 BITLINE12 BITLINE13 BITLINE14 BITLINE15
+            RUN CMFB_PRESET TRIM0 TRIM1 TRIM2 TRIM3 WORD0 WORD1 WORD2 CODE0 CODE1 CODE2 PARITY_ERROR
+            ROM_PREB ROM_EN ROW0 ROW1 ROW2 ROW3 VDD VSS} \
+        pga_romstub {PREB EN ROW0 ROW1 ROW2 ROW3
+            BITLINE0 BITLINE1 BITLINE2 BITLINE3 BITLINE4 BITLINE5 BITLINE6 BITLINE7
+            BITLINE8 BITLINE9 BITLINE10 BITLINE11 BITLINE12 BITLINE13 BITLINE14 BITLINE15 VDD VSS} \
         pga {VDD VSS INP INN OUTP OUTN VCM CLK PD PROFILE0 PROFILE1 PROFILE2 PROFILE3
             GAIN_SEL GAIN0 GAIN1 GAIN2}]
 }
 
 source [file join $pga::root pga schematic.tcl]
+source [file join $pga::root pga phases.tcl]
+source [file join $pga::root pga control.tcl]
 
 # One transistor line
 proc pga::fet {name type d g s b w l} {
@@ -434,9 +452,11 @@ proc pga::top {} {
 proc pga::cells {} {
     lassign [gates] inv nand nor
     return [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
+        {*}[phase_gates] pga_phases [phases] \
+        pga_nand3 [nand3] pga_xor2 [xor2] pga_dffsr [dffsr] \
         pga_logic [logic] pga_bias [bias] pga_core [core] \
         pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
-        pga_network [network] pga [top]]
+        pga_network [network] pga_control [control] pga_romstub [romstub] pga [top]]
 }
 
 # Write every cell's schematic and symbol and the loop bench's, then have xschem netlist them
@@ -468,7 +488,7 @@ proc pga::write {{folder ""}} {
 
 # Benches that xschem writes, by name
 proc pga::benches {} {
-    return [dict create loop [loop_bench] bias [bias_bench] standby [standby_bench]]
+    return [dict create loop [loop_bench] bias [bias_bench] standby [standby_bench] control [control_bench] phases [phase_bench]]
 }
 
 # Bias bench: the bias cell alone, its start-up after PD and after a supply ramp, and every trim code
@@ -589,11 +609,17 @@ proc pga::loop_bench {} {
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
-    lappend lines "* Starting guesses near the amplify-phase point, without which Newton needs gmin stepping" \
-        ".nodeset v(sp)=0.8 v(sn)=0.8 v(lsp)=0.8 v(lsn)=0.8 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
-        ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.74 v(v1n)=0.74 v(c1core)=0.68 v(c1cm)=0.68" \
-        ".nodeset v(c2core)=0.73 v(c2cm)=0.73 v(vicm)=0.8 v(vload)=0.87 v(vrep)=0.74 v(vbp2)=0.74 v(xbias.vbp1)=0.86" \
-        ".nodeset v(vbnc)=1.17 v(vbpc)=0.48 v(vbn)=0.68 v(xbias.rg)=0.97 v(xbias.ra)=0.46 v(xbias.rd)=0.77 v(xbias.sz)=0" ""
+    lappend lines "* Starting guesses at the amplify-phase point of tt, without which Newton needs gmin stepping at ff" \
+        ".nodeset v(sp)=0.89 v(sn)=0.89 v(lsp)=0.89 v(lsn)=0.89 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
+        ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.67 v(v1n)=0.67 v(c1core)=0.61 v(c1cm)=0.61" \
+        ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
+        ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=1.06 v(xbias.ra)=0.5 v(xbias.rd)=0.78 v(xbias.sz)=0" \
+        ".nodeset v(xbias.rh)=1.06 v(xbias.rx)=0.09 v(xbias.su)=1.06 v(xbias.sy)=0.04 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
+    lappend lines "* Stand-in phase generator at rest with CLK high; without these, every operating point at ss needs gmin stepping" \
+        ".nodeset v(ph1)=0 v(ph1b)=1.5 v(ph1e)=0 v(ph1eb)=1.5 v(xlogic.clkb)=0 v(xlogic.a)=0 v(xlogic.b)=1.5 v(xlogic.e_1)=1.5" \
+        ".nodeset v(xlogic.ph1e_0)=0 v(xlogic.l_1)=1.5 v(xlogic.l_2)=0 v(xlogic.l_3)=1.5 v(xlogic.l_4)=0 v(xlogic.l_5)=1.5 v(xlogic.ph1_0)=0" \
+        ".nodeset v(xlogic.da_1)=1.5 v(xlogic.da_2)=0 v(xlogic.da_3)=1.5 v(xlogic.d1)=0 v(xlogic.f_1)=0 v(xlogic.ph2_0)=1.5 v(xlogic.ph2b)=0" \
+        ".nodeset v(xlogic.ph2)=1.5 v(xlogic.db_1)=0 v(xlogic.db_2)=1.5 v(xlogic.db_3)=0 v(xlogic.d2)=1.5" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
