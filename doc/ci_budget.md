@@ -43,6 +43,8 @@ A run of `bash .ci/run` on a clean clone of commit 98145ab, before those guesses
 
 A run of `bash .ci/run` on a clean clone of commit 4c51292, with the guesses, made on 2026-12-24 with 8 cores and an empty HOME, took 1289 s in all, with 98 minutes of user and 2.4 minutes of system CPU time (read by /usr/bin/time): 485 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 620 s, faults 254 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and the comparisons with the hand analysis (48 cases). Its CPU time over 2 cores, with 25% slack, comes to about 63 minutes, over the 60 minutes, though that CPU time was measured with all eight cores busy.
 
+A run of `bash .ci/run` on a clean clone of commit 49193b0 (the merge of the same tree into main), held to 2 cores with `taskset -c 0,1`, made on 2026-12-24 with an empty HOME, took 3207 s in all (53.4 minutes), with 96 minutes of user and 2.1 minutes of system CPU time: the same tests and checks, with the spec check of signoff/pga.toml taking 2325 s and its faults check 396 s, ending in SIGNOFF OPEN, and signoff/prims.toml in SIGNOFF PASS. On 2 cores CI therefore finishes inside the 60 minutes, but without the 25% slack that this budget asks for: the next PGA bench must save time elsewhere or be shortened before it joins CI.
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured

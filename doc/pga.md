@@ -195,7 +195,7 @@ PIPLA's own rows in signoff/pga.toml hold the figures below at every corner and,
 
 These figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0` and `--samples 30`, with BENCH control and phases, runs of 2026-12-24 on the working tree that became the commit keeping the control out of the top cell. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.26 ns on purpose, so that the test sees a swapped edge.
 
-The planted faults control_sync_set_left_out.patch (the synchronizer's asynchronous set left out) and control_reread_left_out.patch (the parity re-read left out) must fail control_stopped_clock and control_parity_reread; signoff's faults check runs them.
+The planted faults control_sync_set_left_out.patch (the synchronizer's asynchronous set left out) and control_reread_left_out.patch (the parity re-read left out) must fail control_stopped_clock and control_parity_reread; signoff's faults check runs them, and in the CI runs of commits 4c51292 and 49193b0 both were caught.
 
 ### Joining the control
 
