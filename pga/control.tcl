@@ -10,20 +10,6 @@ namespace eval pga {
     variable release_offsets {0.1 49.9 50.1 99.9}
 }
 
-# One instance of a gate or flip-flop, nets in port order without the supplies
-proc pga::place {cell name args} {
-    variable ports
-    set pins [lsearch -all -inline -not -regexp [dict get $ports $cell] {^(VDD|VSS)$}]
-    if {[llength $args] != [llength $pins]} {
-        error "control: instance $name of $cell takes [llength $pins] nets, got [llength $args]"
-    }
-    set nets [dict create VDD VDD VSS VSS]
-    foreach pin $pins net $args {
-        dict set nets $pin $net
-    }
-    return [inst $name $cell $nets]
-}
-
 # Gates and the flip-flop
 
 proc pga::nand3 {} {
@@ -55,12 +41,12 @@ proc pga::xor2 {} {
 # Rising-edge flip-flop of six NAND3 gates, with active-low set and reset that override the clock
 proc pga::dffsr {} {
     set lines {}
-    lappend lines [place pga_nand3 SH SETB RH SN SH]
-    lappend lines [place pga_nand3 SN SH RSTB CLK SN]
-    lappend lines [place pga_nand3 RN SN CLK RH RN]
-    lappend lines [place pga_nand3 RH RN RSTB D RH]
-    lappend lines [place pga_nand3 Q SETB SN QB Q]
-    lappend lines [place pga_nand3 QB Q RN RSTB QB]
+    lappend lines [gate pga_nand3 SH SETB RH SN SH]
+    lappend lines [gate pga_nand3 SN SH RSTB CLK SN]
+    lappend lines [gate pga_nand3 RN SN CLK RH RN]
+    lappend lines [gate pga_nand3 RH RN RSTB D RH]
+    lappend lines [gate pga_nand3 Q SETB SN QB Q]
+    lappend lines [gate pga_nand3 QB Q RN RSTB QB]
     return [subckt pga_dffsr $lines]
 }
 
@@ -70,49 +56,49 @@ proc pga::control {} {
     set lines {}
 
     # Buffer the clock and PD; every flip-flop takes CLKB, so it changes at the falling edge of CLK
-    lappend lines [place pga_inv CKI CLK CLKB]
-    lappend lines [place pga_inv CKO CLKB CK]
-    lappend lines [place pga_inv PDI PD PDB]
-    lappend lines [place pga_inv PDO PDB PDS]
+    lappend lines [gate pga_inv CKI CLK CLKB]
+    lappend lines [gate pga_inv CKO CLKB CK]
+    lappend lines [gate pga_inv PDI PD PDB]
+    lappend lines [gate pga_inv PDO PDB PDS]
 
     # Synchronize the release of PD; PD sets both stages at once, without a clock
-    lappend lines [place pga_dffsr SYNC1 PDS CLKB PDB VDD SYNC1 SYNC1B]
-    lappend lines [place pga_dffsr SYNC2 SYNC1 CLKB PDB VDD SYNC2 SYNC2B]
+    lappend lines [gate pga_dffsr SYNC1 PDS CLKB PDB VDD SYNC1 SYNC1B]
+    lappend lines [gate pga_dffsr SYNC2 SYNC1 CLKB PDB VDD SYNC2 SYNC2B]
 
     # Start the first read at the edge that releases the second stage
-    lappend lines [place pga_nor2 STN SYNC2B SYNC1 START]
-    lappend lines [place pga_dffsr READ1 START CLKB VDD PDB READ1 READ1B]
+    lappend lines [gate pga_nor2 STN SYNC2B SYNC1 START]
+    lappend lines [gate pga_dffsr READ1 START CLKB VDD PDB READ1 READ1B]
 
     # Read once more on a parity error, else go on to the CMFB preset
-    lappend lines [place pga_nor2 RRN READ1B PARITY REREAD_NEXT]
-    lappend lines [place pga_dffsr READ2 REREAD_NEXT CLKB VDD PDB READ2 READ2B]
-    lappend lines [place pga_nand2 PGN READ1 PARITY PRESET_GOOD]
-    lappend lines [place pga_nand2 PNX PRESET_GOOD READ2B PRESET_NEXT]
-    lappend lines [place pga_dffsr PRESET PRESET_NEXT CLKB VDD PDB PRESET PRESETB]
+    lappend lines [gate pga_nor2 RRN READ1B PARITY REREAD_NEXT]
+    lappend lines [gate pga_dffsr READ2 REREAD_NEXT CLKB VDD PDB READ2 READ2B]
+    lappend lines [gate pga_nand2 PGN READ1 PARITY PRESET_GOOD]
+    lappend lines [gate pga_nand2 PNX PRESET_GOOD READ2B PRESET_NEXT]
+    lappend lines [gate pga_dffsr PRESET PRESET_NEXT CLKB VDD PDB PRESET PRESETB]
 
     # Release the phase generator after the preset and hold it released until PD
-    lappend lines [place pga_nand2 RNX PRESETB RUNB RUN_NEXT]
-    lappend lines [place pga_dffsr RUNFF RUN_NEXT CLKB VDD PDB RUNQ RUNB]
-    lappend lines [place pga_inv RUNO RUNB RUN]
-    lappend lines [place pga_inv PRO PRESETB CMFB_PRESET]
+    lappend lines [gate pga_nand2 RNX PRESETB RUNB RUN_NEXT]
+    lappend lines [gate pga_dffsr RUNFF RUN_NEXT CLKB VDD PDB RUNQ RUNB]
+    lappend lines [gate pga_inv RUNO RUNB RUN]
+    lappend lines [gate pga_inv PRO PRESETB CMFB_PRESET]
 
     # Evaluate while CLK is high in a read cycle; the word clock rises as CLK falls and ends it
-    lappend lines [place pga_nor2 RDN READ1 READ2 READB]
-    lappend lines [place pga_inv RDI READB READ]
-    lappend lines [place pga_nand2 EVN READ CK WORD_CLOCK]
-    lappend lines [place pga_inv EVI WORD_CLOCK EVAL]
+    lappend lines [gate pga_nor2 RDN READ1 READ2 READB]
+    lappend lines [gate pga_inv RDI READB READ]
+    lappend lines [gate pga_nand2 EVN READ CK WORD_CLOCK]
+    lappend lines [gate pga_inv EVI WORD_CLOCK EVAL]
 
     # Turn the precharge off before the word line rises and on again only after it falls, four inverters later.
     # The word clock rises one gate after CLK falls, while the bit lines keep their value until the precharge returns.
     lappend lines {*}[chain EVD EVAL EVAL_LATE 4]
-    lappend lines [place pga_nand2 ENN EVAL EVAL_LATE ENB]
-    lappend lines [place pga_inv ENI ENB ROM_EN]
-    lappend lines [place pga_nor2 PRN EVAL EVAL_LATE PRE]
-    lappend lines [place pga_inv PRI PRE ROM_PREB]
+    lappend lines [gate pga_nand2 ENN EVAL EVAL_LATE ENB]
+    lappend lines [gate pga_inv ENI ENB ROM_EN]
+    lappend lines [gate pga_nor2 PRN EVAL EVAL_LATE PRE]
+    lappend lines [gate pga_inv PRI PRE ROM_PREB]
 
     # Sense every bit line
     for {set bit 0} {$bit < 16} {incr bit} {
-        lappend lines [place pga_inv SENSE$bit BITLINE$bit BIT$bit]
+        lappend lines [gate pga_inv SENSE$bit BITLINE$bit BIT$bit]
     }
 
     # Odd parity over all 16 bits; PARITY is high for a good word
@@ -126,12 +112,12 @@ proc pga::control {} {
         set next {}
         foreach {a b} $level {
             set out [expr {[llength $level] == 2 ? "PARITY" : "X${stage}_[llength $next]"}]
-            lappend lines [place pga_xor2 XOR${stage}_[llength $next] $a $b $out]
+            lappend lines [gate pga_xor2 XOR${stage}_[llength $next] $a $b $out]
             lappend next $out
         }
         set level $next
     }
-    lappend lines [place pga_inv PEI PARITY PARITY_BAD]
+    lappend lines [gate pga_inv PEI PARITY PARITY_BAD]
 
     # Latch the word at the end of each read; PD loads trim 8 and code 0 at once
     set outputs {WORD0 WORD1 WORD2 TRIM0 TRIM1 TRIM2 TRIM3}
@@ -141,24 +127,24 @@ proc pga::control {} {
         } else {
             lassign {VDD PDB} set reset
         }
-        lappend lines [place pga_dffsr LATCH$bit BIT$bit WORD_CLOCK $set $reset LATCH${bit}Q LATCH${bit}B]
-        lappend lines [place pga_inv LATCHO$bit LATCH${bit}B $out]
+        lappend lines [gate pga_dffsr LATCH$bit BIT$bit WORD_CLOCK $set $reset LATCH${bit}Q LATCH${bit}B]
+        lappend lines [gate pga_inv LATCHO$bit LATCH${bit}B $out]
     }
-    lappend lines [place pga_dffsr ERROR PARITY_BAD WORD_CLOCK VDD PDB ERRORQ ERRORB]
-    lappend lines [place pga_inv ERRORO ERRORB PARITY_ERROR]
+    lappend lines [gate pga_dffsr ERROR PARITY_BAD WORD_CLOCK VDD PDB ERRORQ ERRORB]
+    lappend lines [gate pga_inv ERRORO ERRORB PARITY_ERROR]
 
     # Take the gain code from GAIN while GAIN_SEL is high, else from the word
-    lappend lines [place pga_inv SELI GAIN_SEL SELB]
+    lappend lines [gate pga_inv SELI GAIN_SEL SELB]
     foreach bit {0 1 2} {
-        lappend lines [place pga_nand2 SELG$bit GAIN_SEL GAIN$bit FROM_GAIN$bit]
-        lappend lines [place pga_nand2 SELW$bit SELB WORD$bit FROM_WORD$bit]
-        lappend lines [place pga_nand2 SELO$bit FROM_GAIN$bit FROM_WORD$bit CODE$bit]
+        lappend lines [gate pga_nand2 SELG$bit GAIN_SEL GAIN$bit FROM_GAIN$bit]
+        lappend lines [gate pga_nand2 SELW$bit SELB WORD$bit FROM_WORD$bit]
+        lappend lines [gate pga_nand2 SELO$bit FROM_GAIN$bit FROM_WORD$bit CODE$bit]
     }
 
     # Drive the ROM rows
     foreach bit {0 1 2 3} {
-        lappend lines [place pga_inv ROWI$bit PROFILE$bit ROWB$bit]
-        lappend lines [place pga_inv ROWO$bit ROWB$bit ROW$bit]
+        lappend lines [gate pga_inv ROWI$bit PROFILE$bit ROWB$bit]
+        lappend lines [gate pga_inv ROWO$bit ROWB$bit ROW$bit]
     }
     return [subckt pga_control $lines]
 }
@@ -203,15 +189,15 @@ proc pga::romstub {} {
     variable stub_words
     set lines {}
     foreach bit {0 1 2 3} {
-        lappend lines [place pga_inv ROWI$bit ROW$bit ROWB$bit]
+        lappend lines [gate pga_inv ROWI$bit ROW$bit ROWB$bit]
     }
     dict for {address word} [stub_table $stub_words] {
         set select [lmap bit {0 1 2 3} {expr {($address >> $bit) & 1 ? "ROW$bit" : "ROWB$bit"}}]
-        lappend lines [place pga_nand2 LOW$address {*}[lrange $select 0 1] LOW$address]
-        lappend lines [place pga_nand2 HIGH$address {*}[lrange $select 2 3] HIGH$address]
-        lappend lines [place pga_nor2 MATCH$address LOW$address HIGH$address MATCH$address]
-        lappend lines [place pga_nand2 WLN$address MATCH$address EN WLB$address]
-        lappend lines [place pga_inv WLI$address WLB$address WL$address]
+        lappend lines [gate pga_nand2 LOW$address {*}[lrange $select 0 1] LOW$address]
+        lappend lines [gate pga_nand2 HIGH$address {*}[lrange $select 2 3] HIGH$address]
+        lappend lines [gate pga_nor2 MATCH$address LOW$address HIGH$address MATCH$address]
+        lappend lines [gate pga_nand2 WLN$address MATCH$address EN WLB$address]
+        lappend lines [gate pga_inv WLI$address WLB$address WL$address]
         for {set bit 0} {$bit < 16} {incr bit} {
             if {($word >> $bit) & 1} {
                 lappend lines [fet C${address}_$bit n BITLINE$bit WL$address VSS VSS 0.42 0.35]

@@ -120,9 +120,13 @@ proc pga::gates {} {
     return $text
 }
 
-# Gate instances inside the logic cell
+# One instance of a gate or flip-flop, nets in port order without the supplies
 proc pga::gate {cell name args} {
-    set pins [dict get {pga_inv {A Y} pga_nand2 {A B Y} pga_nor2 {A B Y}} $cell]
+    variable ports
+    set pins [lsearch -all -inline -not -regexp [dict get $ports $cell] {^(VDD|VSS)$}]
+    if {[llength $args] != [llength $pins]} {
+        error "pga: instance $name of $cell takes [llength $pins] nets, got [llength $args]"
+    }
     set nets [dict create VDD VDD VSS VSS]
     foreach pin $pins net $args {
         dict set nets $pin $net

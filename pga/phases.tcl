@@ -30,24 +30,14 @@ proc pga::phase_gates {} {
     return $cells
 }
 
-# One gate instance, its inputs and output given in port order
-proc pga::phase_gate {cell name args} {
-    variable ports
-    set nets [dict create VDD VDD VSS VSS]
-    foreach pin [lrange [dict get $ports $cell] 0 end-2] net $args {
-        dict set nets $pin $net
-    }
-    return [inst $name $cell $nets]
-}
-
 # Delay pairs: a small inverter into a fourfold one, so that each pair is slow and does not invert
 proc pga::delay_pairs {prefix from to count} {
     set lines {}
     set net $from
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $to : "${prefix}_$i"}]
-        lappend lines [phase_gate pga_inv ${prefix}S$i $net ${prefix}_${i}B]
-        lappend lines [phase_gate pga_inv_x4 ${prefix}L$i ${prefix}_${i}B $next]
+        lappend lines [gate pga_inv ${prefix}S$i $net ${prefix}_${i}B]
+        lappend lines [gate pga_inv_x4 ${prefix}L$i ${prefix}_${i}B $next]
         set net $next
     }
     return $lines
@@ -59,38 +49,38 @@ proc pga::phases {} {
     set lines {}
 
     # Arm while CLK is low and RUN high; RUN low disarms at once
-    lappend lines [phase_gate pga_inv CI CLK CLKB]
-    lappend lines [phase_gate pga_nand2 AS RUN CLKB SETB]
-    lappend lines [phase_gate pga_nand2 AQ SETB ARMB ARM]
-    lappend lines [phase_gate pga_nand2 AB RUN ARM ARMB]
+    lappend lines [gate pga_inv CI CLK CLKB]
+    lappend lines [gate pga_nand2 AS RUN CLKB SETB]
+    lappend lines [gate pga_nand2 AQ SETB ARMB ARM]
+    lappend lines [gate pga_nand2 AB RUN ARM ARMB]
 
     # Request phase 2 while CLK is high and armed
-    lappend lines [phase_gate pga_nor2 GO CLKB ARMB GO]
-    lappend lines [phase_gate pga_inv GI GO GOB]
+    lappend lines [gate pga_nor2 GO CLKB ARMB GO]
+    lappend lines [gate pga_inv GI GO GOB]
 
     # Hold each request off until the other phase has fallen through its feedback chain
-    lappend lines [phase_gate pga_nor2 S1 GO BACK2 SAMPLE]
-    lappend lines [phase_gate pga_nor2 S2 GOB BACK1 AMPLIFY]
+    lappend lines [gate pga_nor2 S1 GO BACK2 SAMPLE]
+    lappend lines [gate pga_nor2 S2 GOB BACK1 AMPLIFY]
 
     # Phase 1 from the late end of the lead pairs, phase 1e from both ends
-    lappend lines [phase_gate pga_inv E1 SAMPLE SAMPLEB]
-    lappend lines [phase_gate pga_inv_x4 E2 SAMPLEB EARLY]
-    lappend lines [phase_gate pga_inv E3 EARLY EARLYB]
+    lappend lines [gate pga_inv E1 SAMPLE SAMPLEB]
+    lappend lines [gate pga_inv_x4 E2 SAMPLEB EARLY]
+    lappend lines [gate pga_inv E3 EARLY EARLYB]
     lappend lines {*}[delay_pairs LD EARLY LATE [dict get $phase_pairs lead]]
-    lappend lines [phase_gate pga_inv_x4 L1 LATE LATEB]
+    lappend lines [gate pga_inv_x4 L1 LATE LATEB]
 
     # Drive each output and its complement side by side, one stage against two, so that they cross together
-    lappend lines [phase_gate pga_nand2_x4 OB LATE VDD PH1B]
-    lappend lines [phase_gate pga_inv_x8 OO LATEB PH1]
-    lappend lines [phase_gate pga_nand2 EB LATE EARLY PH1EB]
-    lappend lines [phase_gate pga_nor2_x2 EO LATEB EARLYB PH1E]
+    lappend lines [gate pga_nand2_x4 OB LATE VDD PH1B]
+    lappend lines [gate pga_inv_x8 OO LATEB PH1]
+    lappend lines [gate pga_nand2 EB LATE EARLY PH1EB]
+    lappend lines [gate pga_nor2_x2 EO LATEB EARLYB PH1E]
 
     # Phase 2
-    lappend lines [phase_gate pga_inv A1 AMPLIFY AMPLIFYB]
-    lappend lines [phase_gate pga_inv_x4 A2 AMPLIFYB DRIVE]
-    lappend lines [phase_gate pga_inv_x4 A3 DRIVE DRIVEB]
-    lappend lines [phase_gate pga_nand2_x4 TB DRIVE VDD PH2B]
-    lappend lines [phase_gate pga_inv_x8 TO DRIVEB PH2]
+    lappend lines [gate pga_inv A1 AMPLIFY AMPLIFYB]
+    lappend lines [gate pga_inv_x4 A2 AMPLIFYB DRIVE]
+    lappend lines [gate pga_inv_x4 A3 DRIVE DRIVEB]
+    lappend lines [gate pga_nand2_x4 TB DRIVE VDD PH2B]
+    lappend lines [gate pga_inv_x8 TO DRIVEB PH2]
 
     # Feed back from the driven outputs
     lappend lines {*}[delay_pairs FA PH1 BACK1 [dict get $phase_pairs back1]]

@@ -7,9 +7,7 @@ proc phase_figures {path} {
     if {![file readable $path]} {
         error "phases: cannot read the run output $path"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [read_text $path] \n]
     set figures [dict create]
     set number 0
     foreach line $lines {
@@ -193,12 +191,7 @@ proc stage_deck {instances stages} {
 
 # Run a deck in the scratch folder and return its output
 proc phase_run {name text} {
-    scratch_file phases/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set deck [scratch_file phases/$name.sp $text]
-    set here [pwd]
-    cd [file dirname $deck]
-    lassign [run ngspice -b $deck] status output
-    cd $here
+    lassign [run_ngspice phases $name $text] status output
     if {$status != 0} {
         error "phases: ngspice failed on $name: [string range $output end-600 end]"
     }
@@ -207,9 +200,7 @@ proc phase_run {name text} {
 
 # Sum of the stage delays in ns, from stage_N lines
 proc stage_sum {path first last} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set sum 0.0
     for {set index $first} {$index <= $last} {incr index} {
         if {![regexp -line "^stage_$index\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {

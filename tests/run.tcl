@@ -56,6 +56,25 @@ proc scratch_file {name text} {
     return $path
 }
 
+# Read a whole file
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Run ngspice on a deck in a scratch folder, beside a one-thread start-up file for the kit; its status and output
+proc run_ngspice {folder name text} {
+    scratch_file $folder/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set deck [scratch_file $folder/$name.sp $text]
+    set here [pwd]
+    cd [file dirname $deck]
+    set result [run ngspice -b $deck]
+    cd $here
+    return $result
+}
+
 set files $argv
 if {![llength $files]} {
     set files [lsort [glob -directory [file join $::root tests] test_*.tcl]]

@@ -4,14 +4,7 @@ source [file join $::root pga netlist.tcl]
 
 # Run a deck in the scratch folder; the "name = value" lines and any ngspice error lines
 proc control_run {name text} {
-    set dir [file join $::scratch control]
-    file mkdir $dir
-    scratch_file control/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set deck [scratch_file control/$name.sp $text]
-    set here [pwd]
-    cd $dir
-    lassign [run ngspice -b $deck] status output
-    cd $here
+    lassign [run_ngspice control $name $text] status output
     set figures {}
     set errors 0
     foreach line [split $output \n] {

@@ -284,12 +284,6 @@ test "the script stops with a message on a garbled parameter file" {
 } -result {1 1 0 0}
 
 # The headroom table of doc/pga.md against the generated one
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 test "the headroom table of doc/pga.md matches doc/hand_analysis.md" {
     set generated [dict create]
     foreach line [split [read_text [file join $::root doc hand_analysis.md]] \n] {

@@ -5,14 +5,6 @@ set generator [file join $::root pga netlist.tcl]
 set lists [pga::cells]
 set bench [pga::loop_bench]
 
-# Read a whole file
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Copy a committed netlist into the scratch folder with one string replaced
 proc altered {path from to} {
     set text [read_text $path]

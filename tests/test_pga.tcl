@@ -17,14 +17,7 @@ proc pga_header {title seed} {
 
 # Run a deck in the scratch folder and return its "name = value" figures
 proc pga_run {name text} {
-    set dir [file join $::scratch pga]
-    file mkdir $dir
-    scratch_file pga/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set deck [scratch_file pga/$name.sp $text]
-    set here [pwd]
-    cd $dir
-    lassign [run ngspice -b $deck] status output
-    cd $here
+    lassign [run_ngspice pga $name $text] status output
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*([\w()]+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {

@@ -35,7 +35,7 @@ The bias bench took 9 s at tt and the standby bench 3 s, each on one core with `
 
 A run of `bash .ci/run` on a clean clone of commit 6a1e127, made on 2026-12-24 with 8 cores and an empty HOME, took 1459 s in all (72 minutes of CPU time): 430 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 613 s, faults 434 s, ending in SIGNOFF OPEN), `signoff run signoff/prims.toml` (SIGNOFF PASS) and the comparisons with the hand analysis. Its CPU time over 2 cores, with 25% slack, comes to about 45 minutes, inside the 60 minutes but with little room left for the step, noise and wake benches. That run was not repeated on 2 cores.
 
-The control bench took 42 s at tt and the phases bench 5 s, each alone on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became commit 36032bd. Run three or eight at a time on this machine, a control run takes 63 to 120 s, so CPU times measured with all cores busy run high. doc/wake_diagram.tcl, which draws the wake picture, takes about 75 s on one core and runs outside CI.
+The control bench took 42 s at tt and the phases bench 5 s, each alone on one core with `signoff sim signoff/pga.toml BENCH --corner tt --schematic --samples 0` on 2026-12-24, on the working tree that became commit 36032bd. Run three or eight at a time on this machine, a control run took 63 to 120 s (the corner and 30-sample runs of 2026-12-24 on the working tree that became commit 98145ab), so CPU times measured with all cores busy run high. doc/wake_diagram.tcl, which draws the wake picture, took 75 s on one core in its run of the same day and runs outside CI.
 
 The loop bench's starting guesses were brought to the present tt point on 2026-12-24 (doc/pga.md, Loop bench). Before, one loop run at ss took 431 s on one core, beside one other run, because every operating point needed true gmin stepping; after, runs at tt, ss and ff took 61, 62 and 126 s, the three run at once.
 
