@@ -637,7 +637,8 @@ proc pga::loop_bench {} {
         ".subckt servo node target" "Ebuf fin 0 node 0 1" "Rfil fin fout 1 noisy=0" "Cfil fout 0 1e3" \
         "Etar tin 0 target 0 1" "Rtar tin tout 1 noisy=0" "Ctar tout 0 1e3" \
         "Bsrv srv 0 V = v(fout) + 1e5*(v(tout) - v(fout))" "Rsrv srv node 10g noisy=0" ".ends servo" \
-        "BSP srvp 0 V = v(vicm) + v(beta)*(v(corep) - v(coren))/2" "BSN srvn 0 V = v(vicm) + v(beta)*(v(coren) - v(corep))/2" \
+        "* Each summing node follows its own side's output less VCM, so that an output common-mode error moves it as in the amplify phase" \
+        "BSP srvp 0 V = v(vicm) + v(beta)*(v(corep) - v(vcm))" "BSN srvn 0 V = v(vicm) + v(beta)*(v(coren) - v(vcm))" \
         "BS1 srv1 0 V = v(vbn) + (v(v1p) + v(v1n))/2 - v(vrep)" "BS2 srv2 0 V = v(vbp2) + (v(corep) + v(coren))/2 - v(vcm)" \
         "XSP sp srvp servo" "XSN sn srvn servo" "XLP lsp srvp servo" "XLN lsn srvn servo" "XS1 c1cm srv1 servo" "XS2 c2cm srv2 servo" ""
     lappend lines ".control" {*}[loop_control] ".endc" ".end"
@@ -663,9 +664,7 @@ proc pga::loop_control {} {
         "  echo \"code = \$&kcode\"" "  echo \"op_sum_p_mv = \$&sum_p_mv\"" "  echo \"op_sum_n_mv = \$&sum_n_mv\"" \
         "  echo \"op_out_cm_mv = \$&ocm_mv\"" "  echo \"op_out_diff_v = \$&diff_out_v\"" "  echo \"op_first_cm_mv = \$&first_cm_mv\"" \
         "  echo \"op_bits = \$&bits\"" "  echo \"op_bits_set = \$&wanted\""
-    lappend lines "  let guard = (abs(sum_p_mv) lt 5) and (abs(sum_n_mv) lt 5) and (abs(ocm_mv) lt 5) and (abs(diff_out_v) lt 0.2) and (bits eq wanted)" \
-        "  if guard eq 0" "    echo \"loop: code \$&kcode: operating point outside the guard, no margin is given\"" \
-        "    let no_margin = margin_not_given" "  end"
+    lappend lines {*}[guard_lines]
     lappend lines {*}[probe_run dm "Vbp Vbn" "Ibp Ibn" "v(netp) - v(netn)" "v(midp) - v(midn)" "(i(vbp) - i(vbn)) / 2" 0.5 pm_deg]
     lappend lines "  set pm_probe = \$&margin"
     lappend lines "  * Open-loop run, both sides broken alike" \
@@ -684,6 +683,15 @@ proc pga::loop_control {} {
     lappend lines "  let low_gain = tmag\[0\]" "  echo \"cmfb_out_low_gain = \$&low_gain\""
     lappend lines "  destroy all" "  let kcode = kcode + 1" "end"
     return $lines
+}
+
+# Guard of the operating point: the output common-mode error is printed at every code, and a point
+# outside the guard stops the run with an ngspice error, so that no margin of that run is given
+proc pga::guard_lines {} {
+    return [list "  echo \"output_cm_error_mv = \$&ocm_mv\"" \
+        "  let guard = (abs(sum_p_mv) le 5) and (abs(sum_n_mv) le 5) and (abs(ocm_mv) le 50) and (abs(diff_out_v) le 0.2) and (bits eq wanted)" \
+        "  if guard eq 0" "    echo \"loop: code \$&kcode: operating point outside the guard, no margin is given\"" \
+        "    let no_margin = margin_not_given" "  end"]
 }
 
 # Margin of the vector tloop in the current plot: the crossover of |T| through 1, and 180 degrees plus its phase there

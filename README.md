@@ -29,15 +29,15 @@ make
 make test
 ```
 
-`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. It also runs analysis/devices.tcl, which characterises the lvt transistors with ngspice into analysis/devices.txt and doc/devices.md, and analysis/hand.tcl, which works the PGA's op-amp from analysis/pga.params and those figures into doc/hand_analysis.md. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
+`make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. It also runs analysis/devices.tcl, which characterises the lvt transistors with ngspice into analysis/devices.txt and doc/devices.md, and analysis/hand.tcl, which works the PGA's op-amp from analysis/pga.params and those figures into doc/hand_analysis.md. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. The seventh picture there, doc/pictures/wake.png, is a timing diagram of the wake sequence that doc/wake_diagram.tcl draws from a run of the control cells. Neither `make` nor CI runs that script, and it needs gnuplot, which you install yourself (Debian's gnuplot-nox) before you run `tclsh doc/wake_diagram.tcl`. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
 
-`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares the loop bench's phase margin at code 1 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), and the bias bench's master current at trim 8 at tt (tests/bias_vs_hand.tcl), with hand calculations. Each run leaves its report in build/signoff/NAME/report.json.
+`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares three of sign-off's figures at tt with hand calculations: the loop bench's phase margin at codes 1 and 5 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), the bias bench's master current at trim 8 (tests/bias_vs_hand.tcl), and the phase generator's non-overlap gaps (tests/phases_vs_hand.tcl). Each run leaves its report in build/signoff/NAME/report.json.
 
-CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs, gnuplot from gnuplot-nox, which ngspice's gnuplot command uses for doc/wake_diagram.tcl), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
+CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
 
 ## Crossings
 
-The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff_high_rc) live in signoff/crossings/prims.toml. They are not part of `make test`. You run them one bench at a time with `signoff sim`, for example `signoff sim signoff/crossings/prims.toml mim`.
+The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff_high_rc) live in signoff/crossings/prims.toml for the primitive library and in signoff/crossings/pga.toml for the PGA. Each includes its block's configuration. They are not part of `make test`. You run them one bench at a time with `signoff sim`, for example `signoff sim signoff/crossings/prims.toml mim` or `signoff sim signoff/crossings/pga.toml bias --corner ss_cold --schematic --samples 30`.
 
 ## Folders
 
@@ -53,8 +53,8 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |
 | tests/cases | Test inputs that the project writes itself |
-| tests/faults | Planted faults, one patch each, that sign-off applies to show that the structure check reports them |
+| tests/faults | Planted faults, one deliberate-bug patch each, that sign-off applies to a copy: the structure-check faults of the primitives, and the PGA's faults of the specification and of PIPLA's own rows (Cc unit, gm2 mirror, bias start-up, synchronizer set, parity re-read) |
 | doc | User guides, results, the CI budget and the design review table |
-| doc/pictures | Layout pictures, rendered by doc/render.py |
+| doc/pictures | Layout pictures, rendered by doc/render.py, and the wake timing diagram, drawn by doc/wake_diagram.tcl |
 
 The generated files (prims/spice/*.spice, pga/xschem/*, pga/spice/*.spice, benches/*.sch, benches/*.sp, doc/pictures/*.png, analysis/devices.txt, doc/devices.md, doc/hand_analysis.md and analysis/bias_range.txt) are committed beside the scripts that write them, so you commit them together with the change that made them. Each picture carries a PNG comment that says it is generated. GDS, sidecars and extraction output stay in build/ and are never committed.

@@ -116,10 +116,24 @@ The schematics place the primitive cells of prims/spice for the input pairs (pai
 | pga_nand3, pga_xor2 | Gates of L = 0.35 um for the control |
 | pga_inv_x4, pga_inv_x8, pga_nand2_x4, pga_nor2_x2 | Sized gates of the phase generator, repeated fingers of the plain gates |
 
-The ports follow the architecture. The control with its trim latches and the phase generator exist as cells of their own, but the top cell does not place them yet (Joining the control, below). So the top cell still ties TRIM[3:0] of the bias cell to the nominal trim 8, takes its phases from the stand-in in pga_logic, leaves PROFILE[3:0] unconnected, and selects code 0 while GAIN_SEL is low. These stand-ins are listed on signoff/pending.
+The top cell pga has these ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.5 V supply and ground |
+| INP, INN | input | Differential input, common mode 0.75 V |
+| OUTP, OUTN | output | Differential output, valid at the falling edge of phase 2, 1 pF load each |
+| VCM | input | 0.75 V common-mode reference, driven through 500 ohm in every bench |
+| CLK | input | 10 MHz sample clock, 50% duty |
+| PD | input | Power-down, active high, asynchronous |
+| PROFILE[3:0] | input | ROM word selected at wake-up (not connected yet, see below) |
+| GAIN_SEL | input | High to take the gain code from GAIN[2:0] in place of the ROM word |
+| GAIN[2:0] | input | Gain code while GAIN_SEL is high |
+
+The control with its trim latches and the phase generator exist as cells of their own, but the top cell does not place them yet (Joining the control, below). So the top cell still ties TRIM[3:0] of the bias cell to the nominal trim 8, takes its phases from the stand-in in pga_logic, leaves PROFILE[3:0] unconnected, and selects code 0 while GAIN_SEL is low. These stand-ins are listed on signoff/pending.
 
 The built schematic differs from the sizing above in a few places:
-- The tail of each unit is four fingers of 4 um (16 um), which lowers its Vdsat to about 0.13 V at tt.
+- The tail of each unit is eight fingers of 2 um by 1 um (16 um in all), which lowers its Vdsat to about 0.13 V at tt.
 - The second stage is 15 fingers of 1.33 um per side at 285 uA. Its replica is one such finger at 19 uA (9.5 uA below code 4), so the replica and the stage share their finger width.
 - The first-stage CMFB controls the tails. The PMOS loads take their gate voltage from a half-unit replica (VLOAD), which carries the nominal tail current.
 - The summing-node reset level VICM is the Vgs of a diode-connected nfet (1 um / 1 um) at 19 uA, about 0.9 V at tt, which leaves the tails about 0.27 V.
