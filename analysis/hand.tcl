@@ -301,7 +301,8 @@ proc hand::switch_resistance {data params corner} {
         set vth [dict get [hand::interpolate $data $device $l $corner 0.3 vov 0.0] vth]
         set overdrive [expr {$drive - $vth}]
 
-        # Take the triode conductance at zero Vds as the saturation gm at the same overdrive (square law)
+        # Take the triode conductance at zero Vds as the saturation gm at the same overdrive (square law).
+        # The sweeps hold the source at the rail, so without body effect this reads low at the output common mode.
         if {$overdrive > 0.4} {set overdrive 0.4}
         if {$overdrive > 0} {
             set point [hand::interpolate $data $device $l $corner 0.3 vov $overdrive]
@@ -316,13 +317,60 @@ proc hand::switch_resistance {data params corner} {
 
 # Loop and step response
 
-# Magnitude and phase (degrees) of the loop gain beta*A(jw) of the two-stage model
+# Magnitude and phase (degrees) of the loop gain beta a0 (1 - s tz) / ((1 + s t1)(1 + b s + c s^2)) at s = jw
 proc hand::loop_at {model omega} {
     dict with model {
-        set magnitude [expr {$beta * $a0 * hypot(1, $omega * $tz) / (hypot(1, $omega * $t1) * hypot(1, $omega * $t2) * hypot(1, $omega * $t3))}]
-        set phase [expr {-(atan($omega * $t1) + atan($omega * $t2) + atan($omega * $t3) + atan($omega * $tz)) * 180 / acos(-1)}]
+        set real [expr {1 - $c * $omega * $omega}]
+        set imaginary [expr {$b * $omega}]
+        set magnitude [expr {$beta * $a0 * hypot(1, $omega * $tz) / (hypot(1, $omega * $t1) * hypot($real, $imaginary))}]
+
+        # The pair's phase runs from 0 to 180 degrees, so atan2 needs no unwrapping
+        set phase [expr {-(atan($omega * $t1) + atan2($imaginary, $real) + atan($omega * $tz)) * 180 / acos(-1)}]
     }
     return [list $magnitude $phase]
+}
+
+# Open loop with Cc through a series resistance, solved at both stage nodes and split into (1 + s t1)(1 + b s + c s^2);
+# the second and third poles (rad/s) are the roots of the pair, with its Q when they are complex
+proc hand::three_node {gm1 gm2 g1 g2 c1 c2 cc resistance} {
+    foreach value [list $gm1 $gm2 $g1 $g2 $c1 $c2 $cc $resistance] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "three_node: every element must be a positive number, not $value"
+        }
+    }
+    set product [expr {$g1 * $g2}]
+    set d1 [expr {($g1 * $c2 + $g2 * $c1 + $resistance * $cc * $product + $cc * ($g1 + $g2 + $gm2)) / $product}]
+    set d2 [expr {($c1 * $c2 + $resistance * $cc * ($g1 * $c2 + $g2 * $c1) + $cc * ($c1 + $c2)) / $product}]
+    set d3 [expr {$c1 * $c2 * $resistance * $cc / $product}]
+
+    # Find the dominant real root by Newton's method from -1/d1
+    set root [expr {-1.0 / $d1}]
+    for {set step 0} {$step < 100} {incr step} {
+        set value [expr {1 + $root * ($d1 + $root * ($d2 + $root * $d3))}]
+        set slope [expr {$d1 + $root * (2 * $d2 + 3 * $root * $d3)}]
+        set next [expr {$root - $value / $slope}]
+        if {abs($next - $root) <= 1e-15 * abs($root)} break
+        set root $next
+    }
+    set t1 [expr {-1.0 / $next}]
+    set c [expr {$d3 / $t1}]
+    set b [expr {($d2 - $c) / $t1}]
+    if {$b <= 0 || $c <= 0 || abs($t1 + $b - $d1) > 1e-6 * $d1} {
+        error "three_node: no dominant pole splits off the open loop (t1 $t1, b $b, c $c)"
+    }
+
+    # Roots of 1 + b s + c s^2
+    set q ""
+    if {$b * $b >= 4 * $c} {
+        set spread [expr {sqrt($b * $b - 4 * $c)}]
+        set second [expr {($b - $spread) / (2 * $c)}]
+        set third [expr {($b + $spread) / (2 * $c)}]
+    } else {
+        set second [expr {1.0 / sqrt($c)}]
+        set third $second
+        set q [expr {sqrt($c) / $b}]
+    }
+    return [dict create t1 $t1 b $b c $c tz [expr {$cc * (1.0 / $gm2 - $resistance)}] second $second third $third q $q]
 }
 
 # Unity-gain crossover (rad/s) and phase margin (degrees) by direct evaluation of the loop gain
@@ -407,15 +455,16 @@ proc hand::settle_time {model band {stop 100e-9} {dt 20e-12}} {
     dict with model {}
 
     # Work in nanoseconds, which keeps the companion matrix well scaled
-    foreach name {t1 t2 t3 tz stop dt} {
+    foreach name {t1 b tz stop dt} {
         set $name [expr {[set $name] * 1e9}]
     }
+    set c [expr {$c * 1e18}]
 
     # Closed loop A/(1 + beta A) as numerator and denominator in powers of s, lowest first
     set denominator [list [expr {1 + $beta * $a0}] \
-        [expr {$t1 + $t2 + $t3 - $beta * $a0 * $tz}] \
-        [expr {$t1 * $t2 + $t1 * $t3 + $t2 * $t3}] \
-        [expr {$t1 * $t2 * $t3}]]
+        [expr {$t1 + $b - $beta * $a0 * $tz}] \
+        [expr {$t1 * $b + $c}] \
+        [expr {$t1 * $c}]]
     set numerator [list $a0 [expr {-$a0 * $tz}]]
     while {[lindex $denominator end] == 0} {
         set denominator [lrange $denominator 0 end-1]
@@ -434,15 +483,15 @@ proc hand::settle_time {model band {stop 100e-9} {dt 20e-12}} {
         lappend a $row
     }
     lappend a [lmap value [lrange $coefficients 0 end-1] {expr {-$value}}]
-    set b [concat [lrepeat [expr {$order - 1}] 0.0] 1.0]
-    set c [lrange $numerator 0 [expr {$order - 1}]]
+    set drive [concat [lrepeat [expr {$order - 1}] 0.0] 1.0]
+    set reading [lrange $numerator 0 [expr {$order - 1}]]
 
     # Augment with the input so that one exponential gives both the state and the input response
     set augmented {}
-    foreach row $a value $b {lappend augmented [concat [lmap x $row {expr {$x * $dt}}] [expr {$value * $dt}]]}
+    foreach row $a value $drive {lappend augmented [concat [lmap x $row {expr {$x * $dt}}] [expr {$value * $dt}]]}
     lappend augmented [lrepeat [expr {$order + 1}] 0.0]
     set step [hand::expm $augmented]
-    set final [expr {[lindex $c 0] / [lindex $coefficients 0]}]
+    set final [expr {[lindex $reading 0] / [lindex $coefficients 0]}]
 
     set state [concat [lrepeat $order 0.0] 1.0]
     set last 0.0
@@ -454,7 +503,7 @@ proc hand::settle_time {model band {stop 100e-9} {dt 20e-12}} {
             set sum
         }]
         set output 0.0
-        foreach x $c y [lrange $state 0 end-1] {set output [expr {$output + $x * $y}]}
+        foreach x $reading y [lrange $state 0 end-1] {set output [expr {$output + $x * $y}]}
         if {abs($output - $final) > $band * abs($final)} {
             set last [expr {$n * $dt}]
         }
@@ -549,13 +598,6 @@ proc hand::evaluate {data params corner code {fault ""} {quick 0}} {
     set feedback_series [expr {$feedback * ($sampled + $parasitic) / ($feedback + $sampled + $parasitic)}]
     set load_cap [expr {[dict get $params load_cap] + [dict get $params output_wiring_cap] + [dict get $params output_node_cap] + $feedback_series}]
 
-    # Poles and zero from equations (3) to (5), with the Cc series switches as nulling resistance
-    set omega1 [expr {$gm1 / $cc}]
-    set omega2 [expr {$gm2 / ($load_cap + $first_cap + $load_cap * $first_cap / $cc)}]
-    set nulling [expr {2 * [hand::switch_resistance $data $params $corner] / $cc_count}]
-    set tz [expr {$cc * (1.0 / $gm2 - $nulling)}]
-    set t3 [expr {$nulling * $first_cap}]
-
     # Open-loop DC gain of the telescopic first stage and the common-source second stage
     set input_side [expr {[dict get $input_cascode gm_gds] * [dict get $input gm_gds] / [dict get $input gm]}]
     set load_side [expr {[dict get $load_cascode gm_gds] * [dict get $load gm_gds] / [dict get $load gm]}]
@@ -563,8 +605,16 @@ proc hand::evaluate {data params corner code {fault ""} {quick 0}} {
     set gain2 [expr {$gm2 / ([dict get $second gds] + [dict get $second_load gds])}]
     set a0 [expr {$gain1 * $gain2}]
 
-    set model [dict create beta $beta a0 $a0 t1 [expr {$a0 / $omega1}] t2 [expr {1.0 / $omega2}] t3 $t3 tz $tz]
-    set two_pole [dict replace $model t3 0.0 tz 0.0]
+    # Poles from equations (3) and (4) for the budgets and equation (7)
+    set omega1 [expr {$gm1 / $cc}]
+    set omega2 [expr {$gm2 / ($load_cap + $first_cap + $load_cap * $first_cap / $cc)}]
+    set two_pole [dict create beta $beta a0 $a0 t1 [expr {$a0 / $omega1}] b [expr {1.0 / $omega2}] c 0.0 tz 0.0]
+
+    # Full model: both stage nodes and the Cc branch with its series switches as nulling resistance
+    set nulling [expr {2 * [hand::switch_resistance $data $params $corner] / $cc_count}]
+    set nodes [hand::three_node $gm1 $gm2 [expr {$gm1 / $gain1}] [expr {$gm2 / $gain2}] $first_cap $load_cap $cc $nulling]
+    set model [dict merge [dict create beta $beta a0 $a0] [dict filter $nodes key t1 b c tz]]
+    set tz [dict get $nodes tz]
     lassign [hand::equation_margin $beta $omega1 $omega2] crossover_equation margin_equation
     lassign [hand::margin $two_pole] crossover_two_pole margin_two_pole
     lassign [hand::margin $model] crossover margin
@@ -617,7 +667,8 @@ proc hand::evaluate {data params corner code {fault ""} {quick 0}} {
         second_gm_id [dict get $second gm_id] \
         omega1 $omega1 beta_omega1 [expr {$beta * $omega1}] omega2 $omega2 pole_ratio [expr {$omega2 / ($beta * $omega1)}] \
         load_cap $load_cap first_cap $first_cap nulling $nulling \
-        zero [expr {$tz == 0 ? "inf" : 1.0 / $tz}] third [expr {$t3 == 0 ? "inf" : 1.0 / $t3}] \
+        zero [expr {$tz == 0 ? "inf" : 1.0 / $tz}] \
+        second_pole [dict get $nodes second] third [dict get $nodes third] pair_q [dict get $nodes q] model $model \
         gain1 $gain1 gain2 $gain2 gain1_db [expr {20 * log10($gain1)}] gain2_db [expr {20 * log10($gain2)}] \
         a0 $a0 a0_db [expr {20 * log10($a0)}] \
         crossover_equation $crossover_equation margin_equation $margin_equation \
@@ -979,8 +1030,24 @@ proc hand::report {analysis params} {
     }
     lappend lines ""
 
+    lappend lines "## Second and third poles" ""
+    set mhz [expr {1e-6 / (2 * $pi)}]
+    lappend lines "Equation (4) splits the poles on the assumption that Cc is much larger than the first-stage node and that the poles lie far apart. The Cc series switches break both at code 5, where Cc is three units against a first-stage node of [hand::number [expr {[dict get $results tt 5 first_cap] * 1e15}]] fF at tt. The full model therefore solves both stage nodes with the Cc branch and its switch resistance R in place:" ""
+    lappend lines "A(s) = a0 (1 - s tz) / (1 + d1 s + d2 s^2 + d3 s^3), with tz = Cc (1/gm2 - R)" ""
+    lappend lines "d1 = (G1 C2 + G2 C1 + R Cc G1 G2 + Cc (G1 + G2 + gm2)) / (G1 G2)" ""
+    lappend lines "d2 = (C1 C2 + R Cc (G1 C2 + G2 C1) + Cc (C1 + C2)) / (G1 G2)" ""
+    lappend lines "d3 = C1 C2 R Cc / (G1 G2)" ""
+    lappend lines "C1 and C2 are the first-stage node and the output load, and G1 and G2 the output conductances of the two stages. The dominant pole is split off, and the second and third poles are the roots of the remaining quadratic. Without G1 and G2 that quadratic is C1 C2 R Cc s^2 + (C1 C2 + Cc (C1 + C2)) s + Cc gm2, so R raises the second pole as well as adding the third. Where the two roots are complex, the tables give their magnitude and Q. The settling time and the integrated noise use the same model." ""
+    # Compare with the first model where both corners were analysed
+    set history "As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc and phase margins of 59.6 and 53.8 degrees."
+    if {[dict exists $results ss_low_rc]} {
+        set history "As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives [hand::number [expr {[dict get $results tt 5 third] * $mhz}]] and [hand::number [expr {[dict get $results ss_low_rc 5 third] * $mhz}]] MHz, and phase margins of 59.6 and 53.8 degrees, against [hand::number [dict get $results tt 5 margin]] and [hand::number [dict get $results ss_low_rc 5 margin]] degrees now."
+    }
+    lappend lines "$history The loop bench measures 75.4 and 74.9 degrees on the schematic (\`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0\` and \`signoff sim signoff/crossings/pga.toml loop --corner ss_low_rc --schematic --samples 0\`, at commit ef22757). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the third pole would leave." ""
+    lappend lines "R comes from the device sweeps, which have no body effect, so it is lower than the resistance of the switches at the output common mode. The model also leaves out the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes, whose phase lag offsets much of that error at the crossover." ""
+
     lappend lines "## Figures by code" ""
-    lappend lines "The phase margin is given three ways: from equation (7), by direct evaluation of the two-pole loop gain with the finite DC gain, and by direct evaluation with the Miller zero of equation (5) moved by the Cc switch resistance and the third pole that this resistance adds. The zero is written with its sign (negative in the left half-plane). Noise is differential at the output, integrated from [hand::number [dict get $params noise_low_hz]] Hz to [hand::number [dict get $params noise_high_hz]] Hz. The formula (4/3) nf kT/(beta Cc) is printed beside the integrated thermal noise as a second calculation." ""
+    lappend lines "The phase margin is given three ways: from equation (7), by direct evaluation of the two-pole loop gain with the finite DC gain, and by direct evaluation of the full model above, with the Miller zero moved by the Cc switch resistance. The zero is written with its sign (negative in the left half-plane). Noise is differential at the output, integrated from [hand::number [dict get $params noise_low_hz]] Hz to [hand::number [dict get $params noise_high_hz]] Hz. The formula (4/3) nf kT/(beta Cc) is printed beside the integrated thermal noise as a second calculation." ""
     set rows [list \
         "beta" beta 1 4 \
         "Summing-node parasitic (fF)" parasitic 1e15 3 \
@@ -995,7 +1062,8 @@ proc hand::report {analysis params} {
         "omega2/(beta*omega1)" pole_ratio 1 3 \
         "Nulling resistance (ohm)" nulling 1 3 \
         "Zero/(2 pi) (MHz)" zero [expr {1e-6 / (2 * $pi)}] 3 \
-        "Third pole/(2 pi) (MHz)" third [expr {1e-6 / (2 * $pi)}] 3 \
+        "Second pole, full model/(2 pi) (MHz)" second_pole [expr {1e-6 / (2 * $pi)}] 3 \
+        "Third pole, full model/(2 pi) (MHz)" third [expr {1e-6 / (2 * $pi)}] 3 \
         "First-stage gain (dB)" gain1_db 1 3 \
         "Second-stage gain (dB)" gain2_db 1 3 \
         "Open-loop DC gain (dB)" a0_db 1 3 \
@@ -1022,7 +1090,13 @@ proc hand::report {analysis params} {
             set cells {}
             foreach corner $corners {
                 set value [dict get $results $corner $code $key]
-                lappend cells [expr {[string is double -strict $value] ? [hand::number [expr {$value * $scale}] $digits] : $value}]
+                set cell [expr {[string is double -strict $value] ? [hand::number [expr {$value * $scale}] $digits] : $value}]
+
+                # Mark a complex pair with its Q
+                if {$key eq "third" && [dict get $results $corner $code pair_q] ne ""} {
+                    append cell " (pair, Q [format %.2f [dict get $results $corner $code pair_q]])"
+                }
+                lappend cells $cell
             }
             lappend lines "| $label | [join $cells { | }] |"
         }

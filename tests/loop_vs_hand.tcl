@@ -47,15 +47,48 @@ test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "valu
 test "margins 10 degrees apart agree, in either order" {list [margins_close 70 60] [margins_close 60 70]} -result {1 1}
 test "margins just over 10 degrees apart disagree, in either order" {list [margins_close 70.01 60] [margins_close 60 70.01]} -result {0 0}
 
-# The sign-off run of the PGA at tt against the hand analysis at code 1
-set table [file join $::root build signoff pga spec values.csv]
+# At code 5 a factor of 2 in the third pole moves the hand margin at tt by 4.1 degrees (pole doubled) or 7.5 (halved), so 3 degrees
+proc margins_close_code5 {bench hand} {expr {abs($bench - $hand) <= 3}}
+
+test "code-5 margins 3 degrees apart agree, in either order" {list [margins_close_code5 75 72] [margins_close_code5 72 75]} -result {1 1}
+test "code-5 margins just over 3 degrees apart disagree, in either order" {list [margins_close_code5 75.01 72] [margins_close_code5 72 75.01]} -result {0 0}
+
+# Hand model of one code with its third pole moved by a factor, the second pole, zero and dominant pole kept
+proc third_moved {entry factor} {
+    if {[dict get $entry pair_q] ne ""} {
+        error "third_moved: the second and third poles are a complex pair"
+    }
+    set second [dict get $entry second_pole]
+    set third [expr {[dict get $entry third] * $factor}]
+    return [dict replace [dict get $entry model] b [expr {1.0 / $second + 1.0 / $third}] c [expr {1.0 / ($second * $third)}]]
+}
+
 set params [hand::read_params [file join $::root analysis pga.params]]
 set data [hand::read_devices [file join $::root analysis devices.txt]]
+set code5 [hand::evaluate $data $params tt 5]
+test "the moved model keeps the margin when the factor is 1" {
+    format %.3f [expr {[lindex [hand::margin [third_moved $code5 1.0]] 1] - [dict get $code5 margin]}]
+} -result 0.000
+test "a factor of 2 either way in the third pole at code 5 moves the hand margin past 3 degrees" {
+    set halved [lindex [hand::margin [third_moved $code5 0.5]] 1]
+    set doubled [lindex [hand::margin [third_moved $code5 2.0]] 1]
+    puts "test: hand margin at code 5, tt: [format %.2f [dict get $code5 margin]] deg, [format %.2f $halved] with the third pole halved, [format %.2f $doubled] doubled"
+    list [margins_close_code5 $halved [dict get $code5 margin]] [margins_close_code5 $doubled [dict get $code5 margin]]
+} -result {0 0}
+test "a complex pair cannot have its third pole moved" {third_moved [dict replace $code5 pair_q 0.6] 2.0} -error "third_moved: the second and third poles are a complex pair"
+
+# The sign-off run of the PGA at tt against the hand analysis at codes 1 and 5
+set table [file join $::root build signoff pga spec values.csv]
 set hand_margin [dict get [hand::evaluate $data $params tt 1] margin]
 test "the loop bench's phase margin at code 1 at tt is within 10 degrees of the hand analysis" {
     set bench [bench_margin [row_values $table phase_margin tt] 1]
     puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f $hand_margin] deg at code 1, tt"
     margins_close $bench $hand_margin
+} -result 1
+test "the loop bench's phase margin at code 5 at tt is within 3 degrees of the hand analysis" {
+    set bench [bench_margin [row_values $table phase_margin tt] 5]
+    puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f [dict get $code5 margin]] deg at code 5, tt"
+    margins_close_code5 $bench [dict get $code5 margin]
 } -result 1
 
 # Open-loop gains within 4 dB, so that a gain off by a factor of 2 (6 dB) disagrees

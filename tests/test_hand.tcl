@@ -94,26 +94,67 @@ test "a factor of 2 in beta moves equation (7) past the tolerance" {
     margins_agree $margin [dict get $code1 margin_two_pole]
 } -result 0
 test "a right-half-plane zero lowers the margin by its phase at the crossover" {
-    set model {beta 0.5 a0 1e4 t1 1e-5 t2 1e-9 t3 0.0 tz 2e-10}
+    set model {beta 0.5 a0 1e4 t1 1e-5 b 1e-9 c 0.0 tz 2e-10}
     lassign [hand::margin $model] crossover margin
     set hand_margin [expr {180 - (atan($crossover * 1e-5) + atan($crossover * 1e-9) + atan($crossover * 2e-10)) * 180 / acos(-1)}]
     expr {abs($margin - $hand_margin) < 0.01 && $margin < [lindex [hand::margin [dict replace $model tz -2e-10]] 1] - 10}
 } -result 1
 
+# Second and third poles of the full model at code 5, with switches of 0.02 and 0.04 um on the flat table:
+# one unit's pair is 1 / (10 x 1e-3 x 0.02 + 10 x 1e-4 x 0.04) = 4167 ohm, so R = 2 x 4167 / 3 = 2778 ohm,
+# C1 = 16 + 200 fF, C2 = 1000 + 150 + 60 + 100 x 3202 / 3302 fF, Cc = 150 fF and gm2 = 1.8 mS.
+# Without the stage conductances the pair is C1 C2 R Cc s^2 + (C1 C2 + Cc (C1 + C2)) s + Cc gm2.
+proc poles_agree {a b} {expr {abs($a / $b - 1) < 0.01}}
+set switched [hand::evaluate $flat [dict replace $good switch_n_w 0.02 switch_p_w 0.04 first_node_cap 200e-15] tt 5]
+set worked [apply {{} {
+    set c1 216e-15
+    set c2 [expr {1.21e-12 + 100e-15 * 3202 / 3302}]
+    set r [expr {2 / (3 * 2.4e-4)}]
+    set cc 150e-15
+    set a [expr {$c1 * $c2 * $r * $cc}]
+    set b [expr {$c1 * $c2 + $cc * ($c1 + $c2)}]
+    set c [expr {$cc * 1.8e-3}]
+    return [list $r [expr {($b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}] $c1]
+}}]
+lassign $worked worked_resistance worked_third worked_c1
+test "the nulling resistance at code 5 is two unit switches over three units" {poles_agree [dict get $switched nulling] $worked_resistance} -result 1
+test "the third pole at code 5 is the larger root of the worked pair, 593 MHz" {
+    list [poles_agree [dict get $switched third] $worked_third] [format %.0f [expr {$worked_third / (2 * acos(-1)) * 1e-6}]]
+} -result {1 593}
+test "a third pole off by a factor of 2 either way fails the 1% agreement" {
+    list [poles_agree [expr {2 * [dict get $switched third]}] $worked_third] [poles_agree [expr {[dict get $switched third] / 2}] $worked_third]
+} -result {0 0}
+test "the separated-pole estimate 1/(R C1) lies more than a factor of 2 under it" {
+    expr {$worked_third * $worked_resistance * $worked_c1 > 2}
+} -result 1
+test "the second pole falls to equation (4) when the switch resistance vanishes" {
+    set nodes [hand::three_node 1e-3 1.8e-3 1e-9 1e-9 216e-15 1.3e-12 150e-15 1e-6]
+    poles_agree [dict get $nodes second] [expr {1.8e-3 / (1.3e-12 + 216e-15 + 1.3e-12 * 216e-15 / 150e-15)}]
+} -result 1
+test "a switch resistance that makes the pair complex gives its magnitude and Q" {
+    set nodes [hand::three_node 1e-3 1.8e-3 1e-9 1e-9 216e-15 1.3e-12 150e-15 20e3]
+    set a [expr {216e-15 * 1.3e-12 * 20e3 * 150e-15}]
+    set b [expr {216e-15 * 1.3e-12 + 150e-15 * (216e-15 + 1.3e-12)}]
+    list [poles_agree [dict get $nodes third] [expr {sqrt(150e-15 * 1.8e-3 / $a)}]] [format %.3f [dict get $nodes q]] [format %.3f [expr {sqrt($a * 150e-15 * 1.8e-3) / $b}]]
+} -result {1 0.938 0.938}
+test "a pair of real poles has no Q" {dict get $switched pair_q} -result ""
+test "a stage conductance of zero fails" {hand::three_node 1e-3 1.8e-3 0 1e-9 216e-15 1.3e-12 150e-15 2e3} -error "three_node: every element must be a positive number, not 0"
+test "a garbled capacitance fails" {hand::three_node 1e-3 1.8e-3 1e-9 1e-9 216fF 1.3e-12 150e-15 2e3} -error "three_node: every element must be a positive number, not 216fF"
+
 # Settling of a one-pole loop: tau = t1 / (1 + beta A0), 0.1% in tau ln(1000)
 test "a one-pole loop settles to 0.1% in tau ln 1000" {
-    set model {beta 0.5 a0 1e4 t1 1.0001e-5 t2 0.0 t3 0.0 tz 0.0}
+    set model {beta 0.5 a0 1e4 t1 1.0001e-5 b 0.0 c 0.0 tz 0.0}
     set tau [expr {1.0001e-5 / (1 + 0.5e4)}]
     set time [hand::settle_time $model 1e-3]
     expr {abs($time / ($tau * log(1000)) - 1) < 0.01}
 } -result 1
 test "a loop that has not settled in the window fails" {
-    hand::settle_time {beta 0.5 a0 1e4 t1 1e-3 t2 0.0 t3 0.0 tz 0.0} 1e-3
+    hand::settle_time {beta 0.5 a0 1e4 t1 1e-3 b 0.0 c 0.0 tz 0.0} 1e-3
 } -error "settle: the step response has not settled *"
 
 # Noise of a one-pole loop: S (1/beta^2) beta omega1 / 4
 test "the integrated noise of a one-pole loop is S omega1 / (4 beta)" {
-    set model {beta 0.25 a0 1e5 t1 1e-4 t2 0.0 t3 0.0 tz 0.0}
+    set model {beta 0.25 a0 1e5 t1 1e-4 b 0.0 c 0.0 tz 0.0}
     set omega1 [expr {1e5 / 1e-4}]
     set power [hand::noise_power $model 1e-16 0 1.0 1e12]
     expr {abs($power / (1e-16 * $omega1 / (4 * 0.25)) - 1) < 0.01}
@@ -242,18 +283,19 @@ test "the range ends are rounded inward to 0.001" {
     list [expr {$low >= $least && $low - $least < 0.001}] [expr {$high <= $greatest && $greatest - $high < 0.001}] [regexp {^\d\.\d{3} \d\.\d{3}$} "$low $high"]
 } -result {1 1 1}
 test "ends of 0.8001 and 2.1669 round to 0.801 and 2.166" {hand::range_ends {0.8001 2.1669}} -result {0.801 2.166}
+set heavy [dict replace $good load_cap 1.2e-12]
 test "a corner that misses the 55 degree margin at its nominal current has no specification range" {
-    list [format %.1f [dict get [hand::evaluate $flat $good tt 1] margin]] [hand::current_range $flat $good tt specification] [hand::range_ends [hand::current_range $flat $good tt specification]]
-} -result {54.6 {{} {} {phase margin at code 1} {phase margin at code 1}} {none none}}
+    list [format %.1f [dict get [hand::evaluate $flat $heavy tt 1] margin]] [hand::current_range $flat $heavy tt specification] [hand::range_ends [hand::current_range $flat $heavy tt specification]]
+} -result {54.9 {{} {} {phase margin at code 1} {phase margin at code 1}} {none none}}
 test "the budget range of the same light load has none, for its crossover" {lrange [hand::current_range $flat $light tt] 0 2} -result {{} {} {crossover at code 0}}
 
 test "a left-half-plane zero on the second pole leaves a one-pole settling" {
-    set model {beta 0.5 a0 1e4 t1 1.0001e-5 t2 1e-9 t3 0.0 tz -1e-9}
+    set model {beta 0.5 a0 1e4 t1 1.0001e-5 b 1e-9 c 0.0 tz -1e-9}
     set tau [expr {1.0001e-5 / (1 + 0.5e4)}]
     expr {abs([hand::settle_time $model 1e-3] / ($tau * log(1000)) - 1) < 0.01}
 } -result 1
 test "the same zero in the right half-plane settles otherwise" {
-    set model {beta 0.5 a0 1e4 t1 1.0001e-5 t2 1e-9 t3 0.0 tz 1e-9}
+    set model {beta 0.5 a0 1e4 t1 1.0001e-5 b 1e-9 c 0.0 tz 1e-9}
     set tau [expr {1.0001e-5 / (1 + 0.5e4)}]
     expr {abs([hand::settle_time $model 1e-3] / ($tau * log(1000)) - 1) < 0.01}
 } -result 0
@@ -277,7 +319,7 @@ test "the script writes a report and a range file from the flat table" {
     close $handle
     list $status [regexp -all {\n### Code [0-5] } $text] [string match "*## Headroom*## Bias current range*| Corner |*| Corner |*## Comparison with the paper*## Planted faults*" $text] \
         [string match "# Generated by analysis/hand.tcl*" [lindex $ranges 0]] [lrange $ranges 1 end]
-} -result {0 6 1 1 {{tt none none}}}
+} -result {0 6 1 1 {{tt 0.918 2.166}}}
 test "the script stops with a message on a garbled parameter file" {
     lassign [run tclsh [file join $::root analysis hand.tcl] -params [file join $cases hand_garbled.params] -devices [flat_devices] -out [file join $::scratch hand bad.md] -range [file join $::scratch hand bad_range.txt]] status output
     list $status [string match "*'unit_cap' must be a positive number*" $output] [file exists [file join $::scratch hand bad.md]] [file exists [file join $::scratch hand bad_range.txt]]
