@@ -58,17 +58,19 @@ analysis/pga.params now follows the built schematic (see Schematic below), so th
 
 | Budget | Target | Worst by the hand analysis | Where |
 |---|---|---|---|
-| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 53.8 deg, not met | code 5 at ss_low_rc |
-| Linear settling to 0.1% | within 30 ns | 33.0 ns, not met | code 5 at ss_low_rc |
-| Slewing and settling | within 40 ns | 33.0 ns | code 5 at ss_low_rc |
+| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 63.0 deg | code 1 at ff |
+| Linear settling to 0.1% | within 30 ns | 24.4 ns | code 4 at ss |
+| Slewing and settling | within 40 ns | 24.4 ns | code 4 at ss |
 | Slewing | at most 8 ns | 6.5 ns | code 0 at ff_high_rc |
 | Loop crossover beta*omega1/(2 pi) | at least 40 MHz | 42.3 MHz | code 0 at ss |
 | omega2/(beta*omega1) | at least 2 | 1.63, not met | code 1 at ss_low_rc |
 | Open-loop DC gain | at least 76 dB | 81.0 dB | code 4 at ff_hot_low |
-| Output noise at code 5 | below 3 mVrms | 2.64 mVrms | ss_low_rc |
+| Output noise at code 5 | below 3 mVrms | 2.54 mVrms | ss_low_rc |
 | Supply current at code 5 | below 1 mA | 0.923 mA | every corner |
 
-The first proposal met every budget, with omega2/(beta*omega1) of 2.07 and a phase margin of 65.7 degrees at worst. The built schematic adds the CMFB caps to both stage outputs, counted as 250 fF on each output and 200 fF on each first-stage node. For a differential signal both sense caps of a CMFB meet at its control net, which stays still, so each cap loads its node fully. The first-stage CMFB caps were raised from 25 fF to 100 fF after the design review (case 22 of doc/design_review.rst), because with 25 fF the common-mode loops cycled at ff and code 0. With those loads the hand analysis misses three budgets, all at the ss_low_rc crossing or near it: omega2/(beta*omega1) falls to 1.63 at code 1, and at code 5 the third pole that the Cc switch resistance adds with the larger first-stage node takes the phase margin to 53.8 degrees and the linear settling to 33 ns. The loop bench, which runs only tt, ss and ff, measures at least 63.2 degrees (Loop bench results below), and the crossings are not run yet, so the ss_low_rc case stays on signoff/pending until they are.
+The first proposal met every budget, with omega2/(beta*omega1) of 2.07 and a phase margin of 65.7 degrees at worst. The built schematic adds the CMFB caps to both stage outputs, counted as 250 fF on each output and 200 fF on each first-stage node. For a differential signal both sense caps of a CMFB meet at its control net, which stays still, so each cap loads its node fully. The first-stage CMFB caps were raised from 25 fF to 100 fF after the design review (case 22 of doc/design_review.rst), because with 25 fF the common-mode loops cycled at ff and code 0. With those loads the hand analysis misses one budget: omega2/(beta*omega1) falls to 1.63 at code 1 at the ss_low_rc crossing. That ratio is taken from equation (4) of the source paper, which understates the second pole once the Cc switch resistance is counted, so it is a conservative figure. The case stays on signoff/pending.
+
+The phase margins of the table come from a model that solves both stage nodes with the Cc branch and its switch resistance. An earlier model took the second pole from equation (4) and added a third pole at the switch resistance times the first-stage node capacitance, which assumes that Cc is much larger than that node. At code 5 Cc (150 fF) is smaller than the node (246 fF), and that model gave 53.8 degrees at ss_low_rc, where the loop bench gives 74.9. doc/hand_analysis.md (Second and third poles) compares the two models with the loop bench, and tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, less than the shift that a factor of 2 in the third pole gives.
 
 Four figures differ from the budgets of the architecture, which assumed other device data:
 - The second stage needs 285 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
@@ -78,7 +80,14 @@ Four figures differ from the budgets of the architecture, which assumed other de
 
 ## Bias current range
 
-doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the budgets still hold. Because omega2/(beta*omega1) or the phase margin already misses its budget at the nominal current at every corner, no range exists yet. The bias generator must hold its trim-8 output near its nominal value, and a reference whose current rises with temperature helps at ss, where gm/Id falls. The range will be given once the budgets hold.
+doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the specification's limits still hold. The budget range does not exist yet, because omega2/(beta*omega1) misses its budget of 2 at code 1 at every corner. The specification range, which analysis/bias_range.txt carries to the bias bench, exists at every corner:
+
+| Corner | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|---|
+| Least scale | 0.486 | 0.462 | 0.400 | 0.400 | 0.529 | 0.514 | 0.433 |
+| Greatest scale | 1.615 | 1.440 | 1.615 | 1.615 | 1.293 | 1.440 | 1.615 |
+
+The bias generator must hold its trim-8 output inside this range at every corner and in every mismatch sample.
 
 ## Planted faults
 
@@ -86,13 +95,13 @@ The hand analysis predicts each fault of the specification at tt, ss and ff.
 
 | Fault | Row | Predicted effect | Predicted to fail |
 |---|---|---|---|
-| One Cc unit dropped at 0 dB | phase_margin | 64.7 to 63.5 deg at ff, code 0 | no |
-| gm2 mirror at half size | settling | 27.8 to 46.1 ns at ss, code 1 | yes |
-| gm2 mirror at half size | phase_margin | 56.2 to 46.3 deg at ff, code 1 | yes |
-| Unit 6 stuck off | output_noise | 2.32 mVrms at ss, unchanged to three digits | no |
-| Unit 2 stuck off | settling | 27.8 to 36.3 ns at ss, code 1 | no |
+| One Cc unit dropped at 0 dB | phase_margin | 68.1 to 67.1 deg at ff, code 0 | no |
+| gm2 mirror at half size | settling | 24.4 to 38.3 ns at tt, code 1 | no, within 2 ns of the limit |
+| gm2 mirror at half size | phase_margin | 63.0 to 49.2 deg at ff, code 1 | yes |
+| Unit 6 stuck off | output_noise | 2.27 mVrms at ss, unchanged to three digits | no |
+| Unit 2 stuck off | settling | 24.4 to 42.3 ns at ss, code 1 | yes, within 3 ns of the limit |
 
-The unit-2 entry, which the architecture added to catch a stuck unit on the settling row, is predicted to stay inside the settling limit by this analysis.
+Two of these predictions changed sides when the model of the second and third poles was corrected: the gm2 fault is no longer predicted to fail settling, and the unit-2 fault now is. Both sit within a few nanoseconds of the 40 ns limit, so only the step bench can settle them. The loop bench measures the Cc fault at ff: the margin falls from 64.17 to 62.57 degrees at code 0 and from 61.64 to 60.02 at code 1, and with the whole group of four units left out to 58.66 and 56.38 degrees, all above 55 (`signoff sim signoff/pga.toml loop --corner ff --schematic --samples 0` on copies of ef22757). The design does not fail this fault, and it is not weakened to do so.
 
 ## Schematic
 
