@@ -231,8 +231,62 @@ Findings of the work on the schematic
    * - 27
      - The plan's loop bench gives no margin when the output common mode is more than 5 mV from VCM, on the premise that no offset within 4 sigma moves it that far. A switched-capacitor CMFB senses with a gain of one, so the output common mode rests at VCM plus whatever offset of the second stage's control its replica leaves. Over 30 mismatch samples at tt the output common mode has a sigma of about 11 mV at codes 0 and 5, and 17 of the 30 samples fall outside 5 mV. With the mismatch of the stand-in bias left out it is still 4.0 mV at code 0 (11 of 30 outside), from the second stage and the always-on first-stage unit in equal parts, so no bias generator alone brings every sample inside. The samples outside give no phase or CMFB margin.
      - major
-     - Not fixed. The guard stays as the plan states it, and the three mismatch rows stay on signoff/pending with the figures of analysis/cm_spread.tcl. Meeting the guard needs either an output common-mode loop with gain or a guard that compares the output common mode with the point that the CMFB holds, and either is a change to the plan that needs its own review.
-     - * ``pga:spec:phase_margin_mc/schematic`` and both CMFB rows of signoff/pending
+     - Fixed by case 30. The output common mode is not held to VCM by the circuit, so the guard now gives no margin only beyond 50 mV, and the output common-mode error is a row of its own.
+     - * rows output_cm_error and output_cm_error_mc, and phase_margin_mc and both CMFB _mc rows with a figure in every sample (case 30)
        * analysis/cm_spread.tcl and tests/test_cm_spread.tcl
+
+Findings of the mismatch and crossing runs
+------------------------------------------
+
+These cases were measured on the schematic of ef22757 with mismatch, at the crossings and with a new seed. The plan was amended for each and the amended plan was reviewed before the work below was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 34 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - BIAS_SPREAD_CASE
+     - major
+     - BIAS_SPREAD_FIX
+     - BIAS_SPREAD_COVER
+   * - 29
+     - At ss and -40 C, sample 23 of the same draw falls from 4.356 uA at trim 7 to 4.321 uA at trim 8, because the trim slots run at about 0.19 uA a finger in weak inversion, where their threshold mismatch weighs most.
+     - minor
+     - TRIM_FIX
+     - TRIM_COVER
+   * - 30
+     - The loop bench's 5 mV guard on the output common mode gave no figure in 20 of 30 samples at tt. With the guard at 50 mV, 6 samples gave output common modes of -4.1 to +33.9 mV and margins of 65.1 to 81.1 degrees. Both SC CMFB circuits sense with a gain of one, so the output rests at VCM plus the second stage's offset against its replica, which the circuit really has.
+     - blocker
+     - The guard gives no margin when a summing node is more than 5 mV from its servo target, the output common mode more than 50 mV from VCM, or the differential output more than 0.2 V. The output common-mode error is printed at every code (output_cm_error_mv) and held to 50 mV either way by PIPLA's own rows, which keeps 0.14 V of the 0.19 V of headroom at the top of the swing at ss. In 30 samples at tt it runs from -35.8 to +34.6 mV (sigma 14.4 mV), and every sample gives a margin (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 30` on the working tree that became commit e85c128).
+     - * rows output_cm_error and output_cm_error_mc of signoff/pga.toml
+       * tests/test_loop_guard.tcl: cases just past 50 mV on both sides, past 5 mV on each summing node, past 0.2 V either way, wrong decoded bits, a garbled value and a railed loop, each run through the bench's own guard lines in ngspice
+   * - 31
+     - The hand analysis gave 53.8 degrees at code 5 at ss_low_rc, where the loop bench gives 74.9, and 56.2 against 69.96 at ff. It took the second pole from equation (4) of the source paper and a third pole at the switch resistance times the first-stage node, which assumes that Cc is much larger than that node. At code 5 Cc (150 fF) is smaller than the node (246 fF), and the switch resistance moves the second pole too. analysis/bias_range.txt then gave ss_low_rc no range.
+     - major
+     - The hand analysis solves both stage nodes with the Cc branch and its switch resistance, splits off the dominant pole and takes the second and third poles from the rest. It now gives 75.37 degrees at code 5 at tt against 75.38 on the loop bench, and 73.60 against 74.88 at ss_low_rc, which now has a range (0.514 to 1.440). The switch resistance of the hand model reads low, because the device sweeps have no body effect, and leaving out the phase lag of the sampling switches and CMFB caps roughly cancels it. That is written down in doc/hand_analysis.md (Second and third poles).
+     - * tests/loop_vs_hand.tcl: the margin at code 5 at tt within 3 degrees of the loop bench, less than the shift that a factor of 2 in the third pole gives (-7.45 and +4.09 degrees), with cases just past the band in both orders
+       * tests/test_hand.tcl: a hand-worked pole on the flat device table and a case that a factor of 2 breaks
+       * analysis/bias_range.txt
+   * - 32
+     - The cc_unit_dropped patch lowers the margin at ff from 64.17 to 62.57 degrees at code 0 and from 61.64 to 60.02 at code 1, and a copy with the whole group of four units left out gives 58.66 and 56.38, all above 55 (`signoff sim signoff/pga.toml loop --corner ff --schematic --samples 0` on copies of ef22757). The fault cannot fail phase_margin with this design.
+     - minor
+     - None in the design, which is not weakened to catch it. The fault entry stays, listed as a fault that the design does not fail, with these figures.
+     - * ``pga:faults:cc_unit_dropped``
+   * - 33
+     - START_CASE
+     - major
+     - START_FIX
+     - START_COVER
+   * - 34
+     - The summing-node servo of the loop bench returned each node to VICM plus beta times half the differential output, which drops beta times the output common-mode error. With the 50 mV allowance of case 30 the input pair could sit up to 47 mV from the real amplify phase at code 0, and the 5 mV summing-node guard could not see it.
+     - minor
+     - Each side's target is VICM plus beta times that side's output less VCM. The servo test of tests/test_pga.tcl, which compares the servo point with a transient of the top cell at codes 0 and 5, gave gaps of 3.1 and 3.2 mV at code 0 and 1.0 and 0.7 mV at code 5 with the new target, against 2.8 and 2.9 mV at code 0 and the same at code 5 before (`tclsh tests/run.tcl` on the working tree that became commit e85c128, and the CI run of ef22757). Both stay inside that test's 5 mV.
+     - * pga::loop_bench (servo sources BSP and BSN)
+       * tests/test_pga.tcl
 
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.
