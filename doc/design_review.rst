@@ -250,7 +250,7 @@ These cases were measured on the schematic of ef22757 with mismatch, at the cros
      - Fix
      - Covered by
    * - 28
-     - BIAS_SPREAD_CASE
+     - A draw with a new seed (9137) of the bias bench gave a trim-8 current of 6.79 to 15.63 uA at tt (sigma 20% of the mean), and one sample lay beyond the range in which the hand analysis meets the specification (trim8_high_margin -0.030). At ss and -40 C, 30 samples gave 2.88 to 11.0 uA (24%), and one gave 3.69 uA even at trim 15. The weakly inverted pair (4 and 32 um2) gives 2.9 mV of offset and the 8 um2 pfet mirror up to 5.45 mV, against n UT ln 8 of about 75 mV, and the current goes as the square of that voltage. The trim is mask-programmed, the same word on every die, so it cannot take up this spread.
      - major
      - BIAS_SPREAD_FIX
      - BIAS_SPREAD_COVER
@@ -278,7 +278,7 @@ These cases were measured on the schematic of ef22757 with mismatch, at the cros
      - None in the design, which is not weakened to catch it. The fault entry stays, listed as a fault that the design does not fail, with these figures.
      - * ``pga:faults:cc_unit_dropped``
    * - 33
-     - START_CASE
+     - In the same ss and -40 C draw, 28 of 30 samples started later than 200 ns after the release of PD (174 to 333 ns). Nine times the gate area at the former 1.5 uA a branch would slow the start-up about ninefold, and the second sample set at ss (85 C) sits where the spread is least, since the spread of weakly inverted devices grows as the temperature falls.
      - major
      - START_FIX
      - START_COVER

@@ -2,27 +2,28 @@
 
 source [file join $::root analysis hand.tcl]
 
-# Values of one row at one place from a sign-off values table, in the order the bench printed them
-proc row_values {path row where} {
+# Values of one figure from a bench's run log, in the order the bench printed them. The log is read
+# rather than sign-off's values table, which keeps one copy of equal values (codes 4 and 5 can give
+# the same open-loop gain to six digits) and so loses the code of each.
+proc log_values {path name} {
     if {![file readable $path]} {
         error "values: cannot read $path"
     }
     set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
+    set lines [split [read $handle] \n]
     close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "values: $path does not start with the header of a values table"
-    }
     set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
+    set number 0
+    foreach line $lines {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-            error "values: $path line $number is not a row, place, number, unit and netlist: $line"
+        if {[regexp {^Error} $line]} {
+            error "values: $path line $number holds an ngspice error, so the run gave no figure: $line"
         }
-        if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
-            lappend values [lindex $fields 2]
+        if {[regexp "^$name = (.*)\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "values: $path line $number: $name is not a number: $line"
+            }
+            lappend values $value
         }
     }
     return $values
@@ -40,9 +41,11 @@ proc bench_margin {values code} {
 proc margins_close {bench hand} {expr {abs($bench - $hand) <= 10}}
 
 set cases [file join $::root tests cases]
-test "a values table is read in the order of its rows" {row_values [file join $cases loop_values.csv] phase_margin tt} -result {70.1 72.9 76.3 79.0 87.1 85.7}
-test "a missing values table fails" {row_values [file join $cases no_values.csv] phase_margin tt} -error "values: cannot read *"
-test "a garbled values line fails" {row_values [file join $cases loop_values_garbled.csv] phase_margin tt} -error "values: * line 3 is not *"
+test "a run log is read in the order the bench printed, equal values kept" {log_values [file join $cases loop_run.out] open_loop_gain_db} -result {90.17 90.25 90.28 90.29 91.76 91.76}
+test "a run log gives each figure apart" {log_values [file join $cases loop_run.out] pm_deg} -result {69.8 66.6 69.1 70.6 78.4 75.4}
+test "a missing run log fails" {log_values [file join $cases no_run.out] pm_deg} -error "values: cannot read *"
+test "a figure that is not a number fails" {log_values [file join $cases loop_run_garbled.out] pm_deg} -error "values: * line 3: pm_deg is not a number: *"
+test "a run log with an ngspice error fails" {log_values [file join $cases loop_run_error.out] pm_deg} -error "values: * holds an ngspice error, *"
 test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "values: 5 values instead *"
 test "margins 10 degrees apart agree, in either order" {list [margins_close 70 60] [margins_close 60 70]} -result {1 1}
 test "margins just over 10 degrees apart disagree, in either order" {list [margins_close 70.01 60] [margins_close 60 70.01]} -result {0 0}
@@ -78,15 +81,15 @@ test "a factor of 2 either way in the third pole at code 5 moves the hand margin
 test "a complex pair cannot have its third pole moved" {third_moved [dict replace $code5 pair_q 0.6] 2.0} -error "third_moved: the second and third poles are a complex pair"
 
 # The sign-off run of the PGA at tt against the hand analysis at codes 1 and 5
-set table [file join $::root build signoff pga spec values.csv]
+set table [file join $::root build signoff pga spec loop tt run.log]
 set hand_margin [dict get [hand::evaluate $data $params tt 1] margin]
 test "the loop bench's phase margin at code 1 at tt is within 10 degrees of the hand analysis" {
-    set bench [bench_margin [row_values $table phase_margin tt] 1]
+    set bench [bench_margin [log_values $table pm_deg] 1]
     puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f $hand_margin] deg at code 1, tt"
     margins_close $bench $hand_margin
 } -result 1
 test "the loop bench's phase margin at code 5 at tt is within 3 degrees of the hand analysis" {
-    set bench [bench_margin [row_values $table phase_margin tt] 5]
+    set bench [bench_margin [log_values $table pm_deg] 5]
     puts "test: loop bench [format %.1f $bench] deg, hand analysis [format %.1f [dict get $code5 margin]] deg at code 5, tt"
     margins_close_code5 $bench [dict get $code5 margin]
 } -result 1
@@ -99,7 +102,7 @@ test "gains just over 4 dB apart disagree, in either order" {list [gains_close 9
 
 set hand_gain [dict get [hand::evaluate $data $params tt 0] a0_db]
 test "the loop bench's open-loop gain at code 0 at tt is within 4 dB of the hand analysis" {
-    set bench [bench_margin [row_values $table open_loop_gain tt] 0]
+    set bench [bench_margin [log_values $table open_loop_gain_db] 0]
     puts "test: loop bench [format %.1f $bench] dB, hand analysis [format %.1f $hand_gain] dB at code 0, tt"
     gains_close $bench $hand_gain
 } -result 1
