@@ -216,36 +216,41 @@ proc pga::bias {} {
     set lines {}
     lappend lines [gate pga_inv PDI PD PDB]
 
-    # Reference: a weakly inverted pair of 1:8 over a triode nfet whose gate is a strongly inverted diode
-    lappend lines {*}[fingers RPA 8 p RA RG VDD VDD 1 1]
-    lappend lines {*}[fingers RPB 8 p RG RG VDD VDD 1 1]
-    lappend lines {*}[fingers RPC 8 p RD RG VDD VDD 1 1]
-    lappend lines [fet RNA n RA RA VSS VSS 4 1]
-    lappend lines {*}[fingers RNB 8 n RG RA RX VSS 4 1]
-    lappend lines [fet RNR n RX RD VSS VSS 0.91 4]
-    lappend lines [fet RND n RD RD VSS VSS 0.5 4]
+    # Reference: a weakly inverted pair of 1:16 at half the current of its wide side, so that the source of RNB sits n UT ln 8
+    # above ground, over a triode nfet whose gate is a strongly inverted diode; the pfet mirror runs in strong inversion for matching
+    lappend lines {*}[fingers RPA 2 p RA RG VDD VDD 2.2 3.8]
+    lappend lines {*}[fingers RPB 4 p RG RG VDD VDD 2.2 3.8]
+    lappend lines {*}[fingers RPC 3 p RD RG VDD VDD 2.2 3.8]
+    lappend lines {*}[fingers RNA 2 n RA RA VSS VSS 48 0.5]
+    lappend lines {*}[fingers RNB 32 n RK RA RX VSS 48 0.5]
+    lappend lines [fet RNR n RX RD VSS VSS 7.14 3.5]
+    lappend lines {*}[fingers RND 6 n RD RD VSS VSS 1 10]
 
-    # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off
-    lappend lines [fet SP p SY PD VDD VDD 0.42 20]
-    lappend lines [fet SN n SY RA VSS VSS 3 1]
+    # Cascode of the wide side, so that its drain does not follow the supply
+    lappend lines {*}[fingers RNK 2 n RG RD RK VSS 8 0.5]
+
+    # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off.
+    # The pull-up of the detector weakens as RA rises, so that the detector stays off once the reference runs.
+    lappend lines [fet SP p SY RA VDD VDD 0.42 20]
+    lappend lines [fet SN n SY RA VSS VSS 10 0.5]
     lappend lines [fet SYP p SY PDB VDD VDD 0.42 0.35]
     lappend lines [gate pga_inv SI1 SY SYB]
     lappend lines [gate pga_inv SI2 SYB SZ]
     lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
-    lappend lines [fet SS n RG PDB SU VSS 0.42 0.7]
+    lappend lines [fet SS n RG PDB SU VSS 1.2 0.5]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
     lappend lines [fet RPD p RG PDB VDD VDD 0.42 2]
     lappend lines [fet RNPA n RA PD VSS VSS 0.42 2]
     lappend lines [fet RNPD n RD PD VSS VSS 0.42 2]
 
-    # Buffer branch that drives the trim mirror's gates, so that their capacitance stays out of the reference's own loop
-    lappend lines {*}[fingers RNC 4 n RH RA VSS VSS 4 1]
-    lappend lines {*}[fingers RPH 42 p RH RH VDD VDD 1 1]
+    # Buffer branch: a copy of the diode RND into the trim mirror's own diode, made of the trim mirror's fingers
+    lappend lines {*}[fingers RNC 3 n RH RD VSS VSS 1 10]
+    lappend lines {*}[fingers RPH 23 p RH RH VDD VDD 0.42 4]
     lappend lines [fet RHPD p RH PDB VDD VDD 0.42 2]
 
-    # Trim: 16 fixed units and binary units 1, 2, 4 and 8 of the reference's pfet, into the master diode; VDDM, tied to VDD in the top cell, lets a bench measure the master current
-    lappend lines "XTRIM VBN T0 T1 T2 T3 RH VDDM VDD mirror_p1x1r161248"
+    # Trim: 16 fixed units and binary units 1, 2, 4 and 8 of the buffer's pfet, into the master diode; VDDM, tied to VDD in the top cell, lets a bench measure the master current
+    lappend lines "XTRIM VBN T0 T1 T2 T3 RH VDDM VDD mirror_p042x4r161248"
     foreach bit {0 1 2 3} {
         lappend lines [gate pga_inv TI$bit TRIM$bit TRIMB$bit]
         lappend lines [fet TS$bit p VBN TRIMB$bit T$bit VDD 1.0 0.35]

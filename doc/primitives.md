@@ -181,10 +181,11 @@ The cell does not tie D0 to G. You or the bench must make that connection.
 | mirror_p2x05r12 | pfet | 2.0 | 0.5 | 1 2 |
 | mirror_n1x05r14 | nfet | 1.0 | 0.5 | 1 4 |
 | mirror_p1x1r161248 | pfet | 1.0 | 1.0 | 16 1 2 4 8 |
+| mirror_p042x4r161248 | pfet | 0.42 | 4.0 | 16 1 2 4 8 |
 | mirror_n2x1r1222 | nfet | 2.0 | 1.0 | 1 2 2 2 |
 | mirror_p55x1r221 | pfet | 5.5 | 1.0 | 2 2 1 |
 
-The last three sets are the PGA's bias mirrors: the trim mirror, whose first entry is the fixed part and not a diode, the NMOS mirror of the master current and the PMOS mirror of VBP1 (doc/pga.md, Bias generator).
+The last three sets are the PGA's bias mirrors: the trim mirror, whose first entry is the fixed part and not a diode, the NMOS mirror of the master current and the PMOS mirror of VBP1 (doc/pga.md, Bias generator). The trim mirror is mirror_p042x4r161248, whose long fingers run in strong inversion. mirror_p1x1r161248, the weakly inverted trim mirror it replaced, stays in the library.
 
 ## Pictures
 
