@@ -232,12 +232,12 @@ proc pga::bias {} {
     # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off.
     # The pull-up of the detector weakens as RA rises, so that the detector stays off once the reference runs.
     lappend lines [fet SP p SY RA VDD VDD 0.42 20]
-    lappend lines [fet SN n SY RA VSS VSS 10 0.5]
+    lappend lines [fet SN n SY RA VSS VSS 9 0.5]
     lappend lines [fet SYP p SY PDB VDD VDD 0.42 0.35]
     lappend lines [gate pga_inv SI1 SY SYB]
     lappend lines [gate pga_inv SI2 SYB SZ]
     lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
-    lappend lines [fet SS n RG PDB SU VSS 1.2 0.5]
+    lappend lines [fet SS n RG PDB SU VSS 2 0.5]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
     lappend lines [fet RPD p RG PDB VDD VDD 0.42 2]
