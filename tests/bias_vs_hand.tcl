@@ -2,13 +2,14 @@
 
 source [file join $::root analysis devices.tcl]
 
-# Sizes of pga_bias and mirror_p1x1r161248, copied from pga::bias and prims/sets.txt
+# Sizes of pga_bias and mirror_p042x4r161248, copied from pga::bias and prims/sets.txt: a pair of 1:16 at half the
+# current of its wide side, the diode's six fingers at 3/4 of the wide branch, seen by that branch as 4/3 of their squares,
+# and the copy to the master through RNC (3 of RND's 6 fingers) and RPH (23 fingers) into the 48 trim fingers on at trim 8
 set reference [dict create \
-    ratio 8 \
-    triode_squares [expr {0.91 / 4}] \
-    diode_squares [expr {0.5 / 4}] \
-    master_fingers [expr {2 * (16 + 8)}] \
-    branch_fingers 8]
+    ratio [expr {16 * 0.5}] \
+    triode_squares [expr {7.14 / 3.5}] \
+    diode_squares [expr {6 * 1.0 / 10 / 0.75}] \
+    master_scale [expr {0.75 * 3.0 / 6 * 48.0 / 23}]]
 
 # Trim-8 master current (uA) from the bias bench's run log, printed exactly once
 proc trim8_current {path} {
@@ -105,8 +106,8 @@ proc square_law_factor {points l low high} {
 proc hand_current {mu_cox n ut sizes} {
     dict with sizes {}
 
-    # Equal currents in the 1:K pair put VX = n UT ln K on the triode nfet. A pair with RNB's bulk at VSS
-    # would give UT ln K in the ideal body-effect model, but the kit's model puts the bench's V(RX) nearer n UT ln K.
+    # Take VX = n UT ln K for the pair's size and current ratio K. With RNB's bulk at VSS the ideal body-effect model
+    # gives UT ln K; the bench's V(RX) lies between the two, since the pair is only moderately inverted.
     set vx [expr {$n * $ut * log($ratio)}]
 
     # Neglect VX / 2 against the overdrive in the triode nfet, I = muCox S_R (Vov - VX/2) VX, on the diode's Vov
@@ -124,9 +125,8 @@ proc hand_current {mu_cox n ut sizes} {
     set root [expr {($a * sqrt($c) + sqrt($discriminant)) / 2.0}]
     set full_branch [expr {$root ** 2}]
 
-    set scale [expr {double($master_fingers) / $branch_fingers}]
-    dict create vx $vx overdrive $overdrive branch $branch master [expr {$scale * $branch}] \
-        full_branch $full_branch full_overdrive [expr {sqrt($c * $full_branch)}] full_master [expr {$scale * $full_branch}]
+    dict create vx $vx overdrive $overdrive branch $branch master [expr {$master_scale * $branch}] \
+        full_branch $full_branch full_overdrive [expr {sqrt($c * $full_branch)}] full_master [expr {$master_scale * $full_branch}]
 }
 
 # Within a factor of 1.4 either way, so that a current off by 2 disagrees
@@ -157,7 +157,7 @@ test "the greatest gm/Id sets n, in either order" {
 test "a thermal voltage at 27 C" {format %.5g [thermal_voltage 27]} -result 0.025865
 
 # Hand current: n UT ln 8 = 0.1 V and S_R^2 / S_G = 0.5 give 2 * 200e-6 * 0.5 * 0.01 = 2 uA a branch
-set sizes [dict create ratio 8 triode_squares 0.25 diode_squares 0.125 master_fingers 48 branch_fingers 8]
+set sizes [dict create ratio 8 triode_squares 0.25 diode_squares 0.125 master_scale 6]
 set example [hand_current 200e-6 [expr {0.1 / (0.025 * log(8))}] 0.025 $sizes]
 test "the hand current without the VX/2 term" {lmap key {vx branch overdrive master} {format %.4g [dict get $example $key]}} -result {0.1 2e-06 0.4 1.2e-05}
 test "the hand current with the VX/2 term solves the triode equation, below the one without" {
@@ -197,11 +197,10 @@ test "the bias bench's trim-8 current at tt is within a factor 1.4 of the hand a
     currents_close $bench $hand_ua
 } -result 1
 
-# Kept as a listed miss: VX/2 alone lowers the hand current, while the bench's VX (86.6 mV against 81.1 mV, RNA being only
-# moderately inverted) and its trim mirror (6.7 times rather than 6, from the pfets' output conductance) raise it
+# The bench's VX (64 mV against the hand's 81 mV) lowers its current as much as the VX/2 term lowers the hand's
 test "the bias bench's trim-8 current at tt is within a factor 1.4 of the hand analysis with VX/2 kept" {
     set bench [trim8_current $bias_log]
     set hand_ua [expr {[dict get $hand full_master] * 1e6}]
     puts "test: bias bench [format %.2f $bench] uA, hand analysis with VX/2 [format %.2f $hand_ua] uA, ratio [format %.3f [expr {$bench / $hand_ua}]]"
     currents_close $bench $hand_ua
-} -result 1 -miss "with VX/2 kept the hand current comes out 1.7 times under the bench, because the form keeps none of the effects that raise it"
+} -result 1

@@ -37,7 +37,7 @@ Each row gives the worst value over every code and corner that it covers. Settli
 | omega2/(beta*omega1) | at least 2 | 1.63 | code 1 at ss_low_rc | no |
 | Open-loop DC gain (dB) | at least 76 | 81.0 | code 4 at ff_hot_low | yes |
 | Output noise at code 5 (mVrms) | at most 3 | 2.54 | code 5 at ss_low_rc | yes |
-| Supply current at code 5 (mA) | at most 1 | 0.923 | code 5 at tt | yes |
+| Supply current at code 5 (mA) | at most 1 | 0.944 | code 5 at tt | yes |
 | Second-stage gm/Id at full current, tt | at most 10 | 9.88 | code 4 at tt | yes |
 | beta*omega1/(2 pi) at tt (MHz) | about 50 | 52.6 | code 2 at tt | yes |
 | Headroom of the nmos-input stages (V) | at least 0.1 | 0.166 | ff_hot_low | yes |
@@ -101,7 +101,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.0177 | 0.0176 | 0.0181 | 0.018 | 0.0175 | 0.0179 | 0.0176 |
 | Sampled kT/C (mVrms) | 0.0526 | 0.0542 | 0.0494 | 0.0464 | 0.0575 | 0.0612 | 0.0438 |
 | Total noise (mVrms) | 0.122 | 0.125 | 0.115 | 0.108 | 0.131 | 0.141 | 0.102 |
-| Supply current (mA) | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 | 0.448 |
+| Supply current (mA) | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 |
 
 ### Code 1 (6 dB)
 
@@ -140,7 +140,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.0252 | 0.0249 | 0.0257 | 0.0255 | 0.0248 | 0.0254 | 0.025 |
 | Sampled kT/C (mVrms) | 0.105 | 0.108 | 0.0988 | 0.0928 | 0.115 | 0.122 | 0.0876 |
 | Total noise (mVrms) | 0.188 | 0.192 | 0.177 | 0.165 | 0.202 | 0.217 | 0.157 |
-| Supply current (mA) | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 | 0.486 |
+| Supply current (mA) | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 |
 
 ### Code 2 (12 dB)
 
@@ -179,7 +179,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.041 | 0.0406 | 0.0419 | 0.0416 | 0.0404 | 0.0414 | 0.0407 |
 | Sampled kT/C (mVrms) | 0.211 | 0.217 | 0.198 | 0.186 | 0.23 | 0.245 | 0.175 |
 | Total noise (mVrms) | 0.328 | 0.337 | 0.309 | 0.291 | 0.355 | 0.38 | 0.274 |
-| Supply current (mA) | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 | 0.524 |
+| Supply current (mA) | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 |
 
 ### Code 3 (18 dB)
 
@@ -218,7 +218,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.0709 | 0.0702 | 0.0724 | 0.072 | 0.0699 | 0.0717 | 0.0704 |
 | Sampled kT/C (mVrms) | 0.421 | 0.434 | 0.395 | 0.371 | 0.46 | 0.489 | 0.351 |
 | Total noise (mVrms) | 0.604 | 0.623 | 0.568 | 0.538 | 0.654 | 0.701 | 0.504 |
-| Supply current (mA) | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 | 0.562 |
+| Supply current (mA) | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 |
 
 ### Code 4 (24 dB)
 
@@ -257,7 +257,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.126 | 0.125 | 0.129 | 0.128 | 0.124 | 0.128 | 0.125 |
 | Sampled kT/C (mVrms) | 0.842 | 0.868 | 0.791 | 0.743 | 0.92 | 0.979 | 0.701 |
 | Total noise (mVrms) | 1.14 | 1.19 | 1.07 | 1.03 | 1.24 | 1.33 | 0.954 |
-| Supply current (mA) | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 | 0.885 |
+| Supply current (mA) | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 |
 
 ### Code 5 (30 dB)
 
@@ -296,7 +296,7 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | Flicker noise (mVrms) | 0.23 | 0.228 | 0.235 | 0.235 | 0.227 | 0.233 | 0.229 |
 | Sampled kT/C (mVrms) | 1.68 | 1.74 | 1.58 | 1.49 | 1.84 | 1.96 | 1.4 |
 | Total noise (mVrms) | 2.19 | 2.27 | 2.05 | 1.97 | 2.38 | 2.54 | 1.83 |
-| Supply current (mA) | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 | 0.923 |
+| Supply current (mA) | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 |
 
 ## Headroom
 
@@ -339,13 +339,13 @@ The specification range (second table) holds the corner only to the specificatio
 
 | Corner | Least scale | Missed below it | Greatest scale | Missed above it |
 |---|---|---|---|---|
-| tt | 0.486 | slewing and settling at code 1 | 1.615 | supply current at code 5 |
+| tt | 0.486 | slewing and settling at code 1 | 1.581 | supply current at code 5 |
 | ss | 0.462 | slewing and settling at code 0 | 1.440 | open-loop gain at code 4 |
-| ff | 0.400 | none down to 0.4 | 1.615 | supply current at code 5 |
-| ss_cold | 0.400 | none down to 0.4 | 1.615 | supply current at code 5 |
+| ff | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
+| ss_cold | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
 | ff_hot_low | 0.529 | slewing and settling at code 1 | 1.293 | open-loop gain at code 4 |
 | ss_low_rc | 0.514 | slewing and settling at code 1 | 1.440 | open-loop gain at code 4 |
-| ff_high_rc | 0.433 | slewing and settling at code 1 | 1.615 | supply current at code 5 |
+| ff_high_rc | 0.433 | slewing and settling at code 1 | 1.581 | supply current at code 5 |
 
 ## Comparison with the paper
 
@@ -366,12 +366,12 @@ Table 1(a) of the paper lowers gm2 at 24 dB too, while its text and PIPLA lower 
 
 | Code | PIPLA (mA) | Table 1(a) (mA) |
 |---|---|---|
-| 0 | 0.448 | 0.448 |
-| 1 | 0.486 | 0.486 |
-| 2 | 0.524 | 0.524 |
-| 3 | 0.562 | 0.562 |
-| 4 | 0.885 | 0.600 |
-| 5 | 0.923 | 0.923 |
+| 0 | 0.469 | 0.469 |
+| 1 | 0.507 | 0.507 |
+| 2 | 0.545 | 0.545 |
+| 3 | 0.583 | 0.583 |
+| 4 | 0.906 | 0.621 |
+| 5 | 0.944 | 0.944 |
 
 ## Planted faults
 
