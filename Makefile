@@ -80,7 +80,7 @@ test: all
 	@tclsh tests/run.tcl
 	@$(STRUCTURE)
 	@$(SIGNOFF)
-	@tclsh tests/run.tcl tests/loop_vs_hand.tcl tests/bias_vs_hand.tcl tests/phases_vs_hand.tcl
+	@tclsh tests/run.tcl tests/loop_vs_hand.tcl tests/bias_vs_hand.tcl tests/bias_spread_vs_hand.tcl tests/phases_vs_hand.tcl
 
 # Rings and dummies of every matched cell
 structure: $(GDS)
