@@ -252,13 +252,14 @@ These cases were measured on the schematic of ef22757 with mismatch, at the cros
    * - 28
      - A draw with a new seed (9137) of the bias bench gave a trim-8 current of 6.79 to 15.63 uA at tt (sigma 20% of the mean), and one sample lay beyond the range in which the hand analysis meets the specification (trim8_high_margin -0.030). At ss and -40 C, 30 samples gave 2.88 to 11.0 uA (24%), and one gave 3.69 uA even at trim 15. The weakly inverted pair (4 and 32 um2) gives 2.9 mV of offset and the 8 um2 pfet mirror up to 5.45 mV, against n UT ln 8 of about 75 mV, and the current goes as the square of that voltage. The trim is mask-programmed, the same word on every die, so it cannot take up this spread.
      - major
-     - BIAS_SPREAD_FIX
-     - BIAS_SPREAD_COVER
+     - The reference was resized from the kit's mismatch coefficients: a weakly inverted pair of 96 and 1536 um2 at a current ratio of 1:2, a strongly inverted pfet mirror of long fingers, a cascode on the wide side, and a buffer that copies the triode's strongly inverted diode, not the pair, into the trim mirror. The branches carry about 14 uA, and bias, references and logic take 146 uA by the hand analysis. In 30 samples the trim-8 current spreads by 4.34% at tt and 5.80% at ff, and every sample stays inside the hand range (`signoff sim signoff/pga.toml bias --corner tt|ff --schematic --samples 30` on commit 1fdeac4). The hand terms of analysis/bias_spread.tcl give 5.13% and 6.27%.
+     - * rows bias_spread, bias_spread_ff, bias_trim8_low_mc and bias_trim8_high_mc of signoff/pga.toml
+       * tests/bias_spread_vs_hand.tcl, the bench's spread at tt within a factor of 1.5 of the hand terms, and tests/test_bias_spread.tcl
    * - 29
      - At ss and -40 C, sample 23 of the same draw falls from 4.356 uA at trim 7 to 4.321 uA at trim 8, because the trim slots run at about 0.19 uA a finger in weak inversion, where their threshold mismatch weighs most.
      - minor
-     - TRIM_FIX
-     - TRIM_COVER
+     - The trim mirror is mirror_p042x4r161248, fingers of 0.42/4 in strong inversion. In 30 samples every step rises by at least 0.313 uA at tt, 0.275 uA at ff and 0.279 uA at ss and -40 C (same runs, and `signoff sim signoff/crossings/pga.toml bias --corner ss_cold --schematic --samples 30`).
+     - * row bias_trim_step_mc at tt and ff
    * - 30
      - The loop bench's 5 mV guard on the output common mode gave no figure in 20 of 30 samples at tt. With the guard at 50 mV, 6 samples gave output common modes of -4.1 to +33.9 mV and margins of 65.1 to 81.1 degrees. Both SC CMFB circuits sense with a gain of one, so the output rests at VCM plus the second stage's offset against its replica, which the circuit really has.
      - blocker
@@ -280,8 +281,9 @@ These cases were measured on the schematic of ef22757 with mismatch, at the cros
    * - 33
      - In the same ss and -40 C draw, 28 of 30 samples started later than 200 ns after the release of PD (174 to 333 ns). Nine times the gate area at the former 1.5 uA a branch would slow the start-up about ninefold, and the second sample set at ss (85 C) sits where the spread is least, since the spread of weakly inverted devices grows as the temperature falls.
      - major
-     - START_FIX
-     - START_COVER
+     - The branch currents grew with the area to about 14 uA, and the second sample set of the bias rows is at ff (-40 C). The resized reference starts in 152 ns at tt, 198 ns at ss and 146 to 194 ns in 30 samples at tt, but in 209 ns at ff and in 274 to 310 ns in every sample at ss and -40 C. Not fixed at ff and at the ss_cold crossing, where the larger gates slow the loop most.
+     - * rows bias_startup_release and bias_startup_release_mc
+       * ``pga:spec:bias_startup_release/schematic`` and ``unbuilt:pga:case:bias_ss_cold``, with their figures
    * - 34
      - The summing-node servo of the loop bench returned each node to VICM plus beta times half the differential output, which drops beta times the output common-mode error. With the 50 mV allowance of case 30 the input pair could sit up to 47 mV from the real amplify phase at code 0, and the 5 mV summing-node guard could not see it.
      - minor

@@ -31,7 +31,7 @@ make test
 
 `make` builds all layouts into build/gds, one Magic run a cell, and writes the schematics and bench decks from source. It also runs analysis/devices.tcl, which characterises the lvt transistors with ngspice into analysis/devices.txt and doc/devices.md, and analysis/hand.tcl, which works the PGA's op-amp from analysis/pga.params and those figures into doc/hand_analysis.md. Beside each layout it writes build/gds/CELL.json, which states what the generator promises about rings and dummies. It also renders six of the layouts into doc/pictures with doc/render.py. The seventh picture there, doc/pictures/wake.png, is a timing diagram of the wake sequence that doc/wake_diagram.tcl draws from a run of the control cells. Neither `make` nor CI runs that script, and it needs gnuplot, which you install yourself (Debian's gnuplot-nox) before you run `tclsh doc/wake_diagram.tcl`. When a cell fails, its `build:` lines are printed and its full log is in build/logs.
 
-`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares three of sign-off's figures at tt with hand calculations: the loop bench's phase margin at codes 1 and 5 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), the bias bench's master current at trim 8 (tests/bias_vs_hand.tcl), and the phase generator's non-overlap gaps (tests/phases_vs_hand.tcl). Each run leaves its report in build/signoff/NAME/report.json.
+`make test` runs `make` first and then PIPLA's own tests, which report each case as it runs and end with a line `N passed, N failed`. A case listed as a miss is printed at the end and does not fail the run. Next it runs the structure check on every built cell (`make structure`) with $PYTHON_EXE, which must be a Python that has the klayout module. If a test or the structure check fails, `make test` stops there. Otherwise it runs `signoff run` on every configuration in signoff/, whole, and then prints signoff/pending. Last, it compares four kinds of sign-off's figures at tt with hand calculations: the loop bench's phase margin at codes 1 and 5 and its open-loop gain at code 0 (tests/loop_vs_hand.tcl), the bias bench's master current at trim 8 (tests/bias_vs_hand.tcl) and its spread over 30 samples (tests/bias_spread_vs_hand.tcl, against the hand terms of analysis/bias_spread.tcl), and the phase generator's non-overlap gaps (tests/phases_vs_hand.tcl). Each run leaves its report in build/signoff/NAME/report.json.
 
 CI runs .ci/run. It installs with apt what the machine lacks (netgen comes from the package netgen-lvs), makes a ~/.xschem folder, builds with `make`, and calls `make test`. It does not install `signoff`, and it stops with a message when that command, tcllib or $PDK_ROOT/sky130A is missing. It also stops when $PYTHON_EXE (python3 when it is not set) cannot import klayout, when ngspice is not version 45, or when Magic is not 8.3.
 
@@ -44,7 +44,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | Folder | Contents |
 |---|---|
 | tech | Rule values, layer names and device names of the kit |
-| analysis | Device characterisation, the hand analysis of the PGA with its parameter file, and the study of the output common mode in mismatch (analysis/cm_spread.tcl, run apart from `make`) |
+| analysis | Device characterisation, the hand analysis of the PGA with its parameter file, the hand spread of the bias reference from the kit's mismatch coefficients (analysis/bias_spread.tcl), and the study of the output common mode in mismatch (analysis/cm_spread.tcl, run apart from `make`) |
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | pga | PGA schematic generator (pga/netlist.tcl with pga/schematic.tcl), the xschem schematics and symbols it writes into pga/xschem, and the netlists that xschem writes from them into pga/spice |

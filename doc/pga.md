@@ -151,11 +151,13 @@ analysis/pga.params follows the built schematic, so doc/hand_analysis.md describ
 
 ## Bias generator
 
-pga_bias holds a self-biased reference of lvt devices alone. RNA (4/1, diode) and RNB (eight fingers of 4/1) run in weak inversion at equal currents, set by a 1:1:1 pfet mirror (RPA, RPB and RPC, eight fingers of 1/1 each), so that the source of RNB sits n·UT·ln 8 above ground. That voltage lies across RNR (0.91/4), which is held in triode by the gate voltage of the strongly inverted diode RND (0.5/4), fed by the third branch. The branch current is therefore about 2·µCox·(S_R²/S_G)·(n·UT·ln 8)², which depends on neither threshold. It carries about 1.5 uA a branch at tt. A fourth branch (RNC, four fingers of RNA, into the pfet diode RPH of 42 fingers of 1/1) copies the current at four times its level and drives the gates of the trim mirror, so that their capacitance stays out of the reference's own loop.
+pga_bias holds a self-biased reference of lvt devices alone, sized from the kit's mismatch coefficients so that its trim-8 current spreads by at most 6% (sigma over mean) over mismatch, because the trim is the same mask-programmed word on every die and cannot take up die-to-die spread. RNA (two fingers of 48/0.5, diode) and RNB (32 such fingers) run in weak inversion. The strongly inverted pfet mirror (fingers of 2.2/3.8) gives RNA two fingers (RPA) and RNB four (RPB), so the pair works at a size ratio of 16 and a current ratio of 1:2, and the source of RNB sits n·UT·ln 8 above ground. A cascode (RNK, two fingers of 8/0.5, gate on RD) keeps the drain of RNB from following the supply. That voltage lies across RNR (7.14/3.5), which is held in triode by the gate voltage of the strongly inverted diode RND (six fingers of 1/10), fed by the third branch (RPC, three fingers). The current is therefore set by µCox, the sizes and (n·UT·ln 8)², and depends on neither threshold. The pair's area (96 and 1536 um2) and the pfet mirror's long fingers keep their offsets to about a millivolt, against the 75 mV of n·UT·ln 8, where the former pair of 4 and 32 um2 gave 2.9 mV and the former 8 um2 pfet mirror up to 5.45 mV.
 
-The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 0.42/0.7 that both cuts it off in power-down and limits its current. Its gate comes through two inverters from a node that a long pfet pulls up and a copy of RA's current pulls down, so it turns off sharply once the reference runs, with its gate at 0 V and its source about 0.5 V higher. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
+A buffer branch copies RND into the trim mirror's own diode: RNC (three fingers of RND's 1/10, strongly inverted) into RPH (23 fingers of 0.42/4). Its current comes from the strongly inverted diode rather than from the weakly inverted pair, whose copy would spread by the pair's threshold mismatch over n·UT. The reference, the buffer and the trim mirror together draw about 35 uA, and analysis/pga.params counts 146 uA for bias, references and logic, inside the 150 uA of the budget.
 
-The trim mirror (mirror_p1x1r161248, pfet 1/1, slots of two fingers) copies the buffer branch into the master diode at VBN: 16 fixed slots, and slots of 1, 2, 4 and 8 switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.37 uA a step at tt. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
+The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 2/0.5 that both cuts it off in power-down and limits its current. Its gate comes through two inverters from a node (SY) that a long pfet pulls up and a copy of RA's current (SN, 9/0.5) pulls down. The long pfet's gate is on RA, so its pull weakens as the reference comes up, and the start-up turns off sharply once the reference runs, with its gate at 0 V and its source above it. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
+
+The trim mirror (mirror_p042x4r161248, pfet fingers of 0.42/4 in strong inversion) copies the buffer branch into the master diode at VBN: 16 fixed fingers, and slots of 1, 2, 4 and 8 fingers switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.39 uA a step at tt. The fingers run in strong inversion, so that the threshold mismatch of a slot moves its current by little and every step rises in every sample; the former slots of 1/1 ran at about 0.19 uA a finger in weak inversion, where one sample at ss and -40 C fell from trim 7 to trim 8. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
 
 PD high turns the reference off (RG and RH to VDD, RA and RD to VSS), pulls VBN, VBNC, VICM and VREP to VSS and VBP1, VBPC, VLOAD and VBP2 to VDD, and in pga_core pulls the tail control CMFB1 to VSS and the second-stage load gate CMFB2 to VDD.
 
@@ -163,34 +165,28 @@ PD high turns the reference off (RG and RH to VDD, RA and RD to VSS), pulls VBN,
 
 benches/bias.sp runs the bias cell alone at trim 8, with the gate capacitance that the op-amp's six units put on each bias net (0.3 pF on VBN and VICM, 0.6 pF on VBNC, 2.5 pF on VBPC and VLOAD, from the gate areas of the cascodes and loads). It releases PD at 200 ns and prints the time from the release until the master current stays within 2% of its final value at 1.2 us (startup_release_ns). For these two times it reads the master current from a bench copy of one master slot (two nfet fingers of 2/1 with their gate on VBN and their drain held at 0.6 V), which carries the current as every mirror of VBN sees it. The current in VDDM also carries the charging currents of the trim mirror's gates, whose spikes fell outside the 2% band hundreds of nanoseconds after the current itself had settled. The trim codes are read from VDDM at their operating points. It then ramps the supply from 0 to its corner value over 10 us with PD low and prints the same time from the end of the ramp (startup_ramp_us, 0 where the current has settled before the end). A master current under 0.5 uA at the end of a run counts as no start, and the bench then prints the whole span of the run. Last, it prints the master current at every trim code and each step between codes. benches/bias_range.tcl, run after each run, divides the trim-8 current by its nominal 9.5 uA and prints its margins to the range of analysis/bias_range.txt, which the hand analysis finds against the specification's limits. PIPLA's own rows in signoff/pga.toml hold the start-up to 200 ns after the release and 2 us after the ramp, at every corner and in 30 samples, every trim step to at least 0.05 uA, and both margins to at least 0.
 
-| Row | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
-|---|---|---|---|---|---|---|---|---|
-| Start-up after the release (ns) | at most 200 | 64 | 192 | 116 | 240 | 86 | 192 | 116 |
-| Start-up after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Master current at trim 8 (uA) | in range | 9.11 | 8.04 | 11.00 | 6.38 | 11.55 | 8.04 | 11.00 |
-| Range of the scale, least to greatest | | 0.511 to 1.615 | 0.611 to 1.440 | 0.406 to 1.195 | 0.430 to 1.399 | 0.569 to 1.293 | none | 0.469 to 1.615 |
+PIPLA's own rows also hold the trim-8 current's sigma over its mean to 6% in 30 samples at tt (bias_spread) and at ff (bias_spread_ff), both margins to at least 0 in every sample at tt and ff, and every trim step of every sample to at least 0.05 uA.
 
-The master current at every trim code, in uA, from 0 to 15:
+| Row | Limit | tt | ss | ff | ss_cold |
+|---|---|---|---|---|---|
+| Start-up after the release (ns) | at most 200 | 152 | 198 | 209, not met | 294, not met |
+| Start-up after the release, 30 samples (ns) | at most 200 | 146 to 194 | | 172 to 252 | 274 to 310 |
+| Master current at trim 8 (uA) | in range | 9.50 | 9.90 | 8.77 | 9.33 |
+| Sigma over mean, 30 samples | at most 6% | 4.34% | | 5.80% | 5.89% |
+| Least trim step, 30 samples (uA) | at least 0.05 | 0.313 | | 0.275 | 0.279 |
+| Least margin to the range, 30 samples | at least 0 | 0.425 | | 0.411 | 0.465 |
 
-| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.17 | 6.54 | 6.92 | 7.29 | 7.65 | 8.03 | 8.40 | 8.77 | 9.11 | 9.48 | 9.86 | 10.23 | 10.59 | 10.97 | 11.34 | 11.71 |
-| ss | 5.45 | 5.78 | 6.11 | 6.44 | 6.76 | 7.09 | 7.41 | 7.74 | 8.04 | 8.37 | 8.69 | 9.02 | 9.34 | 9.67 | 10.00 | 10.32 |
-| ff | 7.43 | 7.89 | 8.34 | 8.79 | 9.23 | 9.69 | 10.14 | 10.59 | 11.00 | 11.45 | 11.90 | 12.35 | 12.79 | 13.24 | 13.69 | 14.14 |
-| ss_cold | 4.36 | 4.62 | 4.88 | 5.14 | 5.39 | 5.65 | 5.90 | 6.17 | 6.38 | 6.65 | 6.90 | 7.16 | 7.41 | 7.67 | 7.93 | 8.19 |
-| ff_hot_low | 8.15 | 8.48 | 8.90 | 9.24 | 9.78 | 10.12 | 10.54 | 10.88 | 11.55 | 11.89 | 12.31 | 12.64 | 13.18 | 13.52 | 13.94 | 14.28 |
+These figures come from `signoff sim signoff/pga.toml bias --corner C --schematic --samples 30` (and `--samples 0` at ss), and at ss_cold from `signoff sim signoff/crossings/pga.toml bias --corner ss_cold --schematic --samples 30`, runs of 2026-12-25 on commit 1fdeac4. Only tt is held to 30 samples of start-up by the rows; the 30-sample start-up at ff and ss_cold is printed because the same runs give it. The hand terms of analysis/bias_spread.tcl, from the kit's threshold mismatch (doc/devices.md) and the built sizes, give 5.13% at tt and 6.27% at ff, and tests/bias_spread_vs_hand.tcl holds the bench's spread at tt within a factor of 1.5 of the hand figure. The same draw with the former reference gave 20% at tt and 24% at ss and -40 C.
 
-These figures come from `signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, runs of 2026-12-24: the start-up times from the run on the working tree that became commit 6a1e127, the currents from the run on the working tree that became commit e856a76. The changes between the two (the bench's loads, the length of the start-up's series device and the current copy that times the start-up) leave the operating points at every trim code unchanged. ss_low_rc and ff_high_rc give the same currents as ss and ff, because the bias cell holds no resistor and the bench's loads are fixed. At ss_low_rc the bench gives no margin, because the hand analysis already misses the specification there at the nominal current (analysis/bias_range.txt gives no range). That crossing is listed with unbuilt:pga:hand:budgets. At ff and ff_hot_low the trim-8 current sits close to the top of its range (margins 0.04 and 0.08). At the ss_cold crossing the start-up after the release takes 240 ns, over its 200 ns; the crossings are outside CI, and the case is listed on signoff/pending.
+The resized reference misses the start-up at ff (-40 C) by 8.6 ns and at the ss_cold crossing in every sample, where the former reference took 116 and 240 ns. The gate area that the spread needs slows the loop most in the cold, where the weakly inverted pair runs at a lower gm for its current. That case stays on signoff/pending (pga:spec:bias_startup_release/schematic and unbuilt:pga:case:bias_ss_cold). The resize was searched on scratch copies of the cell with the same bench. Early sizes with branches of about 14 uA met the spread at tt but started 195 to 536 ns after the release at tt, ss and ff. The built sizes, with a cascode on RNB, a start-up detector whose pull-up weakens as RA rises and a series device of 2/0.5, meet 200 ns at tt and ss but not at ff.
 
-Over 30 mismatch samples at tt (`signoff sim signoff/pga.toml bias --corner tt --schematic --samples 30`, run of 2026-12-24 on the working tree that became commit 6a1e127), the start-up after the release ranges from 58 to 197 ns, inside the 200 ns but with little room, as at ss (192 ns). The master current at trim 8 spreads from 5.3 to 8.4 uA among the slowest samples, which the trim of the ROM word is there to correct.
-
-The start-up after the release first missed 200 ns at every corner. The attempts are recorded here, each run at tt with the same bench on scratch copies of the cell. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gives the figures of the table.
+The former reference (pairs of 4 and 32 um2, pfets of 1/1, about 1.5 uA a branch) started within 200 ns after five attempts, which are kept here. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gave 64, 192 and 116 ns at tt, ss and ff.
 
 The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference does not start after the release within the run, and bias_startup_release fails. After the supply ramp, leakage starts the reference about 1.1 us after the end of the ramp, inside the 2 us of bias_startup_ramp, so the release row is the one that catches it.
 
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). At tt it gives 0.14 uA and 0.0002 nA (run of 2026-12-24 on the working tree that became commit e856a76, `signoff sim signoff/pga.toml standby --corner tt --schematic --samples 0`).
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the resized reference it gives 0.14, 0.21 and 0.04 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --schematic --samples 0`, run of 2026-12-25 on commit 1fdeac4).
 
 ## Control and phase generator
 
