@@ -45,6 +45,10 @@ A run of `bash .ci/run` on a clean clone of commit 4c51292, with the guesses, ma
 
 A run of `bash .ci/run` on a clean clone of commit 49193b0 (the merge of the same tree into main), held to 2 cores with `taskset -c 0,1`, made on 2026-12-24 with an empty HOME, took 3207 s in all (53.4 minutes), with 96 minutes of user and 2.1 minutes of system CPU time: the same tests and checks, with the spec check of signoff/pga.toml taking 2325 s and its faults check 396 s, ending in SIGNOFF OPEN, and signoff/prims.toml in SIGNOFF PASS. On 2 cores CI therefore finishes inside the 60 minutes, but without the 25% slack that this budget asks for: the next PGA bench must save time elsewhere or be shortened before it joins CI.
 
+A run of `bash .ci/run` on a clean clone of commit ef22757, made on 2026-12-24 with 8 cores and an empty HOME while this project's own simulations shared the machine, took 1279 s in all and ended with status 0. Its CPU time was not read.
+
+A run of `bash .ci/run` on a clean clone of commit b192bcf (the resized bias reference, its rows at ff and the output common-mode rows), made on 2026-12-25 with 8 cores and an empty HOME, took 971 s in all, with 80 minutes of user and 2.0 minutes of system CPU time (read by /usr/bin/time): 521 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 530 s, faults 171 s) and `signoff run signoff/prims.toml` (SIGNOFF PASS). It ended with status 2, because the bias start-up fault was not yet listed as pending once the start-up at ff missed its row, so the comparisons with the hand analysis did not run in it. They were run by hand on that run's build (64 cases, all passed). Its 82 minutes of CPU time are inside the budget of 170 minutes. Over 2 cores with 25% slack they come to about 51 minutes, an estimate that was not checked by a run on 2 cores. One bias run at tt took 6.5 s on one core (`taskset -c 7 signoff sim signoff/pga.toml bias --corner tt --schematic --samples 0`, same day, with CI running on the other cores), so the 30 samples at ff that the new rows add cost about 3 minutes of CPU.
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured
