@@ -6,11 +6,11 @@ source [file join [file dirname [info script]] hand.tcl]
 namespace eval bias_spread {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Finger groups of the reference and its buffer; the trim mirror is read from its own netlist
+    # Finger groups of the reference and buffer
     variable groups {RPA RPB RPC RNA RNB RNR RND RNC RPH}
 }
 
-# Finger count, type, W and L of each group of pga_bias, and the trim mirror's fingers on at trim 8
+# Read the finger groups and the trim fingers on at trim 8
 proc bias_spread::read_groups {bias_path trim_path} {
     variable groups
     set found [dict create]
@@ -56,8 +56,7 @@ proc bias_spread::read_groups {bias_path trim_path} {
     return $found
 }
 
-# gm/Id and overdrive at a current per square, from the sweep at L 1 um and Vds 0.75 V.
-# Above the sweep the square law carries its last point on, because the reference's pfets run past its top overdrive.
+# Look up gm/Id and overdrive at a current per square
 proc bias_spread::operating_point {data device corner per_square} {
     set points {}
     dict for {group records} [dict get $data point] {
@@ -70,6 +69,7 @@ proc bias_spread::operating_point {data device corner per_square} {
         error "bias_spread: no sweep of $device at L 1 um, corner $corner, Vds 0.75 V"
     }
     set top [lindex [lsort -real -index 1 [lmap point $points {list $point [dict get $point id_um]}]] end 0]
+    # Carry the square law past the sweep's top, which the reference's pfets exceed
     if {$per_square > [dict get $top id_um]} {
         set root [expr {sqrt($per_square / [dict get $top id_um])}]
         return [dict create gm_id [expr {[dict get $top gm_id] / $root}] vov [expr {[dict get $top vov] * $root}]]
@@ -78,7 +78,7 @@ proc bias_spread::operating_point {data device corner per_square} {
     return [dict create gm_id [dict get $point gm_id] vov [dict get $point vov]]
 }
 
-# Sensitivity (fraction of the master current per volt of threshold shift) and threshold sigma of each group
+# Sensitivity and threshold sigma of each group
 proc bias_spread::terms {data groups master corner} {
     foreach name [dict keys $groups] {
         lassign [dict get $groups $name] count($name) type($name) w($name) l($name)
@@ -90,7 +90,7 @@ proc bias_spread::terms {data groups master corner} {
     set diode [expr {$buffer * $count(RND) / double($count(RNC))}]
     set wide [expr {$diode * $count(RPB) / double($count(RPC))}]
 
-    # PTAT voltage of the pair: its size ratio times its current ratio, source degenerated with bulk at VSS
+    # PTAT voltage of the pair
     set ratio [expr {$squares(RNB) / $squares(RNA) * $count(RPA) / double($count(RPB))}]
     set celsius [dict get $data corner $corner temp]
     set ut [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
@@ -103,7 +103,7 @@ proc bias_spread::terms {data groups master corner} {
         error "bias_spread: the diode's overdrive [format %.3f $vov] V does not exceed VX [format %.3f $vx] V"
     }
 
-    # The triode's gate follows the diode's current, so the reference goes as c^x and the master, a copy of the diode, as c^(1+x)
+    # Triode gate follows the diode current: reference as c^x, master as c^(1+x)
     set share [expr {$vov / (2.0 * ($vov - $vx / 2.0))}]
     set copy [expr {1.0 + $share / (1.0 - $share)}]
     set triode [expr {2.0 / ($vov - $vx)}]

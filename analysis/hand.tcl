@@ -317,7 +317,7 @@ proc hand::switch_resistance {data params corner} {
 
 # Loop and step response
 
-# Magnitude and phase (degrees) of the loop gain beta a0 (1 - s tz) / ((1 + s t1)(1 + b s + c s^2)) at s = jw
+# Loop gain at s = jw, magnitude and phase in degrees
 proc hand::loop_at {model omega} {
     dict with model {
         set real [expr {1 - $c * $omega * $omega}]

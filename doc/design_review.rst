@@ -238,7 +238,7 @@ Findings of the work on the schematic
 Findings of the mismatch and crossing runs
 ------------------------------------------
 
-These cases were measured on the schematic of ef22757 with mismatch, at the crossings and with a new seed. The plan was amended for each and the amended plan was reviewed before the work below was done.
+Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the crossings and with a new seed, and case 34 was found by reading the plan. The plan was amended for each case before the work below was done.
 
 .. list-table::
    :header-rows: 1

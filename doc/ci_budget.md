@@ -47,7 +47,9 @@ A run of `bash .ci/run` on a clean clone of commit 49193b0 (the merge of the sam
 
 A run of `bash .ci/run` on a clean clone of commit ef22757, made on 2026-12-24 with 8 cores and an empty HOME while this project's own simulations shared the machine, took 1279 s in all and ended with status 0. Its CPU time was not read.
 
-A run of `bash .ci/run` on a clean clone of commit b192bcf (the resized bias reference, its rows at ff and the output common-mode rows), made on 2026-12-25 with 8 cores and an empty HOME, took 971 s in all, with 80 minutes of user and 2.0 minutes of system CPU time (read by /usr/bin/time): 521 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 530 s, faults 171 s) and `signoff run signoff/prims.toml` (SIGNOFF PASS). It ended with status 2, because the bias start-up fault was not yet listed as pending once the start-up at ff missed its row, so the comparisons with the hand analysis did not run in it. They were run by hand on that run's build (64 cases, all passed). Its 82 minutes of CPU time are inside the budget of 170 minutes. Over 2 cores with 25% slack they come to about 51 minutes, an estimate that was not checked by a run on 2 cores. One bias run at tt took 6.5 s on one core (`taskset -c 7 signoff sim signoff/pga.toml bias --corner tt --schematic --samples 0`, same day, with CI running on the other cores), so the 30 samples at ff that the new rows add cost about 3 minutes of CPU.
+A run of `bash .ci/run` on a clean clone of commit b192bcf (the resized bias reference, its rows at ff and the output common-mode rows), made on 2026-12-25 with 8 cores and an empty HOME, took 971 s in all, with 80 minutes of user and 2.0 minutes of system CPU time (read by /usr/bin/time): 521 own tests, the structure check, `signoff run signoff/pga.toml` (spec check 530 s, faults 171 s) and `signoff run signoff/prims.toml` (SIGNOFF PASS). It ended with status 2, because the bias start-up fault was not yet listed as pending once the start-up at ff missed its row, so the comparisons with the hand analysis did not run in it. They were run afterwards on that run's build with `tclsh tests/run.tcl` and the four comparison files (64 cases, all passed). Its 82 minutes of CPU time are inside the budget of 170 minutes. Over 2 cores with 25% slack they come to about 51 minutes, an estimate that was not checked by a run on 2 cores. One bias run at tt took 6.5 s on one core (`taskset -c 7 signoff sim signoff/pga.toml bias --corner tt --schematic --samples 0`, same day, with CI running on the other cores), so the 30 samples at ff that the new rows add cost about 3 minutes of CPU.
+
+A run of `bash .ci/run` on a clean clone of commit 1d3ab87, which lists that fault, made on 2026-12-25 with 8 cores and an empty HOME while another project simulation shared the machine, took 1371 s in all, with 95 minutes of user CPU time (read by /usr/bin/time), and ended with status 0: `signoff run signoff/pga.toml` ended in SIGNOFF OPEN (spec check 815 s, faults 195 s), signoff/prims.toml in SIGNOFF PASS, and the comparisons with the hand analysis passed (64 cases).
 
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 

@@ -26,7 +26,7 @@ The gm/Id column was read off the device sweeps of doc/devices.md at each device
 | Unit tail current | 38 uA, 228 uA for six units |
 | Second-stage current | 290 uA per side at codes 4 and 5, 145 uA below |
 | Bias, references, replica and logic | 100 uA |
-| Supply current at code 5 | 0.908 mA in the first proposal, 0.923 mA as built |
+| Supply current at code 5 | 0.908 mA in the first proposal, 0.944 mA as built (make doc/hand_analysis.md on commit 1d3ab87) |
 
 The Cc switches of every group are sized in proportion to the group, so the nulling resistance of a code is the resistance of one unit's pair of switches divided by the units in place. At code 1 this resistance (about 700 ohm at tt, against a 1/gm2 of 515 ohm) moves the Miller zero into the left half-plane, above 1 GHz. At code 5 the resistance is 5.3 times larger, and the zero lands in the left half-plane near the third pole that the resistance adds (about 320 MHz at tt). The always-on group of three units has its own pair of switches, held on, so that every group sees the same resistance per unit.
 
@@ -54,7 +54,7 @@ The tightest first-stage point is the tail side at ff_hot_low (0.234 V), where t
 
 ## What the sizing meets
 
-analysis/pga.params now follows the built schematic (see Schematic below), so the hand analysis describes it rather than the first proposal. The table gives the worst case of each budget over every gain code and all seven corners (make doc/hand_analysis.md, on the device run of 2026-12-24).
+analysis/pga.params now follows the built schematic (see Schematic below), so the hand analysis describes it rather than the first proposal. The table gives the worst case of each budget over every gain code and all seven corners (make doc/hand_analysis.md on commit 1d3ab87, on the device run of 2026-12-24).
 
 | Budget | Target | Worst by the hand analysis | Where |
 |---|---|---|---|
@@ -66,7 +66,7 @@ analysis/pga.params now follows the built schematic (see Schematic below), so th
 | omega2/(beta*omega1) | at least 2 | 1.63, not met | code 1 at ss_low_rc |
 | Open-loop DC gain | at least 76 dB | 81.0 dB | code 4 at ff_hot_low |
 | Output noise at code 5 | below 3 mVrms | 2.54 mVrms | ss_low_rc |
-| Supply current at code 5 | below 1 mA | 0.923 mA | every corner |
+| Supply current at code 5 | below 1 mA | 0.944 mA | every corner |
 
 The first proposal met every budget, with omega2/(beta*omega1) of 2.07 and a phase margin of 65.7 degrees at worst. The built schematic adds the CMFB caps to both stage outputs, counted as 250 fF on each output and 200 fF on each first-stage node. For a differential signal both sense caps of a CMFB meet at its control net, which stays still, so each cap loads its node fully. The first-stage CMFB caps were raised from 25 fF to 100 fF after the design review (case 22 of doc/design_review.rst), because with 25 fF the common-mode loops cycled at ff and code 0. With those loads the hand analysis misses one budget: omega2/(beta*omega1) falls to 1.63 at code 1 at the ss_low_rc crossing. That ratio is taken from equation (4) of the source paper, which understates the second pole once the Cc switch resistance is counted, so it is a conservative figure. The case stays on signoff/pending.
 
@@ -74,18 +74,18 @@ The phase margins of the table come from a model that solves both stage nodes wi
 
 Four figures differ from the budgets of the architecture, which assumed other device data:
 - The second stage needs 285 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
-- The supply current at code 5 is 0.92 mA, not about 0.75 mA.
+- The supply current at code 5 is 0.94 mA, not about 0.75 mA.
 - The summing-node parasitic is 223 fF at tt, not about 150 fF, because the input devices have an L of 0.7 um for gain.
 - Halving the second-stage current at fixed W scales gm2 by 0.665 to 0.679, not by sqrt(0.5) = 0.707. At a gm/Id of 10 the lvt nfet is not in the square-law region. The analysis uses the gm2 that the device data gives.
 
 ## Bias current range
 
-doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the specification's limits still hold. The budget range does not exist yet, because omega2/(beta*omega1) misses its budget of 2 at code 1 at every corner. The specification range, which analysis/bias_range.txt carries to the bias bench, exists at every corner:
+doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the specification's limits still hold. The budget range does not exist yet, because omega2/(beta*omega1) misses its budget of 2 at code 1 at every corner. The specification range, which analysis/bias_range.txt carries to the bias bench, exists at every corner (`make` on commit 1d3ab87, with 146 uA for bias, references and logic):
 
 | Corner | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
 | Least scale | 0.486 | 0.462 | 0.400 | 0.400 | 0.529 | 0.514 | 0.433 |
-| Greatest scale | 1.615 | 1.440 | 1.615 | 1.615 | 1.293 | 1.440 | 1.615 |
+| Greatest scale | 1.581 | 1.440 | 1.581 | 1.581 | 1.293 | 1.440 | 1.581 |
 
 The bias generator must hold its trim-8 output inside this range at every corner and in every mismatch sample.
 
