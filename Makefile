@@ -16,7 +16,7 @@ SPICE := $(CELLS:%=prims/spice/%.spice)
 PICTURED := mos_n1x035f4 guard_ring_n1 switch_n1p2 mim_array_q4 pair_n2x05f8 mirror_n1x05r14
 PICTURES := $(PICTURED:%=doc/pictures/%.png)
 BENCHES := benches/mim.sp benches/switch.sp benches/pair.sp benches/mirror.sp
-PGA_CELLS := pga pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga_inv pga_nand2 pga_nor2 \
+PGA_CELLS := pga pga_decoder pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga_inv pga_nand2 pga_nor2 \
 	pga_phases pga_inv_x4 pga_inv_x8 pga_nand2_x4 pga_nor2_x2 pga_control pga_romstub pga_dffsr pga_nand3 pga_xor2
 PGA_BENCHES := loop bias standby control phases
 PGA_PRIMITIVES := mirror_p042x4r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 \

@@ -13,29 +13,31 @@ namespace eval pga {
 # Gates and the flip-flop
 
 proc pga::nand3 {} {
+    variable gate_pl
     return [subckt pga_nand3 [list \
         [fet N1 n Y A M1 VSS 1.26 0.35] \
         [fet N2 n M1 B M2 VSS 1.26 0.35] \
         [fet N3 n M2 C VSS VSS 1.26 0.35] \
-        [fet P1 p Y A VDD VDD 1.0 0.35] \
-        [fet P2 p Y B VDD VDD 1.0 0.35] \
-        [fet P3 p Y C VDD VDD 1.0 0.35]]]
+        [fet P1 p Y A VDD VDD 1.0 $gate_pl] \
+        [fet P2 p Y B VDD VDD 1.0 $gate_pl] \
+        [fet P3 p Y C VDD VDD 1.0 $gate_pl]]]
 }
 
 proc pga::xor2 {} {
+    variable gate_pl
     return [subckt pga_xor2 [list \
         [fet NA n AB A VSS VSS 0.42 0.35] \
-        [fet PA p AB A VDD VDD 1.0 0.35] \
+        [fet PA p AB A VDD VDD 1.0 $gate_pl] \
         [fet NB n BB B VSS VSS 0.42 0.35] \
-        [fet PB p BB B VDD VDD 1.0 0.35] \
+        [fet PB p BB B VDD VDD 1.0 $gate_pl] \
         [fet N1 n Y A M1 VSS 0.84 0.35] \
         [fet N2 n M1 B VSS VSS 0.84 0.35] \
         [fet N3 n Y AB M2 VSS 0.84 0.35] \
         [fet N4 n M2 BB VSS VSS 0.84 0.35] \
-        [fet P1 p P1 A VDD VDD 2.0 0.35] \
-        [fet P2 p Y BB P1 VDD 2.0 0.35] \
-        [fet P3 p P2 AB VDD VDD 2.0 0.35] \
-        [fet P4 p Y B P2 VDD 2.0 0.35]]]
+        [fet P1 p P1 A VDD VDD 2.0 $gate_pl] \
+        [fet P2 p Y BB P1 VDD 2.0 $gate_pl] \
+        [fet P3 p P2 AB VDD VDD 2.0 $gate_pl] \
+        [fet P4 p Y B P2 VDD 2.0 $gate_pl]]]
 }
 
 # Rising-edge flip-flop of six NAND3 gates, with active-low set and reset that override the clock
@@ -55,10 +57,11 @@ proc pga::dffsr {} {
 proc pga::control {} {
     set lines {}
 
-    # Buffer the clock and PD; every flip-flop takes CLKB, so it changes at the falling edge of CLK
+    # Buffer the clock and PD; every flip-flop takes CLKB, so it changes at the falling edge of CLK.
+    # PDB sets or resets every flip-flop, about 35 gate inputs, so a fourfold inverter drives it.
     lappend lines [gate pga_inv CKI CLK CLKB]
     lappend lines [gate pga_inv CKO CLKB CK]
-    lappend lines [gate pga_inv PDI PD PDB]
+    lappend lines [gate pga_inv_x4 PDI PD PDB]
     lappend lines [gate pga_inv PDO PDB PDS]
 
     # Synchronize the release of PD; PD sets both stages at once, without a clock

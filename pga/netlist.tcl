@@ -7,6 +7,9 @@ namespace eval pga {
     variable pfet sky130_fd_pr__pfet_01v8_lvt
     variable mim sky130_fd_pr__cap_mim_m3_1
 
+    # Length of every gate's pfets: at 0.35 um an off pfet_01v8_lvt of 1 um leaks 2.9 nA at tt and 27 C, at 0.5 um 0.31 nA
+    variable gate_pl 0.5
+
     # Sampling groups and Cc groups, in units
     variable sampling_groups {1 1 2 4 8 16}
     variable cc_groups {3 2 3 4 4}
@@ -21,16 +24,15 @@ namespace eval pga {
         pga_nand2_x4 {A B Y VDD VSS} \
         pga_nor2_x2 {A B Y VDD VSS} \
         pga_phases {CLK RUN PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS} \
-        pga_logic {CLK GAIN_SEL GAIN0 GAIN1 GAIN2 PD
-            PH1 PH1B PH1E PH1EB PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
+        pga_decoder {CODE0 CODE1 CODE2 PH2 PH2B PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6
             CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 GMF GMFB VDD VSS} \
         pga_bias {PD TRIM0 TRIM1 TRIM2 TRIM3 GMF GMFB VBN VBNC VBPC VICM VLOAD VREP VBP2 VDDM VDD VSS} \
         pga_core {SP SN OUTP OUTN V1P V1N CMFB1 CMFB2 VLOAD VBNC VBPC VCM PH1 PH1B
             EN2 ENB2 EN3 ENB3 EN4 ENB4 EN5 ENB5 EN6 ENB6 CC2 CCB2 CC3 CCB3 CC4 CCB4 CC5 CCB5 PD VDD VSS} \
-        pga_cmfb1 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
-        pga_cmfb2 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B VDD VSS} \
+        pga_cmfb1 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B PRESET VDD VSS} \
+        pga_cmfb2 {SENSEP SENSEN CTRL REFCM REFBIAS PH1 PH1B PH2 PH2B PRESET VDD VSS} \
         pga_network {INP INN SP SN OUTP OUTN VCM VICM PH1 PH1B PH1E PH1EB
             PF0 PFB0 PF1 PFB1 PF2 PFB2 PF3 PFB3 PF4 PFB4 PF5 PFB5
             PS1 PSB1 PS2 PSB2 PS3 PSB3 PS4 PSB4 PS5 PSB5 VDD VSS} \
@@ -103,20 +105,21 @@ proc pga::subckt {cell lines} {
 # Gates
 
 proc pga::gates {} {
+    variable gate_pl
     set text {}
     lappend text [subckt pga_inv [list \
         [fet N n Y A VSS VSS 0.42 0.35] \
-        [fet P p Y A VDD VDD 1.0 0.35]]]
+        [fet P p Y A VDD VDD 1.0 $gate_pl]]]
     lappend text [subckt pga_nand2 [list \
         [fet N1 n Y A M VSS 0.84 0.35] \
         [fet N2 n M B VSS VSS 0.84 0.35] \
-        [fet P1 p Y A VDD VDD 1.0 0.35] \
-        [fet P2 p Y B VDD VDD 1.0 0.35]]]
+        [fet P1 p Y A VDD VDD 1.0 $gate_pl] \
+        [fet P2 p Y B VDD VDD 1.0 $gate_pl]]]
     lappend text [subckt pga_nor2 [list \
         [fet N1 n Y A VSS VSS 0.42 0.35] \
         [fet N2 n Y B VSS VSS 0.42 0.35] \
-        [fet P1 p M A VDD VDD 2.0 0.35] \
-        [fet P2 p Y B M VDD 2.0 0.35]]]
+        [fet P1 p M A VDD VDD 2.0 $gate_pl] \
+        [fet P2 p Y B M VDD 2.0 $gate_pl]]]
     return $text
 }
 
@@ -146,30 +149,14 @@ proc pga::chain {prefix from to count} {
     return $lines
 }
 
-# Phase generator stand-in, gain decoder and switch controls
-proc pga::logic {} {
+# Gain decoder and switch controls
+proc pga::decoder {} {
     set lines {}
 
-    # Non-overlapping phases from CLK, with phase 1e leading phase 1 at its fall
-    lappend lines [gate pga_inv CK CLK CLKB]
-    lappend lines [gate pga_nor2 NA CLK D2 A]
-    lappend lines [gate pga_nor2 NB CLKB D1 B]
-    lappend lines {*}[chain E A PH1E_0 2]
-    lappend lines {*}[chain EB PH1E_0 PH1EB 1]
-    lappend lines [gate pga_inv EO PH1EB PH1E]
-    lappend lines {*}[chain L PH1E_0 PH1_0 6]
-    lappend lines [gate pga_inv LB PH1_0 PH1B]
-    lappend lines [gate pga_inv LO PH1B PH1]
-    lappend lines {*}[chain DA PH1 D1 4]
-    lappend lines {*}[chain F B PH2_0 2]
-    lappend lines [gate pga_inv FB PH2_0 PH2B]
-    lappend lines [gate pga_inv FO PH2B PH2]
-    lappend lines {*}[chain DB PH2 D2 4]
-
-    # Gain code from GAIN while GAIN_SEL is high, else code 0 (ROM stand-in)
+    # Buffer the code and its complement
     foreach bit {0 1 2} {
-        lappend lines [gate pga_nand2 SEL$bit GAIN_SEL GAIN$bit CB$bit]
-        lappend lines [gate pga_inv SELI$bit CB$bit C$bit]
+        lappend lines [gate pga_inv CBI$bit CODE$bit CB$bit]
+        lappend lines [gate pga_inv CI$bit CB$bit C$bit]
     }
 
     # Thermometer code: T_k is high for codes k and above
@@ -208,7 +195,7 @@ proc pga::logic {} {
         lappend lines [gate pga_nand2 PSN$group PH2 T$k PSB$group]
         lappend lines [gate pga_inv PSI$group PSB$group PS$group]
     }
-    return [subckt pga_logic $lines]
+    return [subckt pga_decoder $lines]
 }
 
 # Bias generator: a self-biased reference, its 4-bit trim into the master diode, and the mirrors
@@ -372,6 +359,7 @@ proc pga::core {} {
 # Switched-capacitor common-mode feedback with caps of one size
 proc pga::cmfb {cell unit} {
     variable mim
+    variable gate_pl
     set lines {}
     foreach side {P N} {
         lappend lines "XCS$side CTRL SENSE$side $mim w=$unit l=$unit"
@@ -381,6 +369,15 @@ proc pga::cmfb {cell unit} {
         lappend lines [switch A1$side switch_n05p1 U$side SENSE$side PH2 PH2B]
         lappend lines [switch A2$side switch_n05p1 V$side CTRL PH2 PH2B]
     }
+
+    # Preset: while PRESET is high, both sense caps sit across the references, so that the loop starts at its operating charge.
+    # The refresh caps are across them already, because the phase generator holds phase 1 until it is released.
+    lappend lines [fet PRN n PRESETB PRESET VSS VSS 0.42 0.35]
+    lappend lines [fet PRP p PRESETB PRESET VDD VDD 1.0 $gate_pl]
+    foreach side {P N} {
+        lappend lines [switch Q$side switch_n05p1 SENSE$side REFCM PRESET PRESETB]
+    }
+    lappend lines [switch QC switch_n05p1 CTRL REFBIAS PRESET PRESETB]
     return [subckt $cell $lines]
 }
 
@@ -408,16 +405,21 @@ proc pga::network {} {
 # Connections of the top cell, instance by instance; the loop bench breaks some of them
 proc pga::top_instances {{rename {}}} {
     variable ports
-    set logic_nets [dict create CLK CLK GAIN_SEL GAIN_SEL GAIN0 GAIN0 GAIN1 GAIN1 GAIN2 GAIN2 PD PD VDD VDD VSS VSS]
-    foreach port [dict get $ports pga_logic] {
-        if {![dict exists $logic_nets $port]} {
-            dict set logic_nets $port $port
+
+    # Control, ROM stand-in, phase generator and gain decoder, each port on the net of its own name
+    set instances {}
+    foreach {name cell} {control pga_control rom pga_romstub phases pga_phases decoder pga_decoder} {
+        set nets [dict create]
+        foreach port [dict get $ports $cell] {
+            dict set nets $port $port
         }
+        lappend instances $name $cell $nets
     }
-    set instances [list \
-        logic pga_logic $logic_nets \
-        bias pga_bias [dict create VBN VBN PD PD TRIM0 VSS TRIM1 VSS TRIM2 VSS TRIM3 VDD VDDM VDD GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC \
-            VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]]
+    lset instances 5 [dict merge [lindex $instances 5] [dict create PREB ROM_PREB EN ROM_EN]]
+
+    # Bias generator, trimmed by the control's latches
+    lappend instances bias pga_bias [dict create VBN VBN PD PD TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 VDDM VDD \
+        GMF GMF GMFB GMFB VBNC VBNC VBPC VBPC VICM VICM VLOAD VLOAD VREP VREP VBP2 VBP2 VDD VDD VSS VSS]
     set core_nets [dict create SP SP SN SN OUTP OUTP OUTN OUTN V1P V1P V1N V1N CMFB1 CMFB1 CMFB2 CMFB2 \
         VLOAD VLOAD VBNC VBNC VBPC VBPC VCM VCM PH1 PH1 PH1B PH1B VDD VDD VSS VSS]
     foreach port [dict get $ports pga_core] {
@@ -427,9 +429,9 @@ proc pga::top_instances {{rename {}}} {
     }
     lappend instances core pga_core $core_nets
     lappend instances cmfb1 pga_cmfb1 [dict create SENSEP V1P SENSEN V1N CTRL CMFB1 REFCM VREP REFBIAS VBN \
-        PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 VDD VDD VSS VSS]
+        PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 PRESET CMFB_PRESET VDD VDD VSS VSS]
     lappend instances cmfb2 pga_cmfb2 [dict create SENSEP OUTP SENSEN OUTN CTRL CMFB2 REFCM VCM REFBIAS VBP2 \
-        PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 VDD VDD VSS VSS]
+        PH1 PH1 PH1B PH1B PH2 PF0 PH2B PFB0 PRESET CMFB_PRESET VDD VDD VSS VSS]
     set network_nets [dict create INP INP INN INN SP SP SN SN OUTP OUTP OUTN OUTN VCM VCM VICM VICM VDD VDD VSS VSS]
     foreach port [dict get $ports pga_network] {
         if {![dict exists $network_nets $port]} {
@@ -463,7 +465,7 @@ proc pga::cells {} {
     return [dict create pga_inv $inv pga_nand2 $nand pga_nor2 $nor \
         {*}[phase_gates] pga_phases [phases] \
         pga_nand3 [nand3] pga_xor2 [xor2] pga_dffsr [dffsr] \
-        pga_logic [logic] pga_bias [bias] pga_core [core] \
+        pga_decoder [decoder] pga_bias [bias] pga_core [core] \
         pga_cmfb1 [cmfb pga_cmfb1 6.92] pga_cmfb2 [cmfb pga_cmfb2 6.92] \
         pga_network [network] pga_control [control] pga_romstub [romstub] pga [top]]
 }
@@ -577,7 +579,8 @@ proc pga::standby_bench {} {
 
 # Loop bench
 
-# Bench lines that wire the top cell's instances with the amplify-phase loop broken
+# Bench lines that wire the top cell's analog instances and its gain decoder with the amplify-phase loop broken;
+# the control, the ROM stand-in and the phase generator are left out, and the bench drives their nets
 proc pga::broken_instances {extra} {
     set rename [dict create \
         core {OUTP COREP OUTN COREN CMFB1 C1CORE CMFB2 C2CORE SP SP SN SN} \
@@ -586,6 +589,9 @@ proc pga::broken_instances {extra} {
         cmfb2 {CTRL C2CM SENSEP COREP SENSEN COREN}]
     set lines {}
     foreach {name cell nets} [top_instances $rename] {
+        if {$name in {control rom phases}} {
+            continue
+        }
         set bench [dict create]
         dict for {port net} $nets {
             dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
@@ -609,12 +615,22 @@ proc pga::loop_bench {} {
     dict set network_load SP lsp
     dict set network_load SN lsn
 
+    set trim [loop_trim]
     set lines [list "* PGA loop bench: generated by pga/netlist.tcl, do not edit" ""]
-    lappend lines "* Supplies, references and held inputs; CLK high holds the amplify phase" \
-        "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
-        "Vclk clk 0 {vdd}" "Vsel gain_sel 0 {vdd}" "Vs0 s0 0 0" "Vs1 s1 0 0" "Vs2 s2 0 0" \
-        "Bg0 gain0 0 V = v(vdd) * v(s0)" "Bg1 gain1 0 V = v(vdd) * v(s1)" "Bg2 gain2 0 V = v(vdd) * v(s2)" "Vpd pd 0 0" \
+    lappend lines "* Supplies, references and held inputs" \
+        "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" "Vpd pd 0 0" \
         "Vbeta beta 0 1" ""
+    lappend lines "* Amplify phase held: phase 2 high, phase 1 and 1e low, no preset" \
+        "Bph1 ph1 0 V = 0" "Bph1b ph1b 0 V = v(vdd)" "Bph1e ph1e 0 V = 0" "Bph1eb ph1eb 0 V = v(vdd)" \
+        "Bph2 ph2 0 V = v(vdd)" "Bph2b ph2b 0 V = 0" "Bpre cmfb_preset 0 V = 0" ""
+    lappend lines "* Gain code into the decoder, set by the control lines" \
+        "Vs0 s0 0 0" "Vs1 s1 0 0" "Vs2 s2 0 0" \
+        "Bc0 code0 0 V = v(vdd) * v(s0)" "Bc1 code1 0 V = v(vdd) * v(s1)" "Bc2 code2 0 V = v(vdd) * v(s2)" ""
+    lappend lines "* Trim [dict get $trim trim] from the word [dict get $trim word] at PROFILE [dict get $trim profile] of the ROM stand-in"
+    foreach bit {0 1 2 3} {
+        lappend lines "Btr$bit trim$bit 0 V = v(vdd) * [expr {([dict get $trim trim] >> $bit) & 1}]"
+    }
+    lappend lines ""
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
@@ -624,11 +640,6 @@ proc pga::loop_bench {} {
         ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
         ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=0.58 v(xbias.ra)=0.41 v(xbias.rd)=0.81 v(xbias.sz)=0" \
         ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.02 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
-    lappend lines "* Stand-in phase generator at rest with CLK high; without these, every operating point at ss needs gmin stepping" \
-        ".nodeset v(ph1)=0 v(ph1b)=1.5 v(ph1e)=0 v(ph1eb)=1.5 v(xlogic.clkb)=0 v(xlogic.a)=0 v(xlogic.b)=1.5 v(xlogic.e_1)=1.5" \
-        ".nodeset v(xlogic.ph1e_0)=0 v(xlogic.l_1)=1.5 v(xlogic.l_2)=0 v(xlogic.l_3)=1.5 v(xlogic.l_4)=0 v(xlogic.l_5)=1.5 v(xlogic.ph1_0)=0" \
-        ".nodeset v(xlogic.da_1)=1.5 v(xlogic.da_2)=0 v(xlogic.da_3)=1.5 v(xlogic.d1)=0 v(xlogic.f_1)=0 v(xlogic.ph2_0)=1.5 v(xlogic.ph2b)=0" \
-        ".nodeset v(xlogic.ph2)=1.5 v(xlogic.db_1)=0 v(xlogic.db_2)=1.5 v(xlogic.db_3)=0 v(xlogic.d2)=1.5" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
@@ -650,6 +661,18 @@ proc pga::loop_bench {} {
     return [join $lines \n]
 }
 
+# Word that the loop bench names, the ROM stand-in's word at PROFILE 0, and the trim in its bits 3 to 6
+proc pga::loop_trim {} {
+    variable stub_words
+    set profile 0
+    set table [stub_table $stub_words]
+    if {![dict exists $table $profile]} {
+        error "loop: the ROM stand-in has no word at PROFILE $profile"
+    }
+    set word [dict get $table $profile]
+    return [dict create profile $profile word [format 0x%04X $word] trim [expr {($word >> 3) & 15}]]
+}
+
 # Control script of the loop bench: every code, its operating point, then the probe, open-loop and CMFB runs
 proc pga::loop_control {} {
     set lines {}
@@ -664,11 +687,13 @@ proc pga::loop_control {} {
         "  let ocm_mv = ((v(corep) + v(coren)) / 2 - v(vcm)) * 1000" "  let diff_out_v = v(corep) - v(coren)" \
         "  let first_cm_mv = ((v(v1p) + v(v1n)) / 2 - v(vrep)) * 1000" \
         "  let half = v(vdd) / 2" \
-        "  let bits = (v(xlogic.t1) gt half) + 2 * (v(xlogic.t2) gt half) + 4 * (v(xlogic.t3) gt half) + 8 * (v(xlogic.t4) gt half) + 16 * (v(xlogic.t5) gt half)" \
+        "  let bits = (v(xdecoder.t1) gt half) + 2 * (v(xdecoder.t2) gt half) + 4 * (v(xdecoder.t3) gt half) + 8 * (v(xdecoder.t4) gt half) + 16 * (v(xdecoder.t5) gt half)" \
         "  let wanted = 2^kcode - 1" \
+        "  let trim = (v(xbias.trimb0) lt half) + 2 * (v(xbias.trimb1) lt half) + 4 * (v(xbias.trimb2) lt half) + 8 * (v(xbias.trimb3) lt half)" \
+        "  let trim_set = [dict get [loop_trim] trim]" \
         "  echo \"code = \$&kcode\"" "  echo \"op_sum_p_mv = \$&sum_p_mv\"" "  echo \"op_sum_n_mv = \$&sum_n_mv\"" \
         "  echo \"op_out_cm_mv = \$&ocm_mv\"" "  echo \"op_out_diff_v = \$&diff_out_v\"" "  echo \"op_first_cm_mv = \$&first_cm_mv\"" \
-        "  echo \"op_bits = \$&bits\"" "  echo \"op_bits_set = \$&wanted\""
+        "  echo \"op_bits = \$&bits\"" "  echo \"op_bits_set = \$&wanted\"" "  echo \"op_trim = \$&trim\"" "  echo \"op_trim_set = \$&trim_set\""
     lappend lines {*}[guard_lines]
     lappend lines {*}[probe_run dm "Vbp Vbn" "Ibp Ibn" "v(netp) - v(netn)" "v(midp) - v(midn)" "(i(vbp) - i(vbn)) / 2" 0.5 pm_deg]
     lappend lines "  set pm_probe = \$&margin"
@@ -694,7 +719,7 @@ proc pga::loop_control {} {
 # outside the guard stops the run with an ngspice error, so that no margin of that run is given
 proc pga::guard_lines {} {
     return [list "  echo \"output_cm_error_mv = \$&ocm_mv\"" \
-        "  let guard = (abs(sum_p_mv) le 5) and (abs(sum_n_mv) le 5) and (abs(ocm_mv) le 50) and (abs(diff_out_v) le 0.2) and (bits eq wanted)" \
+        "  let guard = (abs(sum_p_mv) le 5) and (abs(sum_n_mv) le 5) and (abs(ocm_mv) le 50) and (abs(diff_out_v) le 0.2) and (bits eq wanted) and (trim eq trim_set)" \
         "  if guard eq 0" "    echo \"loop: code \$&kcode: operating point outside the guard, no margin is given\"" \
         "    let no_margin = margin_not_given" "  end"]
 }

@@ -2,7 +2,7 @@
 
 namespace eval pga {
     # Delay pairs of the two feedback chains and of phase 1e's lead
-    variable phase_pairs [dict create back1 7 back2 4 lead 4]
+    variable phase_pairs [dict create back1 5 back2 3 lead 3]
 
     # Bench loads: the switch gates on each net of the top cell (about 100 fF on PH1, 130 fF on PH1B, 25 fF on PH1E
     # and PH1EB), the feedback switches taken as equal to the sampling switches, with as much again for wiring
@@ -11,22 +11,23 @@ namespace eval pga {
 
 # Sized gates, each a base gate with every device repeated as fingers
 proc pga::phase_gates {} {
+    variable gate_pl
     set cells [dict create]
     foreach size {4 8} {
         dict set cells pga_inv_x$size [subckt pga_inv_x$size [concat \
             [fingers N $size n Y A VSS VSS 0.42 0.35] \
-            [fingers P $size p Y A VDD VDD 1.0 0.35]]]
+            [fingers P $size p Y A VDD VDD 1.0 $gate_pl]]]
     }
     dict set cells pga_nand2_x4 [subckt pga_nand2_x4 [concat \
         [fingers N1 4 n Y A M VSS 0.84 0.35] \
         [fingers N2 4 n M B VSS VSS 0.84 0.35] \
-        [fingers P1 4 p Y A VDD VDD 1.0 0.35] \
-        [fingers P2 4 p Y B VDD VDD 1.0 0.35]]]
+        [fingers P1 4 p Y A VDD VDD 1.0 $gate_pl] \
+        [fingers P2 4 p Y B VDD VDD 1.0 $gate_pl]]]
     dict set cells pga_nor2_x2 [subckt pga_nor2_x2 [concat \
         [fingers N1 2 n Y A VSS VSS 0.42 0.35] \
         [fingers N2 2 n Y B VSS VSS 0.42 0.35] \
-        [fingers P1 2 p M A VDD VDD 2.0 0.35] \
-        [fingers P2 2 p Y B M VDD 2.0 0.35]]]
+        [fingers P1 2 p M A VDD VDD 2.0 $gate_pl] \
+        [fingers P2 2 p Y B M VDD 2.0 $gate_pl]]]
     return $cells
 }
 

@@ -259,7 +259,7 @@ test "a negative stage delay fails" {stage_sum [file join $cases phases_stages_n
 test "a path through a gate off its net fails" {path_stages $instances PH1 fall {FAL1}} -error "phases: FAL1 has no input on PH1"
 test "the rising gap's path enters phase 2's NOR on the falling feedback and ends on PH2, each input edge given" {
     list {*}[lmap stage [lrange [dict get $paths gap_rise] end-5 end] {lrange $stage 0 2}] [dict get $instances TO nets Y]
-} -result {{FAL7 A rise} {S2 B fall} {A1 A rise} {A2 A fall} {A3 A rise} {TO A fall} PH2}
+} -result [list [list FAL[dict get $pga::phase_pairs back1] A rise] {S2 B fall} {A1 A rise} {A2 A fall} {A3 A rise} {TO A fall} PH2]
 
 # Every gate alone at tt, with copies of its two drivers and of every gate on its nets, in one ngspice deck
 set stage_output [phase_run stages [stage_deck $instances $stages]]

@@ -119,9 +119,9 @@ test "a kit device of m=1 matches, one of m=2 fails" {
     list [llength $one] [llength $two]
 } -result {0 2}
 test "a cell netlist that also defines a subcircuit it places fails" {
-    set path [file join $::root pga spice pga_logic.spice]
+    set path [file join $::root pga spice pga_decoder.spice]
     set doubled [scratch_file xschem/doubled.spice "[read_text $path]\n[read_text [file join $::root pga spice pga_inv.spice]]"]
-    pga::compare_file [dict get $lists pga_logic] $doubled
+    pga::compare_file [dict get $lists pga_decoder] $doubled
 } -result {{.subckt pga_inv: only in the netlist}}
 test "a missing netlist fails" {
     pga::compare_file [dict get $lists pga_inv] [file join $::scratch xschem none.spice]

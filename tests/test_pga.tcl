@@ -8,7 +8,7 @@ proc pga_header {title seed} {
     foreach cell {mirror_p042x4r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
         lappend lines ".include [file join $::root prims spice $cell.spice]"
     }
-    foreach cell {pga_inv pga_nand2 pga_nor2 pga_logic pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network pga} {
+    foreach cell [dict keys [pga::cells]] {
         lappend lines ".include [file join $::root pga spice $cell.spice]"
     }
     lappend lines ".param vdd=1.5"
@@ -30,18 +30,38 @@ proc pga_run {name text} {
     return $figures
 }
 
-# Transient of the top cell with CLK at 10 MHz and zero input; the held outputs at the end of the 30th amplify phase
+# Instances of the top cell without the control and the ROM stand-in, nets in lower case
+proc pga_running_instances {} {
+    set lines {}
+    foreach {name cell nets} [pga::top_instances] {
+        if {$name in {control rom}} {
+            continue
+        }
+        set bench [dict create]
+        dict for {port net} $nets {
+            dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
+        }
+        lappend lines [pga::inst $name $cell $bench]
+    }
+    return $lines
+}
+
+# Transient of the top cell's analog cells, decoder and phase generator, as the control leaves them after a wake:
+# RUN high, no preset, the code and the loop bench's trim; CLK at 10 MHz and zero input, both CMFB nets started at
+# their operating points. The held outputs at the end of the 30th amplify phase
 proc pga_held {code seed} {
-    set bits [list [expr {$code % 2}] [expr {($code / 2) % 2}] [expr {$code / 4}]]
     set lines [pga_header "pga held outputs, code $code" $seed]
     lappend lines "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
-        "Vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)" "Vsel sel 0 {vdd}" "Vpd pd 0 0" \
+        "Vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)" "Vpd pd 0 0" "Vrun run 0 {vdd}" "Vpre cmfb_preset 0 0" \
         "CLP outp 0 1p" "CLN outn 0 1p"
-    foreach bit $bits index {0 1 2} {
-        lappend lines "Vg$index g$index 0 [expr {$bit * 1.5}]"
+    foreach index {0 1 2} {
+        lappend lines "Vc$index code$index 0 [expr {(($code >> $index) & 1) * 1.5}]"
     }
-    lappend lines ".ic v(xdut.cmfb1)=0.602 v(xdut.cmfb2)=0.736" \
-        "Xdut vdd 0 inp inn outp outn vcm clk pd 0 0 0 0 sel g0 g1 g2 pga" \
+    set trim [dict get [pga::loop_trim] trim]
+    foreach index {0 1 2 3} {
+        lappend lines "Vt$index trim$index 0 [expr {(($trim >> $index) & 1) * 1.5}]"
+    }
+    lappend lines {*}[pga_running_instances] ".ic v(cmfb1)=0.602 v(cmfb2)=0.736" \
         ".control" "tran 0.5n 3000n" \
         "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
         "meas tran before_p find v(outp) at=2898n" "meas tran before_n find v(outn) at=2898n" ".endc" ".end"

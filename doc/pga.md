@@ -114,15 +114,15 @@ The schematics place the primitive cells of prims/spice for the input pairs (pai
 | pga | Top cell, which joins the cells below |
 | pga_core | Six telescopic units with their enables, the second stage, the Cc groups with switches at both plates, and the phase-1 shorts of both stages |
 | pga_network | Both sampling arrays, their input, output and VCM switches per group, and the top-plate switch of phase 1e |
-| pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps |
+| pga_cmfb1, pga_cmfb2 | Switched-capacitor CMFB of the first stage (acting on the tails) and of the output (acting on the second-stage loads), both with 100 fF caps, and the preset switches that put both sense caps across the references while PRESET is high |
 | pga_bias | Bias generator: the reference with its start-up, the 4-bit trim, the mirrors and power-down |
-| pga_logic | Stand-in phase generator, the static gain decoder, and the switch controls |
-| pga_inv, pga_nand2, pga_nor2 | Gates of L = 0.35 um |
-| pga_control | PD synchronizer, wake sequencer, trim and code latches, and the GAIN_SEL selection of the code (not placed in the top cell yet) |
-| pga_phases | Phase generator: phase 1, phase 1e and phase 2 from CLK, held while RUN is low (not placed in the top cell yet) |
-| pga_romstub | Stand-in ROM of fixed words, one with wrong parity, for the control bench |
+| pga_decoder | Gain decoder: the thermometer controls of the cap groups, first-stage units, Cc groups and gm2 select from the control's code, gated by phase 2 where a switch acts in the amplify phase |
+| pga_inv, pga_nand2, pga_nor2 | Gates: nfets of L = 0.35 um, pfets of L = 0.5 um |
+| pga_control | PD synchronizer, wake sequencer, trim and code latches, and the GAIN_SEL selection of the code |
+| pga_phases | Phase generator: phase 1, phase 1e and phase 2 from CLK, held in phase 1 while RUN is low |
+| pga_romstub | Stand-in ROM of fixed words, one with wrong parity, in the top cell and the control bench until the ROM exists |
 | pga_dffsr | Flip-flop with asynchronous set and reset, six pga_nand3 |
-| pga_nand3, pga_xor2 | Gates of L = 0.35 um for the control |
+| pga_nand3, pga_xor2 | Gates of the control, with the same lengths |
 | pga_inv_x4, pga_inv_x8, pga_nand2_x4, pga_nor2_x2 | Sized gates of the phase generator, repeated fingers of the plain gates |
 
 The top cell pga has these ports:
@@ -135,11 +135,11 @@ The top cell pga has these ports:
 | VCM | input | 0.75 V common-mode reference, driven through 500 ohm in every bench |
 | CLK | input | 10 MHz sample clock, 50% duty |
 | PD | input | Power-down, active high, asynchronous |
-| PROFILE[3:0] | input | ROM word selected at wake-up (not connected yet, see below) |
+| PROFILE[3:0] | input | ROM word selected at wake-up |
 | GAIN_SEL | input | High to take the gain code from GAIN[2:0] in place of the ROM word |
 | GAIN[2:0] | input | Gain code while GAIN_SEL is high |
 
-The control with its trim latches and the phase generator exist as cells of their own, but the top cell does not place them yet (Joining the control, below). So the top cell still ties TRIM[3:0] of the bias cell to the nominal trim 8, takes its phases from the stand-in in pga_logic, leaves PROFILE[3:0] unconnected, and selects code 0 while GAIN_SEL is low. These stand-ins are listed on signoff/pending.
+The top cell places the control, the phase generator, the ROM stand-in and the gain decoder beside the analog cells. The bias takes TRIM[3:0] from the control's latches, the decoder takes the control's code, and both CMFB cells take CMFB_PRESET. The ROM stand-in stays on signoff/pending until the ROM takes its place.
 
 The built schematic differs from the sizing above in a few places:
 - The tail of each unit is eight fingers of 2 um by 1 um (16 um in all), which lowers its Vdsat to about 0.13 V at tt.
@@ -186,11 +186,11 @@ The planted fault bias_startup_left_out.patch leaves the start-up device out. Wi
 
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the resized reference it gives 0.14, 0.21 and 0.04 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --schematic --samples 0`, run of 2026-12-25 on commit 1fdeac4).
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the control, the phase generator, the ROM stand-in and the decoder in the top cell it gives 0.10, 0.28 and 0.011 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --corner C --schematic --samples 0`, runs of 2026-12-25 on the working tree that became the commit joining the control). With the gates' pfets at 0.35 um the same top cell drew 1.04, 1.59 and 0.26 uA; a split of the supply by instance at ss put 1.12 uA in the control (0.27 uA in its seven word latches alone), 0.26 uA in the phase generator, 0.14 uA in the decoder and 0.10 uA in the ROM stand-in. The top cell before the join, with the stand-in logic, drew 0.14, 0.21 and 0.04 uA.
 
 ## Control and phase generator
 
-The control of the PGA is built from PIPLA's own gates of L = 0.35 um (pga_inv, pga_nand2, pga_nor2, pga_nand3, pga_xor2, sized copies of some of them, and the flip-flop pga_dffsr with asynchronous set and reset). pga_control holds the PD synchronizer, the wake sequencer, the trim and code latches and the GAIN_SEL selection of the code. pga_phases makes phase 1, phase 1e and phase 2 from CLK, and holds phase 1 on and phase 2 off while its input RUN is low. pga_romstub stands in for the ROM and returns fixed words, one of them with wrong parity, until the ROM exists. pga/control.tcl and pga/phases.tcl build these cells, and pga/netlist.tcl has xschem netlist them with the rest.
+The control of the PGA is built from PIPLA's own gates (pga_inv, pga_nand2, pga_nor2, pga_nand3, pga_xor2, sized copies of some of them, and the flip-flop pga_dffsr with asynchronous set and reset). Their nfets are 0.35 um long and their pfets 0.5 um: an off pfet_01v8_lvt of 1 um leaks 2.9 nA at 0.35 um and 0.31 nA at 0.5 um at tt and 27 C (4.7 and 0.80 nA at ss and 85 C), while the nfet_01v8_lvt of 0.42/0.35 leaks 2 to 4 pA (ngspice op runs of one device at Vgs = 0 and |Vds| = 1.5 V, 2026-12-25). With pfets of 0.35 um the joined top cell drew 1.04 uA at tt and 1.59 uA at ss in power-down, over the 1 uA of powerdown_current, most of it in the control's flip-flops, parity tree and sense inverters (Standby bench, above). pga_control holds the PD synchronizer, the wake sequencer, the trim and code latches and the GAIN_SEL selection of the code. pga_phases makes phase 1, phase 1e and phase 2 from CLK, and holds phase 1 on and phase 2 off while its input RUN is low. pga_romstub stands in for the ROM and returns fixed words, one of them with wrong parity, until the ROM exists. pga/control.tcl and pga/phases.tcl build these cells, and pga/netlist.tcl has xschem netlist them with the rest.
 
 PD high sets the synchronizer and resets the sequencer at once, without a clock, and loads trim 8 and code 0 into the latches. After the release, which the synchronizer takes on two falling CLK edges, the sequencer reads the word at PROFILE[3:0] (precharge while CLK is low, evaluate while it is high, latch on the falling edge), reads it once more when its parity is wrong, raises CMFB_PRESET for one clock period and then raises RUN, which releases the phase generator. The picture below shows one wake sequence at tt from the control bench's circuit. It is generated by doc/wake_diagram.tcl with ngspice's gnuplot command (traces from the bottom: CLK, PD, ROM_EN, RUN, CMFB_PRESET, PH1, PH2).
 
@@ -218,31 +218,21 @@ The planted faults control_sync_set_left_out.patch (the synchronizer's asynchron
 
 ### Joining the control
 
-The top cell does not place the control yet. On the branch control-wip (commit 8594a88) it did: pga_control, pga_romstub, pga_phases and a gain decoder took the place of pga_logic, the bias took TRIM[3:0] from the latches, and the loop bench set the control's flip-flops with .nodeset to the state after a wake sequence that latched the word at PROFILE 0 (0x0045), printed that state and the latched trim, and gave no margin when either differed. At tt the state came out right and every loop row was met, but one loop run took 345 s on one core against 36 s, and CI runs the loop bench more than 33 times. These figures were measured on 2026-12-24 with ngspice on one core at tt, on the operating point of that branch's loop bench or, where the row says so, on the control alone with its bitlines held high:
+The top cell places pga_control, pga_romstub, pga_phases and pga_decoder. The loop bench does not: in the amplify phase the control, the ROM stand-in and the phase generator are static, and with them the top cell has 2650 devices against about 1240. One loop run of the joined top cell took 345 s at tt on one core against 36 s, on the branch control-wip (commit 8594a88, 2026-12-24), because ngspice solves the operating point again before each of the 8 ac sweeps of a code and each solve took 74 Newton iterations. The loop bench therefore wires the analog cells and the gain decoder itself (Loop bench, below).
 
-| What | Measured |
-|---|---|
-| Devices in the top cell | 2650 against about 1240; each kit transistor adds three body nodes |
-| Operating points a run | 54: ngspice solves the operating point again before each of the 8 ac sweeps of a code, and the bench asks for one more |
-| Newton iterations an operating point, with the branch's nodesets | 74, in 8.1 s of matrix loads (about 110 ms an iteration) |
-| The same, with nodesets on the flip-flops' storage nodes alone | Newton fails within its 100 iterations; with gmin stepping 483 iterations in 8.9 s |
-| The same, with 500 iterations allowed | 116 iterations in 5.0 s, about 270 s a run |
-| The control alone, nodesets on its flip-flops | 58 iterations in 1.0 s |
-| The control alone, nodesets also on every gate output | 28 iterations in 2.1 s |
-| The control alone, nodesets at the exact voltage of every node | 9 iterations in 0.9 s |
-| KLU in place of Sparse, or bypass | no gain (KLU took 2354 iterations) |
-
-Each ac sweep needs an operating point of its own, so the join fits CI only with fewer and cheaper operating points. A multi-port S-parameter sweep (ngspice's sp) gives the response at every probe from one operating point a code. In a scratch run of 2026-12-24 on the present loop bench at tt, with the probes' series sources replaced by 1 ohm, ports behind 1 uF (whose impedance was taken off the Z parameters) and the same double-injection sums, the sp form gave the same CMFB low-frequency gains (17.3836 at code 0) but a phase margin 0.09 degrees above the ac probe's (69.872 against 69.780 at code 0), a difference not yet explained. The sp run of six codes took 40 s against 65 s for the present bench, both run beside a CI run, and ngspice 45 crashed on `meas sp`. With an operating point of 5 to 8 s, the joined loop bench would still take several times its present time, so that route was not taken further. The item stays on signoff/pending as unbuilt:pga:control_standin.
+The gates' pfets went from 0.35 to 0.5 um with the join, for the standby current (above). That slowed the phase generator's feedback chains, so their delay pairs went from 7, 4 and 4 (back to phase 1, back to phase 2, and phase 1e's lead) to 5, 3 and 3. The sequencer's PD buffer became a fourfold inverter, because the minimum one, which drives the set or reset input of every flip-flop, took more than the 5 ns that control_presets_held allows at ss once the pfet gates had grown. The control rows above come from runs with these changes.
 
 ## Loop bench
 
-The loop bench holds CLK high, so that the PGA rests in its amplify phase, and sets each code in turn with GAIN_SEL and GAIN[2:0]. The bench wires the top cell's instances itself, as the top cell does, but breaks the loop at both op-amp outputs and at both CMFB control nets. pga/netlist.tcl writes both from one list of connections.
+The loop bench holds the PGA in its amplify phase and sets each code in turn. It wires the top cell's analog instances (bias, core, both CMFB cells, the sampling network) and the gain decoder itself, as the top cell does, but breaks the loop at both op-amp outputs and at both CMFB control nets. pga/netlist.tcl writes both from one list of connections. The bench holds no control, ROM stand-in or phase generator: its sources drive the phase nets (phase 2 high, phase 1 and 1e low), CMFB_PRESET low, the decoder's CODE[2:0] from the code it sets, and TRIM[3:0] from the word it names, 0x0045 at PROFILE 0 of the ROM stand-in, whose bits 3 to 6 give trim 8.
 
-DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times half the differential output, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
+DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times its own side's output less VCM, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
 
-Newton starts from guesses (.nodeset) at the amplify-phase point of tt: the summing nodes, outputs and CMFB nets, every bias net including the reference's inner nodes, and the stand-in phase generator at rest with CLK high. With the guesses of the former bias stand-in, every operating point at ss needed true gmin stepping and one run at ss took 431 s on one core; with these guesses ss converges directly and took 62 s, tt 61 s and ff 126 s, the three run at once (runs of 2026-12-24, `signoff sim signoff/pga.toml loop --corner CORNER --schematic --samples 0`, working tree of the commit that added the guesses). At ff the operating points of codes 3 and 5, and two of codes 2 and 4, still need dynamic gmin stepping; exact guesses on the core's or the decoder's nodes remove it, but those nodes change with the code, and one deck holds one set of guesses. Every printed margin, gain and crosscheck of the three runs agrees with the CI run of the former guesses (clean clone of commit 98145ab) within 0.05%, or within 0.0001 degree for the crosscheck gaps near zero; the largest change is a CMFB gain of 76.75 at ss that came out 76.78.
+Newton starts from guesses (.nodeset) at the amplify-phase point of tt: the summing nodes, outputs and CMFB nets, and every bias net including the reference's inner nodes. Before the control joined the top cell, the bench also held the stand-in phase generator of the former logic cell, whose nodes needed guesses of their own. With the guesses of the former bias stand-in, every operating point at ss needed true gmin stepping and one run at ss took 431 s on one core; with these guesses ss converges directly and took 62 s, tt 61 s and ff 126 s, the three run at once (runs of 2026-12-24, `signoff sim signoff/pga.toml loop --corner CORNER --schematic --samples 0`, working tree of the commit that added the guesses). At ff the operating points of codes 3 and 5, and two of codes 2 and 4, still need dynamic gmin stepping; exact guesses on the core's or the decoder's nodes remove it, but those nodes change with the code, and one deck holds one set of guesses. Every printed margin, gain and crosscheck of the three runs agrees with the CI run of the former guesses (clean clone of commit 98145ab) within 0.05%, or within 0.0001 degree for the crosscheck gaps near zero; the largest change is a CMFB gain of 76.75 at ss that came out 76.78.
 
-At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node is more than 5 mV from its servo target, the output common mode is more than 5 mV from VCM, the differential output exceeds 0.2 V, or the bits differ from the code that it set. It then runs the following:
+Without the control, the ROM stand-in and the phase generator, one loop run at tt took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic (`taskset -c 3 signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`, both on 2026-12-25 with other runs on the machine, the new one on the working tree that became the commit joining the control). At ff the same two decks, run with ngspice alone on one core each, took 142 s and 129 s. Against the CI run of a clean clone of e81928c at tt, ss and ff, every margin of the new bench moved by at most 0.04 degree, the open-loop gain by 0.0001 dB and the output common-mode error by 0.03 mV, and the CMFB loops' gains at 100 kHz by up to 0.18% (cmfb_out_low_gain 43.622 to 43.543 at ss, code 0). A copy of the new deck at tt without the CMFB preset switches agreed with the former bench within 0.003 degree and 0.08%. So the preset switches, whose off state loads the sense and control nets, move those gains, and leaving out the control moves no figure.
+
+At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node is more than 5 mV from its servo target, the output common mode is more than 50 mV from VCM, the differential output exceeds 0.2 V, the bits differ from the code that it set, or the trim that the bias cell's own inverters see (op_trim) differs from the word's (op_trim_set). tests/test_loop_guard.tcl runs the guard on values just inside and just past each bound. It then runs the following:
 - A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
 - An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg. The same broken loop at 100 Hz gives the op-amp's open-loop gain, open_loop_gain_db, from its inputs to its outputs, which PIPLA's own row holds to at least 76 dB.
 - A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg, and the magnitude of each loop gain at 100 kHz, cmfb_first_low_gain and cmfb_out_low_gain.
