@@ -291,4 +291,37 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
      - * pga::loop_bench (servo sources BSP and BSN)
        * tests/test_pga.tcl
 
+   * - 35
+     - With the control, the phase generator, the ROM stand-in and the decoder in the top cell, the standby bench drew 1.04 uA at tt and 1.59 uA at ss in power-down, over the 1 uA of powerdown_current. A split of the supply by instance at ss put 1.12 uA in the control. An off pfet_01v8_lvt of 1 um at L = 0.35 um leaks 2.9 nA at tt and 27 C, and every gate has one.
+     - major
+     - Every gate's pfets are 0.5 um long (0.31 nA a um at tt), nfets stay at 0.35 um (2 to 4 pA). The top cell then draws 0.10, 0.27 and 0.011 uA at tt, ss and ff (`signoff sim signoff/pga.toml standby --corner C --schematic --samples 0` on the working tree that became commit 0debfd3). The plan's gates of L = 0.35 um change here; the phase generator's delay pairs went from 7, 4 and 4 to 5, 3 and 3 to keep its gaps near their former length.
+     - * row powerdown_current on the standby bench of the joined top cell
+       * rows control_gap_rise and control_gap_fall, and tests/phases_vs_hand.tcl
+   * - 36
+     - With the longer pfets, a minimum inverter drove PDB into the set or reset input of every flip-flop of the control, about 35 gate inputs, and at ss some output took longer than the 5 ns after the rise of PD that control_presets_held allows (presets_held 0 in four of seven cases).
+     - major
+     - PDB comes from a fourfold inverter; control_presets_held is met at tt, ss and ff.
+     - * row control_presets_held and control_presets_held_mc
+   * - 37
+     - In a KLU trial on the control bench at ff with the gates of 0.35 um pfets, the release 99.9 ns after a falling CLK edge gave RUN 350 ns after the release instead of 400 ns, rising at a rising CLK edge while the CMFB preset was still high, with both solvers. The bench printed wake_sequence_ok = 0, which no row held.
+     - major
+     - New own rows control_wake_sequence and control_wake_sequence_mc hold wake_sequence_ok at each release offset. With the gates of 0.5 um pfets every corner gives a whole sequence. The cause, likely the sequencer's flip-flops being released from reset at a clock edge, was not traced, so the same race may return with other gate sizes or after extraction.
+     - * rows control_wake_sequence and control_wake_sequence_mc
+   * - 38
+     - The CMFB preset of the plan (every sense cap across its references for one clock period before RUN) leaves the output common mode 691 mV from its settled value at the end of the first amplify phase at tt, against 747 mV without the preset switches (`tclsh analysis/preset.tcl`, with and without `-patch tests/faults/cmfb_preset_left_out.patch`, on commit 0debfd3). The preset hangs the stage nets, which sit at the rails after power-down, on the replica references VREP, VBP2 and VBN, diode nodes of 10 to 19 uA.
+     - blocker
+     - Not fixed. Holding the preset from PD until RUN, with a boost of VICM, gave -737.5 mV, because the references were then slowed from the start (doc/pga.md, CMFB preset). The references need drive during the wake, or the SC loops need several clock periods before the first sample that counts.
+     - * ``unbuilt:pga:case:cmfb_preset``
+       * analysis/preset.tcl and tests/test_preset.tcl
+   * - 39
+     - After the release of PD, VICM charges both sampling arrays' top plates, about 6.8 pF, from 0 V through the phase-1e switches with its 19 uA branch. At tt it reaches 0.81 V of its 0.90 V when the first sampling phase ends, 455 ns after the release (same run).
+     - major
+     - Not fixed. A wake boost of four more VICM branches into four more copies of its diode brought it to 0.897 V 230 ns after the release, 24 mV over its level while the boost ran, in a scratch copy; it was not kept, because it did not help the preset of case 38.
+     - * ``unbuilt:pga:case:vicm_wake``
+   * - 40
+     - The servo test of tests/test_pga.tcl compares two decks with the same seed. Once its transient held the phase generator before the bias while the loop bench does not, every device after it drew another mismatch sample, and the gaps at code 0 came out 12.8 and 17.7 mV. With the sample of seed 1 as it now falls, the code-5 outputs part by only 4.8 mV, so a servo of gain 1 came within 5 mV too.
+     - major
+     - The transient places the phase generator last, so both decks hold the other instances in the loop bench's order and draw the same sample. Both decks add the bench-only offset of 2 mV in series with the op-amp's positive input that the plan asks for, so that the right servo and one of gain 1 part by tens of mV at code 5.
+     - * tests/test_pga.tcl
+
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

@@ -489,7 +489,7 @@ proc pga::control_bench {} {
         "CTR0 trim0 0 5f" "CTR1 trim1 0 5f" "CTR2 trim2 0 5f" "CTR3 trim3 0 5f" \
         "CCD0 code0 0 20f" "CCD1 code1 0 20f" "CCD2 code2 0 20f" "CPS cmfb_preset 0 100f" ""
     lappend lines "* Skip the evaluation of devices whose terminals have not moved; at tt, with the phase generator still in this bench, it cut the run from 119 to 91 s and moved no printed time by more than 0.003 ns" \
-        ".option bypass=1" ""
+        ".option bypass=1" "* Solve with KLU, which the runs of doc/ci_budget.md checked against the default solver at tt, ss and ff" ".option klu" ""
     lappend lines ".control" "tran 1n ${end}n 0 10n" {*}[control_measure $cases $select] ".endc" ".end"
     return [join $lines \n]
 }

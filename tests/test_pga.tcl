@@ -30,10 +30,13 @@ proc pga_run {name text} {
     return $figures
 }
 
-# Instances of the top cell without the control and the ROM stand-in, nets in lower case
+# Instances of the top cell without the control and the ROM stand-in, nets in lower case. The phase generator comes
+# last, so that every other device takes the same mismatch draw of the seed as in the loop bench, which holds the
+# same instances in the same order before its second sampling network
 proc pga_running_instances {} {
     set lines {}
-    foreach {name cell nets} [pga::top_instances] {
+    set last {}
+    foreach {name cell nets} [pga::top_instances {core {SP SPX}}] {
         if {$name in {control rom}} {
             continue
         }
@@ -41,9 +44,13 @@ proc pga_running_instances {} {
         dict for {port net} $nets {
             dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
         }
-        lappend lines [pga::inst $name $cell $bench]
+        if {$name eq "phases"} {
+            set last [pga::inst $name $cell $bench]
+        } else {
+            lappend lines [pga::inst $name $cell $bench]
+        }
     }
-    return $lines
+    return [concat $lines [list $last]]
 }
 
 # Transient of the top cell's analog cells, decoder and phase generator, as the control leaves them after a wake:
@@ -61,7 +68,7 @@ proc pga_held {code seed} {
     foreach index {0 1 2 3} {
         lappend lines "Vt$index trim$index 0 [expr {(($trim >> $index) & 1) * 1.5}]"
     }
-    lappend lines {*}[pga_running_instances] ".ic v(cmfb1)=0.602 v(cmfb2)=0.736" \
+    lappend lines {*}[pga_running_instances] [pga_offset_line] ".ic v(cmfb1)=0.602 v(cmfb2)=0.736" \
         ".control" "tran 0.5n 3000n" \
         "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
         "meas tran before_p find v(outp) at=2898n" "meas tran before_n find v(outn) at=2898n" ".endc" ".end"
@@ -70,10 +77,21 @@ proc pga_held {code seed} {
     return $figures
 }
 
-# The loop bench's operating point with its servos, at one code and a chosen servo gain
+# Bench-only offset of 2 mV in series with the op-amp's positive input, the same in both decks, so that the outputs
+# part by about 68 mV at code 5 with the right servo and by about 2 mV with a servo of gain 1
+proc pga_offset_line {} {
+    return "Voffset spx sp dc 2m"
+}
+
+# The loop bench's operating point with its servos, at one code and a chosen servo gain, with the offset
 proc pga_servo {code seed {beta ""}} {
     set bench [pga::loop_bench]
     set netlist [string range $bench [string first "\n" $bench] [string first ".control" $bench]-1]
+    set count [regsub -line {^(Xcore) sp } $netlist {\1 spx } netlist]
+    if {$count != 1} {
+        error "the loop bench has $count op-amp instances on sp"
+    }
+    append netlist \n[pga_offset_line]\n
     if {$beta eq ""} {
         set beta [expr {(32 >> $code) * 0.1 / (3.2 + 0.22)}]
     }

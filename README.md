@@ -44,7 +44,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | Folder | Contents |
 |---|---|
 | tech | Rule values, layer names and device names of the kit |
-| analysis | Device characterisation, the hand analysis of the PGA with its parameter file, the hand spread of the bias reference from the kit's mismatch coefficients (analysis/bias_spread.tcl), and the study of the output common mode in mismatch (analysis/cm_spread.tcl, run apart from `make`) |
+| analysis | Device characterisation, the hand analysis of the PGA with its parameter file, the hand spread of the bias reference from the kit's mismatch coefficients (analysis/bias_spread.tcl), the study of the output common mode in mismatch (analysis/cm_spread.tcl) and the CMFB preset run of the top cell (analysis/preset.tcl), both run apart from `make` |
 | prims | Generators, parameter sets, parameter checks, and the build and netlist scripts |
 | prims/spice | Schematics of the parameter sets, written by prims/netlist.tcl |
 | pga | PGA schematic generator (pga/netlist.tcl with pga/schematic.tcl), the xschem schematics and symbols it writes into pga/xschem, and the netlists that xschem writes from them into pga/spice |
@@ -53,7 +53,7 @@ The four crossings of the operating range (ss_cold, ff_hot_low, ss_low_rc and ff
 | signoff | Sign-off configurations, the specification's limits and the pending list |
 | tests | PIPLA's own tests and their runner |
 | tests/cases | Test inputs that the project writes itself |
-| tests/faults | Planted faults, one deliberate-bug patch each, that sign-off applies to a copy: the structure-check faults of the primitives, and the PGA's faults of the specification and of PIPLA's own rows (Cc unit, gm2 mirror, bias start-up, synchronizer set, parity re-read) |
+| tests/faults | Planted faults, one deliberate-bug patch each, that sign-off applies to a copy: the structure-check faults of the primitives, and the PGA's faults of the specification and of PIPLA's own rows (Cc unit, gm2 mirror, bias start-up, synchronizer set, parity re-read). cmfb_preset_left_out.patch is no fault entry: analysis/preset.tcl applies it to show the preset at work |
 | doc | User guides, results, the CI budget and the design review table |
 | doc/pictures | Layout pictures, rendered by doc/render.py, and the wake timing diagram, drawn by doc/wake_diagram.tcl |
 

@@ -202,17 +202,18 @@ PIPLA's own rows in signoff/pga.toml hold the figures below at every corner and,
 
 | Row | Limit | tt | ss | ff | 30 samples |
 |---|---|---|---|---|---|
-| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 2.53 | 3.48 | 1.81 | 2.51 to 2.55 |
-| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 2.79 | 3.94 | 1.97 | 2.78 to 2.82 |
+| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 3.23 | 4.55 | 2.24 | CI30 |
+| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 3.51 | 5.00 | 2.41 | CI30 |
 | control_wake_word, latched word equals the stand-in's for releases 0.1, 49.9, 50.1 and 99.9 ns after a falling CLK edge | 1 | 1 | 1 | 1 | 1 in all |
-| control_wake_run, release of PD to RUN (ns) | at most 500 | 351 to 401 | 352 to 402 | 351 to 401 | 351 to 402 |
+| control_wake_run, release of PD to RUN (ns) | at most 500 | 352 to 402 | 353 to 403 | 351 to 401 | CI30 |
+| control_wake_sequence, whole sequence (one read, the word, one preset of one period that ends as RUN rises) for the four release offsets | 1 | 1 | 1 | 1 | CI30 |
 | control_stopped_clock, whole sequence when CLK stops right after PD rises | 1 | 1 | 1 | 1 | 1 in all |
 | control_short_pulse, whole sequence after a PD pulse shorter than a clock period | 1 | 1 | 1 | 1 | 1 in all |
 | control_parity_reread, reads of a word of wrong parity | 2 | 2 | 2 | 2 | 2 in all |
 | control_presets_held, every latch at its preset while PD is high | 1 | 1 | 1 | 1 | 1 in all |
 | control_gain_select, GAIN_SEL high puts GAIN on the code, low puts the latched code back | 1 | 1 | 1 | 1 | 1 in all |
 
-These figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0` and `--samples 30`, with BENCH control and phases, runs of 2026-12-24 on the working tree that became the commit keeping the control out of the top cell. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.26 ns on purpose, so that the test sees a swapped edge.
+The corner figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0`, with BENCH control and phases, runs of 2026-12-25 on the working tree that became the commit adding KLU to the control deck, and the 30-sample figures from the CI run named in doc/ci_budget.md. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.27 ns at tt on purpose, so that the test sees a swapped edge.
 
 The planted faults control_sync_set_left_out.patch (the synchronizer's asynchronous set left out) and control_reread_left_out.patch (the parity re-read left out) must fail control_stopped_clock and control_parity_reread; signoff's faults check runs them, and in the CI runs of commits 4c51292 and 49193b0 both were caught.
 
@@ -221,6 +222,25 @@ The planted faults control_sync_set_left_out.patch (the synchronizer's asynchron
 The top cell places pga_control, pga_romstub, pga_phases and pga_decoder. The loop bench does not: in the amplify phase the control, the ROM stand-in and the phase generator are static, and with them the top cell has 2650 devices against about 1240. One loop run of the joined top cell took 345 s at tt on one core against 36 s, on the branch control-wip (commit 8594a88, 2026-12-24), because ngspice solves the operating point again before each of the 8 ac sweeps of a code and each solve took 74 Newton iterations. The loop bench therefore wires the analog cells and the gain decoder itself (Loop bench, below).
 
 The gates' pfets went from 0.35 to 0.5 um with the join, for the standby current (above). That slowed the phase generator's feedback chains, so their delay pairs went from 7, 4 and 4 (back to phase 1, back to phase 2, and phase 1e's lead) to 5, 3 and 3. The sequencer's PD buffer became a fourfold inverter, because the minimum one, which drives the set or reset input of every flip-flop, took more than the 5 ns that control_presets_held allows at ss once the pfet gates had grown. The control rows above come from runs with these changes.
+
+### CMFB preset
+
+Each CMFB cell has three preset switches (switch_n05p1): one from each sense plate to REFCM and one from the shared control plate to REFBIAS, on while PRESET is high, with a local inverter for PRESETB. The refresh caps need none, because the phase generator holds phase 1, which puts them across the references, until RUN rises. CMFB_PRESET is high for the one clock period before RUN. In pga_cmfb1 the sense plates are the first-stage outputs V1P and V1N (REFCM is VREP) and the control plate is the tails' gate net CMFB1 (REFBIAS is VBN); in pga_cmfb2 they are OUTP and OUTN (VCM) and the second-stage loads' gate net CMFB2 (VBP2).
+
+analysis/preset.tcl runs the top cell at tt from the PD-high operating point, releases PD at 20 ns with CLK at 10 MHz, code 0 and zero input, and measures the output common mode 1 ns before the end of the first amplify phase after the preset and of the run's last one (2.5 us). Its option `-patch` runs a copy of the sources with a patch applied; tests/faults/cmfb_preset_left_out.patch takes the three preset switches out. The run takes about 6.5 minutes on one core. tests/test_preset.tcl checks its reading of the run on made-up outputs. The preset does not do its job yet:
+
+| Run | First amplify phase less settled (mV) | Settled (mV) |
+|---|---|---|
+| As built: preset one period before RUN | -691.0 | -2.40 |
+| Copy without the preset switches | -747.3 | -2.61 |
+
+These come from `tclsh analysis/preset.tcl` and `tclsh analysis/preset.tcl -patch tests/faults/cmfb_preset_left_out.patch`, runs of 2026-12-25 on commit 0debfd3. The output common mode still moved by 0.34 and 0.46 mV in the run's last cycle. Node waveforms of scratch copies of the run show why. Before the preset the stage nets sit at the rails: the tails' gate net at 0 V and the loads' gate net at VDD from power-down, the first-stage outputs near VDD with no tail current, and the outputs near 0 V. The preset then hangs these nets, several pF with the Cc array, on the references VREP, VBP2 and VBN, which are diode nodes of 10 to 19 uA. In the last 20 ns of the preset VREP was 31 to 35 mV over its point, the first-stage outputs 27 to 33 mV above VREP, and the outputs at 0.28 to 0.34 V, since switches of a few kohm cannot hold them against the stages' currents. Two attempts, each on a scratch copy of the top cell with the same run:
+- VICM held at 0.8998 V by a bench source, to rule out its slow charge (below): -690 mV at the end of the first amplify phase, so VICM does not cause the miss.
+- The preset held from the rise of PD until RUN rises, so that every stage net starts at the same rail as its reference and follows it up, and a wake boost of four more VICM branches into four more copies of its diode while RUN is low: -737.5 mV. VREP and VBP2 were still 70 mV and 0.40 V from their points when the preset ended, 380 ns after the release, because the stage nets now slowed them from the start.
+
+The preset can only work once the references can drive the stage nets within the wake, with buffers or boosted replica branches during the wake, or once the SC loops run for several clock periods before the first sample that counts. That is for the next design step, and the case stays on signoff/pending (unbuilt:pga:case:cmfb_preset).
+
+The same runs show a second wake problem. After the release VICM has to charge both sampling arrays' top plates, about 6.8 pF, from 0 V through the phase-1e switches, with its 19 uA branch. At tt it reached 0.81 V of its 0.90 V when the first sampling phase ended, 455 ns after the release. The wake boost of the second attempt brought it to 0.897 V 230 ns after the release, 24 mV over its level while the boost ran. That case stays on signoff/pending too (unbuilt:pga:case:vicm_wake).
 
 ## Loop bench
 
@@ -237,7 +257,7 @@ At each code the bench prints the operating point and the decoded thermometer bi
 - An open-loop run with both outputs broken alike, a second sampling network loading the op-amp, and the input driven in antiphase. Its margin is subtracted from pm_deg to give pm_gap_deg. The same broken loop at 100 Hz gives the op-amp's open-loop gain, open_loop_gain_db, from its inputs to its outputs, which PIPLA's own row holds to at least 76 dB.
 - A double-injection probe at each CMFB control net, which gives cmfb_first_pm_deg and cmfb_out_pm_deg, and the magnitude of each loop gain at 100 kHz, cmfb_first_low_gain and cmfb_out_low_gain.
 
-tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell (tests/test_pga.tcl), and compares pm_deg at code 1 and the open-loop gain at code 0 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
+tests/test_loop_probe.tcl runs the same probe lines on a two-stage macromodel whose loop gain is known, and requires its margin within 0.1 degree of the exact one. make test compares the servo point with a transient of the top cell's analog cells, decoder and phase generator, running as the control leaves them after a wake, at codes 0 and 5 (tests/test_pga.tcl). Both decks add the same bench-only offset of 2 mV in series with the op-amp's positive input, and place their instances in one order, so that they draw the same mismatch sample of the seed, and compares pm_deg at code 1 and the open-loop gain at code 0 with the hand analysis once sign-off has run (tests/loop_vs_hand.tcl).
 
 The common-mode loops measured at their control nets have a loop gain below zero at low frequency at codes 0 to 3. This happens because the summing-node common mode follows the output common mode through the feedback caps, with beta near 1 at code 0, and moves the drains of the tails. The local loop through that path is positive, so the probe sees its forward gain with the sign turned. The margin is read where the loop gain crosses one, and it follows the magnitude of the loop gain at low frequency, where a magnitude of one would be a latch. The bench therefore also prints that magnitude at 100 kHz for each CMFB loop, and PIPLA's own rows hold it to at least 2. Neither figure shows how the real switched CMFB settles, because the servos force a balanced DC point, so a clocked common-mode start-up test must also show the common mode settling at every code and corner. That test is not built yet, and it stands on signoff/pending.
 
