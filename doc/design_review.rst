@@ -324,4 +324,40 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
      - The transient places the phase generator last, so both decks hold the other instances in the loop bench's order and draw the same sample. Both decks add the bench-only offset of 2 mV in series with the op-amp's positive input that the plan asks for, so that the right servo and one of gain 1 part by tens of mV at code 5.
      - * tests/test_pga.tcl
 
+   * - 41
+     - Rows 41 to 47 come from a review of the change to the top cell, the CMFB preset, the loop bench and the gates, which started from the specification and the changed plan alone and ran its cases on commit 0debfd3. The preset misses at every corner it tried: in a deck of the analog cells and the decoder, whose first phase agrees with the whole top cell at tt within 1.6 mV, the first amplify phase at code 0 was -692, -683 and -694 mV from settled at tt, ss and ff, with VREP 18 to 29 mV high and VBP2 21 to 38 mV low as the preset ended, and the bench's VCM sagged to 0.652 V through its 500 ohm. A preset moved to 900 to 1000 ns after the release still gave -690 mV. VICM was 0.58 V as the preset began and 0.74 V as it ended at tt (0.90 V settled), so the plan's "once the trimmed bias has settled" does not hold for it.
+     - blocker
+     - Not fixed; the figures join case 38 and case 39.
+     - * ``unbuilt:pga:case:cmfb_preset`` and ``unbuilt:pga:case:vicm_wake``
+   * - 42
+     - On the whole top cell at ss, with the real control, ROM stand-in read and phase generator, the first amplify phase within 0.1% of its final value came 1152.9 ns after the release for the 30 dB word (PD released 50.1 ns after a falling CLK edge) and 1003.7 ns for the 0 dB word (released 0.7 ns before an edge), over the 1000 ns of wake_time. Three tt mismatch seeds of the smaller deck gave 651 to 901 ns.
+     - blocker
+     - Not fixed; it follows from case 41.
+     - * ``pga:spec:wake_time`` and ``pga:spec:wake_time_mc``, with these figures
+   * - 43
+     - A release 0.3 ns (ff) or 0.5 ns (ss) before a falling CLK edge is caught by that edge: RUN rises 301.6 and 303.4 ns after the release, one period before the edge count of the bench (400.3 to 400.7 ns), and the CMFB preset starts about 202 ns after the release, before the bias reference has settled at ff (208.6 ns) or at ss and -40 C. The bench's four offsets miss the case, and its whole-sequence check never compares RUN with the edge count.
+     - major
+     - Not fixed. Catching the release one edge early is a correct synchronizer outcome; the wake plan must then leave the bias its time whichever edge takes the release.
+     - * ``unbuilt:pga:case:release_caught``
+   * - 44
+     - powerdown_current is judged at tt (27 C), ss (85 C) and ff (-40 C) only. The joined top cell draws 2.57 uA at tt and 85 C, 1.47 uA at ff and 27 C and 18.0 uA at ff and 85 C, 11.7 uA of it in the control: a pfet of 1.0/0.5 leaks 56.5 nA at ff and 85 C (346 nA at 0.35 um).
+     - major
+     - Not fixed. Fewer gates in power-down, power gating of the ROM read path, or longer pfets are the candidates.
+     - * ``unbuilt:pga:case:standby_hot``
+   * - 45
+     - The loop bench's trim check cannot see TRIM1 and TRIM2 swapped at the bias instance: every stand-in word's trim has equal bits 0 to 2, and a copy with the swap met every loop row with op_trim 8. No sign-off bench checks the top cell's CODE, TRIM, CMFB_PRESET or phase wiring, since the loop bench leaves the control and the phase generator out.
+     - major
+     - tests/test_top.tcl reads the top cell's netlist as xschem writes it and checks every planned link between the control, the ROM stand-in, the phase generator, the decoder and the analog cells, with cases of swapped TRIM and CODE bits.
+     - * tests/test_top.tcl
+   * - 46
+     - The decoder drove the switch gates of each feedback group from a minimum inverter. At ff, PF5, the gate of both x16 output switches, fell 1.52 ns after phase 2, leaving 0.69 ns of the 2.21 ns gap before phase 1 rose (0.70 ns of 4.58 ns at ss). control_gap_fall is measured at the phase generator's outputs only.
+     - major
+     - The decoder's switch drivers are fourfold gates. In the review's deck at code 0 with 20 ps steps, PF5 then falls 0.59 ns after phase 2 at ff, which leaves 1.69 ns of the 2.29 ns gap, and 1.44 ns after it at ss, which leaves 3.32 ns of 4.77 ns (runs of 2026-12-25 on the working tree that became the commit with the fourfold drivers).
+     - * the phase figures of a scratch deck, recorded here; no row measures the gap at the switch gates yet
+   * - 47
+     - tests/cases/preset_run.out, called made up, held the figures of the real tt preset run with the failing first-phase figure replaced by -1.2 mV, and the pending list gave no figure for the wake rows.
+     - minor
+     - The case now holds round made-up values and says so, and the wake rows carry the review figures.
+     - * tests/test_preset.tcl, signoff/pending
+
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

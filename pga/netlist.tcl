@@ -185,15 +185,16 @@ proc pga::decoder {} {
     lappend lines [gate pga_inv GMI TB4 GMF]
     lappend lines [gate pga_inv GMBI T4 GMFB]
 
-    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM
-    lappend lines [gate pga_inv PF0I PH2B PF0]
-    lappend lines [gate pga_inv PFB0I PH2 PFB0]
+    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM. Fourfold gates drive the switch gates,
+    # up to the two x16 switches of group 5, so that they follow phase 2 within a fraction of the non-overlap gap
+    lappend lines [gate pga_inv_x4 PF0I PH2B PF0]
+    lappend lines [gate pga_inv_x4 PFB0I PH2 PFB0]
     foreach group {1 2 3 4 5} {
         set k [expr {6 - $group}]
-        lappend lines [gate pga_nand2 PFN$group PH2 TB$k PFB$group]
-        lappend lines [gate pga_inv PFI$group PFB$group PF$group]
-        lappend lines [gate pga_nand2 PSN$group PH2 T$k PSB$group]
-        lappend lines [gate pga_inv PSI$group PSB$group PS$group]
+        lappend lines [gate pga_nand2_x4 PFN$group PH2 TB$k PFB$group]
+        lappend lines [gate pga_inv_x4 PFI$group PFB$group PF$group]
+        lappend lines [gate pga_nand2_x4 PSN$group PH2 T$k PSB$group]
+        lappend lines [gate pga_inv_x4 PSI$group PSB$group PS$group]
     }
     return [subckt pga_decoder $lines]
 }

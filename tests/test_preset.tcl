@@ -16,10 +16,10 @@ test "a run output with a figure twice fails" {preset::figures [read_text [file 
 test "an empty run output fails" {preset::figures ""} -error "preset: the run gives no preset_end_ns"
 
 # Error of the first amplify phase: first less settled
-test "the first phase's error is its common mode less the settled one" {format %.4f [preset::error_mv $good]} -result 1.1976
+test "the first phase's error is its common mode less the settled one" {format %.4f [preset::error_mv $good]} -result 1.2000
 test "a first amplify phase that starts before the preset ends fails" {
-    preset::error_mv [dict replace $good first_start_ns 400]
-} -error "preset: the first amplify phase starts at 400 ns, before the preset ends at 402.196 ns"
+    preset::error_mv [dict replace $good first_start_ns 399.9]
+} -error "preset: the first amplify phase starts at 399.9 ns, before the preset ends at 400.0 ns"
 test "a run whose common mode still moves 0.6 mV a cycle at its end fails" {
     preset::error_mv [dict replace $good ocm_before_mv -3.0]
 } -error "preset: the output common mode still moves by more than 0.5 mV a cycle at the end of the run"

@@ -221,7 +221,7 @@ The planted faults control_sync_set_left_out.patch (the synchronizer's asynchron
 
 The top cell places pga_control, pga_romstub, pga_phases and pga_decoder. The loop bench does not: in the amplify phase the control, the ROM stand-in and the phase generator are static, and with them the top cell has 2650 devices against about 1240. One loop run of the joined top cell took 345 s at tt on one core against 36 s, on the branch control-wip (commit 8594a88, 2026-12-24), because ngspice solves the operating point again before each of the 8 ac sweeps of a code and each solve took 74 Newton iterations. The loop bench therefore wires the analog cells and the gain decoder itself (Loop bench, below).
 
-The gates' pfets went from 0.35 to 0.5 um with the join, for the standby current (above). That slowed the phase generator's feedback chains, so their delay pairs went from 7, 4 and 4 (back to phase 1, back to phase 2, and phase 1e's lead) to 5, 3 and 3. The sequencer's PD buffer became a fourfold inverter, because the minimum one, which drives the set or reset input of every flip-flop, took more than the 5 ns that control_presets_held allows at ss once the pfet gates had grown. The control rows above come from runs with these changes.
+The gates' pfets went from 0.35 to 0.5 um with the join, for the standby current (above). That slowed the phase generator's feedback chains, so their delay pairs went from 7, 4 and 4 (back to phase 1, back to phase 2, and phase 1e's lead) to 5, 3 and 3. The sequencer's PD buffer became a fourfold inverter, because the minimum one, which drives the set or reset input of every flip-flop, took more than the 5 ns that control_presets_held allows at ss once the pfet gates had grown. The control rows above come from runs with these changes. The decoder drives the switch gates with fourfold gates, because a minimum inverter let the gate of the two x16 output switches fall 1.52 ns after phase 2 at ff, which left 0.69 ns of the gap (design review case 46). tests/test_top.tcl reads the top cell's netlist and checks every planned link between the control, the ROM stand-in, the phase generator, the decoder and the analog cells, since the loop bench, which drives those nets from sources, cannot see a swap of two trim bits that the word holds equal.
 
 ### CMFB preset
 
