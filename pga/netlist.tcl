@@ -213,6 +213,7 @@ proc pga::logic {} {
 
 # Bias generator: a self-biased reference, its 4-bit trim into the master diode, and the mirrors
 proc pga::bias {} {
+    variable mim
     set lines {}
     lappend lines [gate pga_inv PDI PD PDB]
 
@@ -231,12 +232,12 @@ proc pga::bias {} {
 
     # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off.
     # The pull-up of the detector weakens as RA rises, so that the detector stays off once the reference runs.
-    lappend lines [fet SP p SY RA VDD VDD 0.42 20]
-    lappend lines [fet SN n SY RA VSS VSS 9 0.5]
+    lappend lines [fet SP p SY RA VDD VDD 0.42 16]
+    lappend lines [fet SN n SY RA VSS VSS 60 0.5]
     lappend lines [fet SYP p SY PDB VDD VDD 0.42 0.35]
     lappend lines [gate pga_inv SI1 SY SYB]
     lappend lines [gate pga_inv SI2 SYB SZ]
-    lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
+    lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9"
     lappend lines [fet SS n RG PDB SU VSS 2 0.5]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
@@ -297,6 +298,13 @@ proc pga::bias {} {
     lappend lines [fet PDLD p VLOAD PDB VDD VDD 0.42 1.0]
     lappend lines [fet PDRP n VREP PD VSS VSS 0.42 1.0]
     lappend lines [fet PDB2 p VBP2 PDB VDD VDD 0.42 1.0]
+
+    # Start-up help at the source of RNB: a pull-down while the start-up runs and a capacitor to ground.
+    # The rise of RA couples into RX through the gate of RNB and would hold RNB off, so that the reference falls back
+    # once the start-up lets go; the capacitor also speeds the slow settling mode of the reference.
+    lappend lines [fet SX n RX SZ VSS VSS 0.42 3]
+    lappend lines "XCX_1 RX VSS $mim w=20 l=20"
+    lappend lines "XCX_2 RX VSS $mim w=20 l=20"
     return [subckt pga_bias $lines]
 }
 
