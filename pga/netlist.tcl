@@ -631,7 +631,7 @@ proc pga::loop_bench {} {
         ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.67 v(v1n)=0.67 v(c1core)=0.61 v(c1cm)=0.61" \
         ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
         ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=0.58 v(xbias.ra)=0.41 v(xbias.rd)=0.81 v(xbias.sz)=0" \
-        ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.02 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
+        ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.004 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
     lappend lines "* Stand-in phase generator at rest with CLK high; without these, every operating point at ss needs gmin stepping" \
         ".nodeset v(ph1)=0 v(ph1b)=1.5 v(ph1e)=0 v(ph1eb)=1.5 v(xlogic.clkb)=0 v(xlogic.a)=0 v(xlogic.b)=1.5 v(xlogic.e_1)=1.5" \
         ".nodeset v(xlogic.ph1e_0)=0 v(xlogic.l_1)=1.5 v(xlogic.l_2)=0 v(xlogic.l_3)=1.5 v(xlogic.l_4)=0 v(xlogic.l_5)=1.5 v(xlogic.ph1_0)=0" \
