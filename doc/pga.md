@@ -153,9 +153,13 @@ analysis/pga.params follows the built schematic, so doc/hand_analysis.md describ
 
 pga_bias holds a self-biased reference of lvt devices alone, sized from the kit's mismatch coefficients so that its trim-8 current spreads by at most 6% (sigma over mean) over mismatch, because the trim is the same mask-programmed word on every die and cannot take up die-to-die spread. RNA (two fingers of 48/0.5, diode) and RNB (32 such fingers) run in weak inversion. The strongly inverted pfet mirror (fingers of 2.2/3.8) gives RNA two fingers (RPA) and RNB four (RPB), so the pair works at a size ratio of 16 and a current ratio of 1:2, and the source of RNB sits n·UT·ln 8 above ground. A cascode (RNK, two fingers of 8/0.5, gate on RD) keeps the drain of RNB from following the supply. That voltage lies across RNR (7.14/3.5), which is held in triode by the gate voltage of the strongly inverted diode RND (six fingers of 1/10), fed by the third branch (RPC, three fingers). The current is therefore set by µCox, the sizes and (n·UT·ln 8)², and depends on neither threshold. The pair's area (96 and 1536 um2) and the pfet mirror's long fingers keep their offsets to about a millivolt, against the 75 mV of n·UT·ln 8, where the former pair of 4 and 32 um2 gave 2.9 mV and the former 8 um2 pfet mirror up to 5.45 mV.
 
-A buffer branch copies RND into the trim mirror's own diode: RNC (three fingers of RND's 1/10, strongly inverted) into RPH (23 fingers of 0.42/4). Its current comes from the strongly inverted diode rather than from the weakly inverted pair, whose copy would spread by the pair's threshold mismatch over n·UT. The reference, the buffer and the trim mirror together draw about 35 uA, and analysis/pga.params counts 146 uA for bias, references and logic, inside the 150 uA of the budget.
+A buffer branch copies RND into the trim mirror's own diode: RNC (three fingers of RND's 1/10, strongly inverted) into RPH (23 fingers of 0.42/4). Its current comes from the strongly inverted diode rather than from the weakly inverted pair, whose copy would spread by the pair's threshold mismatch over n·UT. The reference, the buffer, the start-up detector and the trim mirror together draw about 35 uA. The whole cell draws 146.0 uA at tt, 150.0 uA at ss and 137.1 uA at ff (operating point of the bias bench at trim 8, scratch runs of 2026-12-25 on commit 611d424), and analysis/pga.params counts 146 uA for bias, references and logic, inside the 150 uA of the budget.
 
-The start-up is one nfet_03v3_nvt (1/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 2/0.5 that both cuts it off in power-down and limits its current. Its gate comes through two inverters from a node (SY) that a long pfet pulls up and a copy of RA's current (SN, 9/0.5) pulls down. The long pfet's gate is on RA, so its pull weakens as the reference comes up, and the start-up turns off sharply once the reference runs, with its gate at 0 V and its source above it. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
+The start-up is one nfet_03v3_nvt (2/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 2/0.5 that both cuts it off in power-down and limits its current. Its gate (SZ) comes through two inverters from a node (SY) that a long pfet (0.42/16) pulls up and a copy of RA's current (SN, 60/0.5) pulls down. The long pfet's gate is on RA, so its pull weakens as the reference comes up, and the start-up turns off sharply once the reference runs, with its gate at 0 V and its source above it. In power-down its gate rests high, ready for the release.
+
+Two parts at the source of RNB (RX) help the start-up. While SZ is high, a long nfet (SX, 0.42/3) pulls RX toward ground. Without it, the rise of RA couples into RX through the gate of RNB, while RNR, whose gate RD is still low, cannot pull RX back, so RNB stays nearly off. When the start-up then lets go, the pfets lose a current that RNB cannot yet take over, RG jumps up and the reference falls back into a slow climb. Two MIM capacitors of 20 by 20 um from RX to VSS (1.62 pF at tt, 1.43 pF at ff and 1.83 pF at ss) hold RX in the same way and speed up the slow settling mode of the reference. A current step of 5% into RG settles within 2% at the master in 131 ns at tt with 1.5 pF on RX, against 147 ns without, but from 2 pF on the response overshoots by 2% or more at ss.
+
+The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
 
 The trim mirror (mirror_p042x4r161248, pfet fingers of 0.42/4 in strong inversion) copies the buffer branch into the master diode at VBN: 16 fixed fingers, and slots of 1, 2, 4 and 8 fingers switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.39 uA a step at tt. The fingers run in strong inversion, so that the threshold mismatch of a slot moves its current by little and every step rises in every sample; the former slots of 1/1 ran at about 0.19 uA a finger in weak inversion, where one sample at ss and -40 C fell from trim 7 to trim 8. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
 
@@ -169,24 +173,62 @@ PIPLA's own rows also hold the trim-8 current's sigma over its mean to 6% in 30 
 
 | Row | Limit | tt | ss | ff | ss_cold |
 |---|---|---|---|---|---|
-| Start-up after the release (ns) | at most 200 | 152 | 198 | 209, not met | 294, not met |
-| Start-up after the release, 30 samples (ns) | at most 200 | 146 to 194 | | 172 to 252 | 274 to 310 |
+| Start-up after the release (ns) | at most 200 | 132 | 183 | 142 | 279, not met |
+| Start-up after the release, 30 samples (ns) | at most 200 | 121 to 165 | | 126 to 174 | 252 to 306, not met |
 | Master current at trim 8 (uA) | in range | 9.50 | 9.90 | 8.77 | 9.33 |
 | Sigma over mean, 30 samples | at most 6% | 4.34% | | 5.80% | 5.89% |
 | Least trim step, 30 samples (uA) | at least 0.05 | 0.313 | | 0.275 | 0.279 |
 | Least margin to the range, 30 samples | at least 0 | 0.425 | | 0.411 | 0.465 |
 
-These figures come from `signoff sim signoff/pga.toml bias --corner C --schematic --samples 30` (and `--samples 0` at ss), and at ss_cold from `signoff sim signoff/crossings/pga.toml bias --corner ss_cold --schematic --samples 30`, runs of 2026-12-25 on commit 1fdeac4. Only tt is held to 30 samples of start-up by the rows; the 30-sample start-up at ff and ss_cold is printed because the same runs give it. The hand terms of analysis/bias_spread.tcl, from the kit's threshold mismatch (doc/devices.md) and the built sizes, give 5.13% at tt and 6.27% at ff, and tests/bias_spread_vs_hand.tcl holds the bench's spread at tt within a factor of 1.5 of the hand figure. The same draw with the former reference gave 20% at tt and 24% at ss and -40 C.
+These figures come from `signoff sim signoff/pga.toml bias --corner C --schematic --samples 30` (and `--samples 0` at ss), and at ss_cold from `signoff sim signoff/crossings/pga.toml bias --corner ss_cold --schematic --samples 30`, runs of 2026-12-25 on commit 611d424. Only tt is held to 30 samples of start-up by the rows; the 30-sample start-up at ff and ss_cold is printed because the same runs give it. The hand terms of analysis/bias_spread.tcl, from the kit's threshold mismatch (doc/devices.md) and the built sizes, give 5.13% at tt and 6.27% at ff, and tests/bias_spread_vs_hand.tcl holds the bench's spread at tt within a factor of 1.5 of the hand figure. The same draw with the former reference gave 20% at tt and 24% at ss and -40 C.
 
-The resized reference misses the start-up at ff (-40 C) by 8.6 ns and at the ss_cold crossing in every sample, where the former reference took 116 and 240 ns. The gate area that the spread needs slows the loop most in the cold, where the weakly inverted pair runs at a lower gm for its current. That case stays on signoff/pending (pga:spec:bias_startup_release/schematic and unbuilt:pga:case:bias_ss_cold). The resize was searched on scratch copies of the cell with the same bench. Early sizes with branches of about 14 uA met the spread at tt but started 195 to 536 ns after the release at tt, ss and ff. The built sizes, with a cascode on RNB, a start-up detector whose pull-up weakens as RA rises and a series device of 2/0.5, meet 200 ns at tt and ss but not at ff.
+The start-up meets its 200 ns at tt, ss and ff and in every sample at tt and ff, with the least room at ss (182.6 ns). At the ss_cold crossing it still takes 252 to 306 ns, and that case stays on signoff/pending (unbuilt:pga:case:bias_ss_cold). Three things set the time after the release:
+- The buffer branch. RH must fall about 0.7 V from VDD and then settle with the time constant of its diode, about 25 ns at tt (0.75 pF of gates of RPH and the trim mirror on 30 uS). With RNC's gate stepped straight to the final RD at the release, the master current still needs 142 ns at tt and ff and 146 ns at ss, so this path alone takes most of the 200 ns. Twice the buffer current (RNC of six fingers into RPH of 46) brings it to about 100 ns, but costs 4.6 uA that the budget does not hold.
+- The slow settling mode of the reference. A current step of 5% into RG settles within 2% at the master in 147 ns at tt and 184 ns at ff without the capacitors on RX, so any error that the start-up leaves behind decays slowly.
+- How close the start-up leaves the reference. Before the change, the start-up at ff pulled RG to 0.47 V against a final 0.68 V, RD rose to 0.83 V against 0.76 V, and the master current overshot by 8%. Cut a little earlier, the start-up left RNB held off by RX, and the reference fell back into its slow climb. With an ideal switch in place of the detector, the time at ff went from 149 to 261 ns when the cut came 2 ns earlier.
+
+At ss_cold, RG ends at 0.37 V, below RA at 0.50 V. The start-up, which pulls RG into RA, therefore stalls where RG meets RA, with RPB at about half its final current, the detector lets go about 85 ns after the release, and the reference climbs the rest on its own while RH slews on the reduced buffer current. A start-up that pulls RG to ground instead does not stall, but it has no good instant to let go (see the attempts below).
 
 The former reference (pairs of 4 and 32 um2, pfets of 1/1, about 1.5 uA a branch) started within 200 ns after five attempts, which are kept here. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gave 64, 192 and 116 ns at tt, ss and ff.
 
 The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference does not start after the release within the run, and bias_startup_release fails. After the supply ramp, leakage starts the reference about 1.1 us after the end of the ramp, inside the 2 us of bias_startup_ramp, so the release row is the one that catches it.
 
+### Record of attempts
+
+The resize and the start-up were both searched on scratch copies of the cell with the bias bench. The resize started from branches of about 14 uA, which met the spread at tt but started 195 to 536 ns after the release at tt, ss and ff. Its attempts, some judged from sensitivities (each group's gate shifted by 1 mV) rather than from 30 samples, were these:
+
+| Attempt | Spread at tt / ff | Start-up after the release | What it showed |
+|---|---|---|---|
+| Branches of about 14 uA, a pair of 32 and 256 um2 at a size ratio of 8, strongly inverted pfets of the trim finger (0.42/4), trim mirror on RG | 5.0% / not run (sensitivities) | 780 ns at tt | RG carried about 2 pF of gates, and a trim finger of another width than the reference pfets let the trim ratio move by 12% over the corners |
+| The same with the buffer branch from RND and pfets of 2/2.5 | 6.9% / 9.0% | 300 to 500 ns | The buffer took the trim mirror's gates out of the loop. With the drain of RNB on RG, the current rose by 9 to 20% from tt to ff, and by 3.6% for a 5% rise of the supply; the cascode RNK brought every corner within 8% of tt |
+| Reference pfets degenerated by triode pfets with their gate on PD | 4.7% / 6.9% (sensitivities) | not run | Half the ratio error at the same area, but RG fell to 0.32 V at ss, so that RNK left saturation, and the degeneration weakened at ff |
+| A pair of 64 and 2048 um2 at a size ratio of 32, pfets of 3.2/6.4 | 1.8% / 3.8% | 430 to 640 ns | Well inside the spread limit, but the larger RA and RG slowed the loop |
+| Start-up detectors on a copy of RNB, on RD and on both in series, and a boost of RH from a detector on VBN | | 200 to 990 ns | None kept its margin at every corner, and none started faster than the detector on RA |
+| Built sizes with the pull-up of the detector gated by PD | 4.3% / 5.8% | 205 to 275 ns, 11 of 30 samples at ff toggling until the end of the run | At ff and -40 C the pull-up came within a few percent of SN's current at the operating point, so its gate moved to RA |
+
+The start-up attempts ran on copies of the cell of commit e81928c with the release transient of the bias bench (its header, loads and master copy, with the cell's subcircuit replaced), without mismatch unless a row says so, on 2026-12-25. Each figure is the time from the release to 2% of the final master current in ns. Where a row spans several sizes, it gives the range over them.
+
+| Attempt | tt | ss | ff | ss_cold | What it showed |
+|---|---|---|---|---|---|
+| Start-up as at commit e81928c | 152 | 198 | 209 | 294 | The figures before the change |
+| Start-up device's source on VSS instead of RA, series device switched off by the detector (series device 2/0.5 to 0.42/4) | 259 to 369 | 326 to 395 | 247 to 336 | 322 to 385 | 40 to 60 uA left RG, RA (about 2.7 pF) charged through RPA alone, and the master current overshot to 2.6 times its final value before the detector tripped |
+| Series device switched off by the detector, source on RA | 147 | 199 | 212 | 289 | Stops the backward conduction of the start-up after the trip, and little else |
+| An extra nfet (gate on RA, 12 to 96 um wide) from RG to ground while the start-up runs | 168 to 178 | 150 to 196 | 217 to 225 | 299 to 373 | Too weak at the stall of ss_cold, and more overshoot at ff |
+| Detector nfet of 5 to 36 um, pull-up of 0.42/10 to 0.42/20, series device of 2/0.5 to 1/1 | 152 to 992 | 167 to 247 | 144 to 982 | 294 to 342 | The time jumped by 100 ns and more for small changes, because it hangs on the instant at which the start-up lets go |
+| The start-up gate driven by an ideal switch at a set time, 24 to 89 ns after the release | 182 to 476 | 187 to 378 | 149 to 383 | 300 to 999 | No cut time suits every corner; at ff a cut at 30 ns gave 149 ns and one at 28 ns 261 ns; an early cut at ss_cold let the reference fall back to zero |
+| Start-up gate driven straight from SY, without the inverters | 144 to 211 | 175 to 295 | 112 to 198 | 248 to 368 | The start-up stayed partly on, with final currents from 0.56 to 2.2 times the right value, except with the detector as built |
+| A pfet follower from RG onto RH (0.42 to 8 um), always on or on only while the start-up runs | 151 to 170 | 205 to 211 | 212 to 218 | 293 to 295 | RH fell sooner, but the reference's own overshoot set the time |
+| RNC's gate stepped to the final RD at the release (an ideal reference) | 142 | 146 | 142 | 143 | The buffer branch and VBN alone. With RNC of 4 and RPH of 31 fingers 124, 126 and 122 ns, with 6 and 46 fingers 101, 105 and 99 ns, not taken for their 1.5 and 4.6 uA |
+| A second buffer pair (3 or 6 RNC fingers with 23 or 46 RPH fingers) switched in for 60 to 120 ns after the release | 271 to 360 | 219 to 374 | 209 to 395 | 318 to 446 | Its gates loaded RD; with the ideal reference above it gained only 18 ns |
+| Pull-down on RX while SZ is high (0.42/3 to 2/0.5), detector nfet of 9 to 84 um | 137 to 234 | 159 to 296 | 122 to 238 | 276 to 351 | The time now follows the sizes smoothly; a weak pull-down (0.42/2 to 0.42/3) with a detector nfet of 40 to 72 um did best |
+| Random searches over the sizes of the start-up, the pull-down and an ideal capacitor of up to 2 pF on RX (121 sets, each also run with a few mismatch samples at tt and ff); the figures are those of the chosen set, with 1.5 pF | 137 | 179 | 139 | 282 | No set stayed under 172 ns in its slowest case, which moved from ff to ss as the others improved. The chosen set took 125 to 145 ns in 30 samples at tt and 124 to 173 ns at ff |
+| The chosen set with MIM capacitors on RX: one of 25 by 25 um, one of 27 by 27 um, two of 20 by 20 um, two of 22 by 22 um | 145, 138, 132, 121 | 179, 181, 183, 186 | 176, 147, 142, 130 | 283, 278, 274, 256 | A smaller capacitor loses at ff, where the MIM is at its low corner, and a larger one at ss, so two of 20 by 20 um were built. These ss_cold runs took the MIM at its high corner, as at ss, where the crossing takes it typical |
+
+The built set came out at 132, 183 and 142 ns at tt, ss and ff, 121 to 165 ns in 30 samples at tt and 126 to 174 ns at ff, and 279 ns (252 to 306 ns in 30 samples) at ss_cold, as in the table of the rows above. The loop bench's starting guess for SY was lowered to 0.004 V with the wider detector nfet. Every loop figure of `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` then stays within 0.003 degrees and 0.001% of the run before the change (runs of 2026-12-25 on commits e81928c and 947cab5).
+
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the resized reference it gives 0.14, 0.21 and 0.04 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --schematic --samples 0`, run of 2026-12-25 on commit 1fdeac4).
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). It gives 0.140, 0.216 and 0.037 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --corner C --schematic --samples 0`, runs of 2026-12-25 on commit 611d424). The pull-down and the capacitors on RX add no path from VDD, and the figures are those of the cell before them.
 
 ## Control and phase generator
 
