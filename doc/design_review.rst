@@ -281,9 +281,10 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
    * - 33
      - In the same ss and -40 C draw, 28 of 30 samples started later than 200 ns after the release of PD (174 to 333 ns). Nine times the gate area at the former 1.5 uA a branch would slow the start-up about ninefold, and the second sample set at ss (85 C) sits where the spread is least, since the spread of weakly inverted devices grows as the temperature falls.
      - major
-     - The branch currents grew with the area to about 14 uA, and the second sample set of the bias rows is at ff (-40 C). The resized reference starts in 152 ns at tt, 198 ns at ss and 146 to 194 ns in 30 samples at tt, but in 209 ns at ff and in 274 to 310 ns in every sample at ss and -40 C. Not fixed at ff and at the ss_cold crossing, where the larger gates slow the loop most.
-     - * rows bias_startup_release and bias_startup_release_mc
-       * ``pga:spec:bias_startup_release/schematic`` and ``unbuilt:pga:case:bias_ss_cold``, with their figures
+     - The branch currents grew with the area to about 14 uA, and the second sample set of the bias rows is at ff (-40 C). The resized reference started in 152 ns at tt, 198 ns at ss and 146 to 194 ns in 30 samples at tt, but in 209 ns at ff and in 274 to 310 ns in every sample at ss and -40 C. A pull-down and a capacitor at the source of RNB, a wider detector nfet and a wider native device then brought it to 132 ns at tt, 183 ns at ss and 142 ns at ff, and to 121 to 165 ns in 30 samples at tt and 126 to 174 ns at ff (commit 611d424). Not fixed at the ss_cold crossing, which still takes 252 to 306 ns, because the start-up stalls where RG meets RA.
+     - * pga::bias (start-up)
+       * rows bias_startup_release and bias_startup_release_mc
+       * ``unbuilt:pga:case:bias_ss_cold``, with its figures
    * - 34
      - The summing-node servo of the loop bench returned each node to VICM plus beta times half the differential output, which drops beta times the output common-mode error. With the 50 mV allowance of case 30 the input pair could sit up to 47 mV from the real amplify phase at code 0, and the 5 mV summing-node guard could not see it.
      - minor
