@@ -191,7 +191,7 @@ At ss_cold, RG ends at 0.37 V, below RA at 0.50 V. The start-up, which pulls RG 
 
 The former reference (pairs of 4 and 32 um2, pfets of 1/1, about 1.5 uA a branch) started within 200 ns after five attempts, which are kept here. First, with a start-up gate driven straight from the detector and pfets of 2/2, the detector nfet was made narrower: with 8 um the master current was still 16% below its final value 1 us after the release, with 4 um it settled roughly 700 ns after the release, and with 2 um the start-up never turned off. Second, the reference pfets and the trim mirror went to 1/1 and the weakly inverted nfets to 4/1, which cuts the gate capacitance by four: the current then came within about 5% 200 ns after the release and within 2% 300 to 400 ns after it (read from the waveform). Third, two inverters sharpened the start-up gate: 305, 366 and 426 ns with detectors of 2.5, 3 and 4 um, while 1.5 um left the start-up on and the final current 14% high. Fourth, the buffer branch took the trim mirror's gates out of the reference's loop (131 ns at tt), and a longer series device (0.42/1.5 instead of 0.42/0.35) limited the start-up's overshoot (67 ns at tt, and 169 instead of 283 ns in the slowest sample then seen). Fifth, the bench's loads, first 1 to 2 pF set by guess, were set from the gate areas of the op-amp's bias nets. That made the start-up slower (155 ns at tt, 202 ns at ss), and a series device of 0.42/0.7 brought it to 30, 186 and 122 ns at tt, ss and ff, with 2 of 30 samples still over 200 ns (215 and 236 ns). Those two samples settled within 2% well before 200 ns, and only the charging spikes of VDDM fell outside the band later, so the bench now reads the current from the copy of a master slot, which gave 64, 192 and 116 ns at tt, ss and ff.
 
-The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference does not start after the release within the run, and bias_startup_release fails. After the supply ramp, leakage starts the reference about 1.1 us after the end of the ramp, inside the 2 us of bias_startup_ramp, so the release row is the one that catches it.
+The planted fault bias_startup_left_out.patch leaves the start-up device out. With it the reference starts neither after the release nor within the 4 us that the ramp run leaves after the end of the ramp (scratch runs at tt, ss and ff), and signoff's faults check finds bias_startup_release at 999 ns, the whole run, at tt, ss and ff (`signoff run signoff/pga.toml`, run of 2026-12-25 on commit ae758e6). Before the pull-down on RX, leakage started the reference about 1.1 us after the end of the ramp.
 
 ### Record of attempts
 
