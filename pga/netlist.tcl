@@ -185,22 +185,24 @@ proc pga::decoder {} {
     lappend lines [gate pga_inv GMI TB4 GMF]
     lappend lines [gate pga_inv GMBI T4 GMFB]
 
-    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM. Fourfold gates drive the switch gates,
-    # up to the two x16 switches of group 5, so that they follow phase 2 within a fraction of the non-overlap gap
-    lappend lines [gate pga_inv_x4 PF0I PH2B PF0]
-    lappend lines [gate pga_inv_x4 PFB0I PH2 PFB0]
+    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM. Fourfold gates drive groups 3 to 5,
+    # whose switches are four to sixteen units wide, so that they follow phase 2 within a fraction of the non-overlap gap
+    lappend lines [gate pga_inv PF0I PH2B PF0]
+    lappend lines [gate pga_inv PFB0I PH2 PFB0]
     foreach group {1 2 3 4 5} {
         set k [expr {6 - $group}]
-        lappend lines [gate pga_nand2_x4 PFN$group PH2 TB$k PFB$group]
-        lappend lines [gate pga_inv_x4 PFI$group PFB$group PF$group]
-        lappend lines [gate pga_nand2_x4 PSN$group PH2 T$k PSB$group]
-        lappend lines [gate pga_inv_x4 PSI$group PSB$group PS$group]
+        lassign [expr {$group >= 3 ? {pga_nand2_x4 pga_inv_x4} : {pga_nand2 pga_inv}}] nand inv
+        lappend lines [gate $nand PFN$group PH2 TB$k PFB$group]
+        lappend lines [gate $inv PFI$group PFB$group PF$group]
+        lappend lines [gate $nand PSN$group PH2 T$k PSB$group]
+        lappend lines [gate $inv PSI$group PSB$group PS$group]
     }
     return [subckt pga_decoder $lines]
 }
 
 # Bias generator: a self-biased reference, its 4-bit trim into the master diode, and the mirrors
 proc pga::bias {} {
+    variable mim
     set lines {}
     lappend lines [gate pga_inv PDI PD PDB]
 
@@ -219,12 +221,13 @@ proc pga::bias {} {
 
     # Start-up: the native device pulls the pfet gate down until the reference, through two inverters, turns it off.
     # The pull-up of the detector weakens as RA rises, so that the detector stays off once the reference runs.
-    lappend lines [fet SP p SY RA VDD VDD 0.42 20]
-    lappend lines [fet SN n SY RA VSS VSS 9 0.5]
+    lappend lines [fet SP p SY RA VDD VDD 0.42 16]
+    lappend lines [fet SN n SY RA VSS VSS 60 0.5]
     lappend lines [fet SYP p SY PDB VDD VDD 0.42 0.35]
-    lappend lines [gate pga_inv SI1 SY SYB]
-    lappend lines [gate pga_inv SI2 SYB SZ]
-    lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9"
+    # The detector's two inverters keep pfets of 0.35 um, faster than the gates' 0.5 um; their leakage is a few nA
+    lappend lines [fet SI1N n SYB SY VSS VSS 0.42 0.35] [fet SI1P p SYB SY VDD VDD 1.0 0.35]
+    lappend lines [fet SI2N n SZ SYB VSS VSS 0.42 0.35] [fet SI2P p SZ SYB VDD VDD 1.0 0.35]
+    lappend lines "XSU SU SZ RA VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9"
     lappend lines [fet SS n RG PDB SU VSS 2 0.5]
 
     # Power-down of the reference; long devices, because a short lvt device leaks microamps at ff and 85 C
@@ -285,6 +288,13 @@ proc pga::bias {} {
     lappend lines [fet PDLD p VLOAD PDB VDD VDD 0.42 1.0]
     lappend lines [fet PDRP n VREP PD VSS VSS 0.42 1.0]
     lappend lines [fet PDB2 p VBP2 PDB VDD VDD 0.42 1.0]
+
+    # Start-up help at the source of RNB: a pull-down while the start-up runs and a capacitor to ground.
+    # The rise of RA couples into RX through the gate of RNB and would hold RNB off, so that the reference falls back
+    # once the start-up lets go; the capacitor also speeds the slow settling mode of the reference.
+    lappend lines [fet SX n RX SZ VSS VSS 0.42 3]
+    lappend lines "XCX_1 RX VSS $mim w=20 l=20"
+    lappend lines "XCX_2 RX VSS $mim w=20 l=20"
     return [subckt pga_bias $lines]
 }
 
@@ -640,7 +650,7 @@ proc pga::loop_bench {} {
         ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.67 v(v1n)=0.67 v(c1core)=0.61 v(c1cm)=0.61" \
         ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
         ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=0.58 v(xbias.ra)=0.41 v(xbias.rd)=0.81 v(xbias.sz)=0" \
-        ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.02 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
+        ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.004 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
