@@ -299,9 +299,9 @@ proc pga::bias {} {
     lappend lines [fet PDRP n VREP PD VSS VSS 0.42 1.0]
     lappend lines [fet PDB2 p VBP2 PDB VDD VDD 0.42 1.0]
 
-    # Start-up help at the source of RNB: a pull-down while the start-up runs and a capacitor to ground.
-    # The rise of RA couples into RX through the gate of RNB and would hold RNB off, so that the reference falls back
-    # once the start-up lets go; the capacitor also speeds the slow settling mode of the reference.
+    # Hold the source of RNB down while the start-up runs, and load it with a capacitor.
+    # The rise of RA couples into RX through the gate of RNB and holds RNB off, so that the reference falls back
+    # once the start-up lets go; the capacitor also speeds up the slow settling mode of the loop.
     lappend lines [fet SX n RX SZ VSS VSS 0.42 3]
     lappend lines "XCX_1 RX VSS $mim w=20 l=20"
     lappend lines "XCX_2 RX VSS $mim w=20 l=20"

@@ -222,9 +222,10 @@ The start-up attempts ran on copies of the cell of commit e81928c with the relea
 | A second buffer pair (3 or 6 RNC fingers with 23 or 46 RPH fingers) switched in for 60 to 120 ns after the release | 271 to 360 | 219 to 374 | 209 to 395 | 318 to 446 | Its gates loaded RD; with the ideal reference above it gained only 18 ns |
 | Pull-down on RX while SZ is high (0.42/3 to 2/0.5), detector nfet of 9 to 84 um | 137 to 234 | 159 to 296 | 122 to 238 | 276 to 351 | The time now follows the sizes smoothly; a weak pull-down (0.42/2 to 0.42/3) with a detector nfet of 40 to 72 um did best |
 | Random searches over the sizes of the start-up, the pull-down and an ideal capacitor of up to 2 pF on RX (121 sets, each also run with a few mismatch samples at tt and ff); the figures are those of the chosen set, with 1.5 pF | 137 | 179 | 139 | 282 | No set stayed under 172 ns in its slowest case, which moved from ff to ss as the others improved. The chosen set took 125 to 145 ns in 30 samples at tt and 124 to 173 ns at ff |
+| Random search with ff_hot_low (ff, 1.425 V, 85 C) among the cases (60 sets); the figures are those of its best set, without capacitor (pull-down 0.42/2, detector nfet 40 um, pull-up 0.42/10, series device 2/0.7, native device 1/0.9) | 157 | 165 | 160 | 301 | 154 ns at ff_hot_low, but 127 to 211 ns in 30 samples at ff (four samples over 185 ns), against 124 to 173 ns for the chosen set |
 | The chosen set with MIM capacitors on RX: one of 25 by 25 um, one of 27 by 27 um, two of 20 by 20 um, two of 22 by 22 um | 145, 138, 132, 121 | 179, 181, 183, 186 | 176, 147, 142, 130 | 283, 278, 274, 256 | A smaller capacitor loses at ff, where the MIM is at its low corner, and a larger one at ss, so two of 20 by 20 um were built. These ss_cold runs took the MIM at its high corner, as at ss, where the crossing takes it typical |
 
-The built set came out at 132, 183 and 142 ns at tt, ss and ff, 121 to 165 ns in 30 samples at tt and 126 to 174 ns at ff, and 279 ns (252 to 306 ns in 30 samples) at ss_cold, as in the table of the rows above. The loop bench's starting guess for SY was lowered to 0.004 V with the wider detector nfet. Every loop figure of `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` then stays within 0.003 degrees and 0.001% of the run before the change (runs of 2026-12-25 on commits e81928c and 947cab5).
+The built set came out at 132, 183 and 142 ns at tt, ss and ff, 121 to 165 ns in 30 samples at tt and 126 to 174 ns at ff, and 279 ns (252 to 306 ns in 30 samples) at ss_cold, as in the table of the rows above. At the other crossings it takes 196.2 ns at ff_hot_low (147 ns before the change), 179.0 ns at ss_low_rc and 124.7 ns at ff_high_rc (`signoff sim signoff/crossings/pga.toml bias --schematic --samples 0`, run of 2026-12-25 on commit f898a16), so ff_hot_low, where the start-up at ff and 85 C overshoots, now has the least room after ss. The loop bench's starting guess for SY was lowered to 0.004 V with the wider detector nfet. Every loop figure of `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` then stays within 0.003 degrees and 0.001% of the run before the change (runs of 2026-12-25 on commits e81928c and 947cab5).
 
 ### Standby bench
 
