@@ -155,11 +155,9 @@ pga_bias holds a self-biased reference of lvt devices alone, sized from the kit'
 
 A buffer branch copies RND into the trim mirror's own diode: RNC (three fingers of RND's 1/10, strongly inverted) into RPH (23 fingers of 0.42/4). Its current comes from the strongly inverted diode rather than from the weakly inverted pair, whose copy would spread by the pair's threshold mismatch over n·UT. The reference, the buffer, the start-up detector and the trim mirror together draw about 35 uA. The whole cell draws 146.0 uA at tt, 150.0 uA at ss and 137.1 uA at ff (operating point of the bias bench at trim 8, scratch runs of 2026-12-25 on commit 611d424), and analysis/pga.params counts 146 uA for bias, references and logic, inside the 150 uA of the budget.
 
-The start-up is one nfet_03v3_nvt (2/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 2/0.5 that both cuts it off in power-down and limits its current. Its gate (SZ) comes through two inverters from a node (SY) that a long pfet (0.42/16) pulls up and a copy of RA's current (SN, 60/0.5) pulls down. The long pfet's gate is on RA, so its pull weakens as the reference comes up, and the start-up turns off sharply once the reference runs, with its gate at 0 V and its source above it. In power-down its gate rests high, ready for the release.
+The start-up is one nfet_03v3_nvt (2/0.9) from the pfet gate RG to RA, in series with a PD-driven nfet of 2/0.5 that both cuts it off in power-down and limits its current. Its gate (SZ) comes through two inverters from a node (SY) that a long pfet (0.42/16) pulls up and a copy of RA's current (SN, 60/0.5) pulls down. The long pfet's gate is on RA, so its pull weakens as the reference comes up, and the start-up turns off sharply once the reference runs, with its gate at 0 V and its source above it. In power-down its gate rests high, ready for the release. The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
 
 Two parts at the source of RNB (RX) help the start-up. While SZ is high, a long nfet (SX, 0.42/3) pulls RX toward ground. Without it, the rise of RA couples into RX through the gate of RNB, while RNR, whose gate RD is still low, cannot pull RX back, so RNB stays nearly off. When the start-up then lets go, the pfets lose a current that RNB cannot yet take over, RG jumps up and the reference falls back into a slow climb. Two MIM capacitors of 20 by 20 um from RX to VSS (1.62 pF at tt, 1.43 pF at ff and 1.83 pF at ss) hold RX in the same way and speed up the slow settling mode of the reference. A current step of 5% into RG settles within 2% at the master in 131 ns at tt with 1.5 pF on RX, against 147 ns without, but from 2 pF on the response overshoots by 2% or more at ss.
-
-The PD pull devices of the reference are 2 um long, because a short lvt device leaks enough at ff and 85 C to pull the reference current down by a third.
 
 The trim mirror (mirror_p042x4r161248, pfet fingers of 0.42/4 in strong inversion) copies the buffer branch into the master diode at VBN: 16 fixed fingers, and slots of 1, 2, 4 and 8 fingers switched by TRIM[3:0] through series pfets. At trim t the master current is (16 + t)/24 of its value at trim 8, about 0.39 uA a step at tt. The fingers run in strong inversion, so that the threshold mismatch of a slot moves its current by little and every step rises in every sample; the former slots of 1/1 ran at about 0.19 uA a finger in weak inversion, where one sample at ss and -40 C fell from trim 7 to trim 8. The master diode is the first slot of the NMOS mirror mirror_n2x1r1222, whose other outputs feed the PMOS master VBP1, the half-unit replica and the PMOS cascode diode. The PMOS mirror mirror_p55x1r221 feeds the summing-node bias VICM and the NMOS cascode diode. The tails of the first stage are fingers of the same 2/1 nfet as the master diode. The second-stage replica mirror (PR1 and PR2) is still two discrete fingers, so that the planted gm2 fault keeps its meaning. The trim mirror's supply comes in at the pin VDDM, which the top cell ties to VDD and the bias bench measures.
 
