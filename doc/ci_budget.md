@@ -51,7 +51,7 @@ A run of `bash .ci/run` on a clean clone of commit b192bcf (the resized bias ref
 
 A run of `bash .ci/run` on a clean clone of commit 1d3ab87, which lists that fault, made on 2026-12-25 with 8 cores and an empty HOME while another project simulation shared the machine, took 1371 s in all, with 95 minutes of user CPU time (read by /usr/bin/time), and ended with status 0: `signoff run signoff/pga.toml` ended in SIGNOFF OPEN (spec check 815 s, faults 195 s), signoff/prims.toml in SIGNOFF PASS, and the comparisons with the hand analysis passed (64 cases).
 
-With the control, the phase generator and the ROM stand-in joined into the top cell, the loop bench leaves them out and drives their nets from sources. One loop run at tt then took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic; that is 0.79 times the earlier figure, inside the 1.2 times that the change was allowed. Both ran as `taskset -c 3 /usr/bin/time signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` on 2026-12-25 while other runs shared the machine, the new one on the working tree that became commit 0debfd3. At ff the two decks took 142 s and 129 s with ngspice alone on one core each. doc/pga.md (Loop bench) compares their figures.
+With the control, the phase generator and the ROM stand-in joined into the top cell, the loop bench leaves them out and drives their nets from sources. One loop run at tt then took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic; that is 0.79 times the earlier figure, inside the 1.2 times that the change was allowed. Both ran as `taskset -c 3 /usr/bin/time signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` on 2026-12-25 while other runs shared the machine, the new one on the working tree that became commit 0debfd3. At ff the two decks took 142 s and 129 s with ngspice alone on one core each. After the start-up change of the bias reference and the decoder's fourfold drivers, the run at tt took 46.5 s, against 45.8 s for the deck of e81928c run beside it with ngspice on another core, 1.02 times as long (2026-12-25, on the working tree that became commit d05432b); the machine ran both decks about a seventh slower than in the morning, when the deck of 0debfd3 took 28.5 s and, run again beside the others, 32.5 s. doc/pga.md (Loop bench) compares their figures.
 
 The control bench runs on KLU (`.option klu`). A first trial on commit e81928c, with tt, ss and ff side by side on cores 4, 5 and 6 (`signoff sim signoff/pga.toml control --corner CORNER --schematic --samples 0 --out FOLDER`, each solver twice, then the six decks with ngspice alone, each corner's two solvers side by side), gave the same logical figures and counts with both solvers and KLU about a quarter faster side by side. It moved one time by 0.354 ns: RUN after the release 99.9 ns after a falling CLK edge at ff, a case that then gave wake_sequence_ok = 0 with both solvers (RUN rose 50 ns early, during the preset). With the gates of the joined top cell, whose pfets are 0.5 um long, that case gives a whole sequence, and a second trial on the working tree that became the commit adding KLU compared all 102 printed figures of each corner, including the RUN times of the progress lines:
 

@@ -227,7 +227,7 @@ The built set came out at 132, 183 and 142 ns at tt, ss and ff, 121 to 165 ns in
 
 ### Standby bench
 
-benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the control, the phase generator, the ROM stand-in and the decoder in the top cell it gives 0.10, 0.28 and 0.011 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --corner C --schematic --samples 0`, runs of 2026-12-25 on the working tree that became the commit joining the control). With the gates' pfets at 0.35 um the same top cell drew 1.04, 1.59 and 0.26 uA; a split of the supply by instance at ss put 1.12 uA in the control (0.27 uA in its seven word latches alone), 0.26 uA in the phase generator, 0.14 uA in the decoder and 0.10 uA in the ROM stand-in. The top cell before the join, with the stand-in logic, drew 0.14, 0.21 and 0.04 uA.
+benches/standby.sp holds the whole PGA with PD high and CLK stopped low and prints the current from VDD and VCM (ipd_ua), which the stretch row powerdown_current holds to 1 uA, and the current of the start-up device on its own (startup_device_na). With the control, the phase generator, the ROM stand-in and the decoder in the top cell it gives 0.111, 0.291 and 0.013 uA at tt, ss and ff, and the start-up device carries 0.018 nA at most (ss) (`signoff sim signoff/pga.toml standby --corner C --schematic --samples 0`, runs of 2026-12-25 on the working tree that became commit d05432b). The figure at ff depends on how ngspice reaches the operating point: one run on the way gave 0.129 uA after dynamic gmin stepping, where source stepping gave 0.013 uA and direct Newton with 500 iterations 0.037 uA on the same deck, with every node within 0.2 mV. The difference sat in the four pfets of one inverter of the phase generator, whose output has no DC load, so it is a residue of the stepping, not a current of the circuit. With the gates' pfets at 0.35 um the same top cell drew 1.04, 1.59 and 0.26 uA; a split of the supply by instance at ss put 1.12 uA in the control (0.27 uA in its seven word latches alone), 0.26 uA in the phase generator, 0.14 uA in the decoder and 0.10 uA in the ROM stand-in. The top cell before the join, with the stand-in logic, drew 0.14, 0.21 and 0.04 uA.
 
 ## Control and phase generator
 
@@ -291,7 +291,7 @@ DC servos hold the nets that have no DC path. Each summing node is held at VICM 
 
 Newton starts from guesses (.nodeset) at the amplify-phase point of tt: the summing nodes, outputs and CMFB nets, and every bias net including the reference's inner nodes. Before the control joined the top cell, the bench also held the stand-in phase generator of the former logic cell, whose nodes needed guesses of their own. With the guesses of the former bias stand-in, every operating point at ss needed true gmin stepping and one run at ss took 431 s on one core; with these guesses ss converges directly and took 62 s, tt 61 s and ff 126 s, the three run at once (runs of 2026-12-24, `signoff sim signoff/pga.toml loop --corner CORNER --schematic --samples 0`, working tree of the commit that added the guesses). At ff the operating points of codes 3 and 5, and two of codes 2 and 4, still need dynamic gmin stepping; exact guesses on the core's or the decoder's nodes remove it, but those nodes change with the code, and one deck holds one set of guesses. Every printed margin, gain and crosscheck of the three runs agrees with the CI run of the former guesses (clean clone of commit 98145ab) within 0.05%, or within 0.0001 degree for the crosscheck gaps near zero; the largest change is a CMFB gain of 76.75 at ss that came out 76.78.
 
-Without the control, the ROM stand-in and the phase generator, one loop run at tt took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic (`taskset -c 3 signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`, both on 2026-12-25 with other runs on the machine, the new one on the working tree that became commit 0debfd3). At ff the same two decks, run with ngspice alone on one core each, took 142 s and 129 s. The start-up change of the bias reference (Bias generator) and the decoder's fourfold drivers (Joining the control) then brought the run at tt to 46.5 s, against 45.8 s for the deck of e81928c run beside it with ngspice on another core (2026-12-25, on the working tree that became the commit merging the start-up change), 1.02 times as long. Against the CI run of a clean clone of e81928c at tt, ss and ff, every margin of the bench of 0debfd3 moved by at most 0.04 degree, the open-loop gain by 0.0001 dB and the output common-mode error by 0.03 mV, and the CMFB loops' gains at 100 kHz by up to 0.18% (cmfb_out_low_gain 43.622 to 43.543 at ss, code 0). A copy of that deck at tt without the CMFB preset switches agreed with the former bench within 0.003 degree and 0.08%. So the preset switches, whose off state loads the sense and control nets, move those gains, and leaving out the control moves no figure. The start-up change and the fourfold drivers move cmfb_first_pm_deg at code 5 and tt by 0.12 degree more (104.07 to 104.19), through the off preset switch that couples the first stage's control net to VBN and through the drivers' lower impedance on the switch gates; every other figure of the run at tt stays within 0.02 degree and 0.14%.
+Without the control, the ROM stand-in and the phase generator, one loop run at tt took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic (`taskset -c 3 signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`, both on 2026-12-25 with other runs on the machine, the new one on the working tree that became commit 0debfd3). At ff the same two decks, run with ngspice alone on one core each, took 142 s and 129 s. The start-up change of the bias reference (Bias generator) and the decoder's fourfold drivers (Joining the control) then brought the run at tt to 46.5 s, against 45.8 s for the deck of e81928c run beside it with ngspice on another core (2026-12-25, on the working tree that became commit d05432b), 1.02 times as long. Against the CI run of a clean clone of e81928c at tt, ss and ff, every margin of the bench of 0debfd3 moved by at most 0.04 degree, the open-loop gain by 0.0001 dB and the output common-mode error by 0.03 mV, and the CMFB loops' gains at 100 kHz by up to 0.18% (cmfb_out_low_gain 43.622 to 43.543 at ss, code 0). A copy of that deck at tt without the CMFB preset switches agreed with the former bench within 0.003 degree and 0.08%. So the preset switches, whose off state loads the sense and control nets, move those gains, and leaving out the control moves no figure. The start-up change and the fourfold drivers move cmfb_first_pm_deg at code 5 and tt by 0.12 degree more (104.07 to 104.19), through the off preset switch that couples the first stage's control net to VBN and through the drivers' lower impedance on the switch gates; every other figure of the run at tt stays within 0.02 degree and 0.14%.
 
 At each code the bench prints the operating point and the decoded thermometer bits. It gives no margin, and ends the run with an error, when a summing node is more than 5 mV from its servo target, the output common mode is more than 50 mV from VCM, the differential output exceeds 0.2 V, the bits differ from the code that it set, or the trim that the bias cell's own inverters see (op_trim) differs from the word's (op_trim_set). tests/test_loop_guard.tcl runs the guard on values just inside and just past each bound. It then runs the following:
 - A double-injection probe (voltage and current injection in antiphase at both outputs, combined as Middlebrook did), which gives pm_deg.
