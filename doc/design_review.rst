@@ -322,7 +322,7 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
    * - 40
      - The servo test of tests/test_pga.tcl compares two decks with the same seed. Once its transient held the phase generator before the bias while the loop bench does not, every device after it drew another mismatch sample, and the gaps at code 0 came out 12.8 and 17.7 mV. With the sample of seed 1 as it now falls, the code-5 outputs part by only 4.8 mV, so a servo of gain 1 came within 5 mV too.
      - major
-     - The transient places the phase generator last, so both decks hold the other instances in the loop bench's order and draw the same sample. Both decks add the bench-only offset of 2 mV in series with the op-amp's positive input that the plan asks for, so that the right servo and one of gain 1 part by tens of mV at code 5.
+     - The transient places the phase generator last, so both decks hold the other instances in the loop bench's order and draw the same sample. Both decks add the bench-only offset of 2 mV in series with the op-amp's positive input that the plan asks for, so that the right servo and one of gain 1 part by tens of mV at code 5, and the transient starts both CMFB nets at the loop bench's guesses of the resized bias's points (0.61 and 0.84 V), with which the run of 3 us settles within its 0.5 mV a cycle. With seed 1 the gaps are 2.88 and 2.83 mV at code 0 and 0.46 and 1.95 mV at code 5, and a servo of gain 1 misses by 34.8 and 37.5 mV (`tclsh tests/run.tcl tests/test_pga.tcl` on the working tree that became the commit adding this sentence).
      - * tests/test_pga.tcl
 
    * - 41

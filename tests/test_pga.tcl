@@ -55,7 +55,7 @@ proc pga_running_instances {} {
 
 # Transient of the top cell's analog cells, decoder and phase generator, as the control leaves them after a wake:
 # RUN high, no preset, the code and the loop bench's trim; CLK at 10 MHz and zero input, both CMFB nets started at
-# their operating points. The held outputs at the end of the 30th amplify phase
+# the loop bench's guesses of their operating points. The held outputs at the end of the 30th amplify phase
 proc pga_held {code seed} {
     set lines [pga_header "pga held outputs, code $code" $seed]
     lappend lines "Vdd vdd 0 {vdd}" "Vcms vcms 0 0.75" "Rcm vcms vcm 500" "Vinp inp 0 0.75" "Vinn inn 0 0.75" \
@@ -68,7 +68,7 @@ proc pga_held {code seed} {
     foreach index {0 1 2 3} {
         lappend lines "Vt$index trim$index 0 [expr {(($trim >> $index) & 1) * 1.5}]"
     }
-    lappend lines {*}[pga_running_instances] [pga_offset_line] ".ic v(cmfb1)=0.602 v(cmfb2)=0.736" \
+    lappend lines {*}[pga_running_instances] [pga_offset_line] ".ic v(cmfb1)=0.61 v(cmfb2)=0.84" \
         ".control" "tran 0.5n 3000n" \
         "meas tran held_p find v(outp) at=2998n" "meas tran held_n find v(outn) at=2998n" \
         "meas tran before_p find v(outp) at=2898n" "meas tran before_n find v(outn) at=2898n" ".endc" ".end"
