@@ -63,6 +63,10 @@ The control bench runs on KLU (`.option klu`). A first trial on commit e81928c, 
 
 These runs shared cores with other runs (the ff run with KLU shared a core for its first seconds), so the times are rough. Every logical figure and count is the same with both solvers. The two differences over 0.01 ns are both RUN times of a release within 0.1 ns of a falling CLK edge, where the synchronizer's first flip-flop takes its input at the edge and its resolution time follows the time steps. tests/test_solver.tcl checks that the control deck asks for KLU and the loop deck does not.
 
+A run of `bash .ci/run` on a clean clone of commit ddd0882 (the control, phase generator and ROM stand-in in the top cell, the loop bench without them, KLU in the control deck and the new bias start-up), made on 2026-12-25 with 8 cores and an empty HOME, took 1203 s in all, with 78.2 minutes of user and 2.1 minutes of system CPU time (read by /usr/bin/time), and ended with status 0: 555 own tests, the structure check, `signoff run signoff/pga.toml` ending in SIGNOFF OPEN (spec check 482 s, faults 206 s), signoff/prims.toml in SIGNOFF PASS, and the comparisons with the hand analysis. Its 80 minutes of CPU time are inside the budget of 170 minutes. tests/test_pga.tcl, whose transients now hold the phase generator, took 339 s of it on one core (`tclsh tests/run.tcl tests/test_pga.tcl`, same day).
+
+TWOCORE
+
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
 ## Still to be measured

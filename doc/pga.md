@@ -243,18 +243,18 @@ PIPLA's own rows in signoff/pga.toml hold the figures below at every corner and,
 
 | Row | Limit | tt | ss | ff | 30 samples |
 |---|---|---|---|---|---|
-| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 3.23 | 4.55 | 2.24 | CI30 |
-| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 3.51 | 5.00 | 2.41 | CI30 |
+| control_gap_rise, phase 1 falling to phase 2 rising (ns) | at least 1.5 | 3.23 | 4.55 | 2.24 | 3.21 to 3.27 |
+| control_gap_fall, phase 2 falling to phase 1 rising (ns) | at least 1.5 | 3.51 | 5.00 | 2.41 | 3.47 to 3.53 |
 | control_wake_word, latched word equals the stand-in's for releases 0.1, 49.9, 50.1 and 99.9 ns after a falling CLK edge | 1 | 1 | 1 | 1 | 1 in all |
-| control_wake_run, release of PD to RUN (ns) | at most 500 | 352 to 402 | 353 to 403 | 351 to 401 | CI30 |
-| control_wake_sequence, whole sequence (one read, the word, one preset of one period that ends as RUN rises) for the four release offsets | 1 | 1 | 1 | 1 | CI30 |
+| control_wake_run, release of PD to RUN (ns) | at most 500 | 352 to 402 | 353 to 403 | 351 to 401 | 352 to 402 |
+| control_wake_sequence, whole sequence (one read, the word, one preset of one period that ends as RUN rises) for the four release offsets | 1 | 1 | 1 | 1 | 1 in all |
 | control_stopped_clock, whole sequence when CLK stops right after PD rises | 1 | 1 | 1 | 1 | 1 in all |
 | control_short_pulse, whole sequence after a PD pulse shorter than a clock period | 1 | 1 | 1 | 1 | 1 in all |
 | control_parity_reread, reads of a word of wrong parity | 2 | 2 | 2 | 2 | 2 in all |
 | control_presets_held, every latch at its preset while PD is high | 1 | 1 | 1 | 1 | 1 in all |
 | control_gain_select, GAIN_SEL high puts GAIN on the code, low puts the latched code back | 1 | 1 | 1 | 1 | 1 in all |
 
-The corner figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0`, with BENCH control and phases, runs of 2026-12-25 on the working tree that became the commit adding KLU to the control deck, and the 30-sample figures from the CI run named in doc/ci_budget.md. tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.27 ns at tt on purpose, so that the test sees a swapped edge.
+The corner figures come from `signoff sim signoff/pga.toml BENCH --corner CORNER --schematic --samples 0`, with BENCH control and phases, runs of 2026-12-25 on the working tree that became the commit adding KLU to the control deck, and the 30-sample figures from the CI run of a clean clone of commit ddd0882 (doc/ci_budget.md). tests/phases_vs_hand.tcl adds up the delays of the gates along each path of the phase generator, each simulated alone at tt, and holds the sums within 0.1 ns of the phases bench. The two gaps differ by 0.27 ns at tt on purpose, so that the test sees a swapped edge.
 
 The planted faults control_sync_set_left_out.patch (the synchronizer's asynchronous set left out) and control_reread_left_out.patch (the parity re-read left out) must fail control_stopped_clock and control_parity_reread; signoff's faults check runs them, and in the CI runs of commits 4c51292 and 49193b0 both were caught.
 
@@ -304,23 +304,24 @@ The common-mode loops measured at their control nets have a loop gain below zero
 
 ## Loop bench results
 
-The figures below come from `signoff run signoff/pga.toml` on the schematic, run of 2026-12-24 on the working tree of the commit that added the bias generator, read from its spec/values.csv. Each gives the least value over the six codes.
+The figures below come from `signoff run signoff/pga.toml` on the schematic, in the CI run of a clean clone of commit ddd0882 on 2026-12-25, read from its spec/values.csv. Each gives the least value over the six codes, or the range where the row bounds both sides.
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 66.6 | 73.5 | 61.6 | no figure in 21 samples |
-| phase_margin_crosscheck (deg) | -5 to 5 | -2.11 to -0.003 | -1.98 to -0.003 | -2.17 to -0.003 | |
-| cmfb_first_margin (deg) | at least 55 | 91.0 | 92.8 | 88.1 | no figure in 21 samples |
-| cmfb_out_margin (deg) | at least 55 | 91.1 | 89.7 | 90.5 | no figure in 21 samples |
-| cmfb_first_low_gain | at least 2 | 5.93 | 7.70 | 4.37 | |
-| cmfb_out_low_gain | at least 2 | 7.08 | 7.75 | 6.32 | |
-| open_loop_gain (dB) | at least 76 | 90.3 | 84.5 | 93.1 | |
+| phase_margin (deg) | at least 55 | 66.9 | 76.1 | 60.9 | 63.4, every sample with a figure |
+| phase_margin_crosscheck (deg) | -5 to 5 | -2.13 to -0.003 | -1.98 to -0.003 | -2.17 to -0.003 | |
+| cmfb_first_margin (deg) | at least 55 | 91.3 | 91.9 | 87.7 | 89.6 |
+| cmfb_out_margin (deg) | at least 55 | 91.2 | 90.2 | 90.5 | 90.5 |
+| cmfb_first_low_gain | at least 2 | 6.06 | 8.28 | 4.38 | |
+| cmfb_out_low_gain | at least 2 | 6.95 | 7.13 | 6.77 | |
+| open_loop_gain (dB) | at least 76 | 89.7 | 79.0 | 93.6 | |
+| output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.4 | -18.9 to 22.8 |
 
-tests/loop_vs_hand.tcl holds the phase margin at code 1 and tt within 10 degrees of the hand analysis (63.1 degrees), because the hand analysis leaves out the sampling switches in the feedback path and counts every CMFB cap as a full load on its node, and the open-loop gain at code 0 and tt within 4 dB of it (87.3 dB).
+tests/loop_vs_hand.tcl holds the phase margin at tt within 10 degrees of the hand analysis at code 1 and within 3 degrees at code 5 (doc/design_review.rst, case 31).
 
 ## Output common mode in mismatch
 
-In 21 of the 30 mismatch samples the output common mode of the operating point sits 5 to 29 mV from VCM at one code or more, outside the bench's guard, so those samples give no margin. Both CMFB circuits sense with a gain of one, so the output common mode rests at VCM plus the offset that the second stage needs at its load gate, which its replica does not provide. analysis/cm_spread.tcl runs the loop bench's operating point at codes 0 and 5 over the same 30 samples at tt, and leaves out the mismatch of chosen devices by giving them a huge mult (which scales only the kit's mismatch term). The table below comes from its run of 2026-12-24 on the sign-off samples of the commit before the bias generator, when a stand-in with a single-finger second-stage replica fed the op-amp; the bias generator keeps that replica.
+With the bench's former guard of 5 mV on the output common mode, and the former bias reference, 21 of the 30 mismatch samples gave no margin, because their output common mode sat 5 to 29 mV from VCM at one code or more. The study below was made then; the guard is now 50 mV (Loop bench). Both CMFB circuits sense with a gain of one, so the output common mode rests at VCM plus the offset that the second stage needs at its load gate, which its replica does not provide. analysis/cm_spread.tcl runs the loop bench's operating point at codes 0 and 5 over the same 30 samples at tt, and leaves out the mismatch of chosen devices by giving them a huge mult (which scales only the kit's mismatch term). The table below comes from its run of 2026-12-24 on the sign-off samples of the commit before the bias generator, when a stand-in with a single-finger second-stage replica fed the op-amp; the bias generator keeps that replica.
 
 | Study | Code | Mean (mV) | Sigma (mV) | Worst (mV) | Outside 5 mV | First-stage sigma (mV) |
 |---|---|---|---|---|---|---|
