@@ -65,7 +65,7 @@ These runs shared cores with other runs (the ff run with KLU shared a core for i
 
 A run of `bash .ci/run` on a clean clone of commit ddd0882 (the control, phase generator and ROM stand-in in the top cell, the loop bench without them, KLU in the control deck and the new bias start-up), made on 2026-12-25 with 8 cores and an empty HOME, took 1203 s in all, with 78.2 minutes of user and 2.1 minutes of system CPU time (read by /usr/bin/time), and ended with status 0: 555 own tests, the structure check, `signoff run signoff/pga.toml` ending in SIGNOFF OPEN (spec check 482 s, faults 206 s), signoff/prims.toml in SIGNOFF PASS, and the comparisons with the hand analysis. Its 80 minutes of CPU time are inside the budget of 170 minutes. tests/test_pga.tcl, whose transients now hold the phase generator, took 339 s of it on one core (`tclsh tests/run.tcl tests/test_pga.tcl`, same day).
 
-TWOCORE
+The same commit, run from a clean clone with `taskset -c 0,1 bash .ci/run` on 2026-12-25 with an empty HOME and nothing else of this project on those cores, took 2403 s (40.0 minutes) with 68.6 minutes of user and 1.7 minutes of system CPU time, and ended with status 0 (spec check 1549 s, faults 198 s). That is inside the 60 minutes, and with the 25% slack it comes to 50 minutes, so no CI time stands on signoff/pending. The 8-core run spent more CPU time on the same work (80 against 70 minutes); the cause was not measured.
 
 These are schematic runs. The loop bench has not run on an extracted netlist, because no PGA cell has a layout yet.
 
