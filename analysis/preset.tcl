@@ -12,7 +12,7 @@ proc preset::fail {message} {
     error "preset: $message"
 }
 
-# Primitive netlists that the PGA places, from the sign-off configuration
+# Primitive netlists from the sign-off configuration
 proc preset::primitives {} {
     variable root
     set path [file join $root signoff pga.toml]
@@ -33,7 +33,7 @@ proc preset::primitives {} {
     return $found
 }
 
-# Deck of the top cell at tt: PD high at the start, released at 20 ns, CLK at 10 MHz, the code from GAIN
+# Deck of the top cell at tt, PD released at 20 ns
 proc preset::deck {spice code} {
     variable root
     variable stop_ns
@@ -76,7 +76,7 @@ proc preset::deck {spice code} {
     return [join $lines \n]
 }
 
-# Figures of a run's output; each must appear once, as a number
+# Figures of a run's output, each once
 proc preset::figures {output} {
     set names {preset_end_ns first_start_ns first_end_ns ocm_first_mv ocm_settled_mv ocm_before_mv}
     set found [dict create]
@@ -101,8 +101,7 @@ proc preset::figures {output} {
     return $found
 }
 
-# Error of the first amplify phase against the settled output common mode, in mV; the phase must follow the
-# preset, and the last two amplify phases must agree within settle_mv
+# First amplify phase less the settled output common mode, in mV
 proc preset::error_mv {figures} {
     variable settle_mv
     if {[dict get $figures first_start_ns] < [dict get $figures preset_end_ns]} {
@@ -114,7 +113,7 @@ proc preset::error_mv {figures} {
     return [expr {[dict get $figures ocm_first_mv] - [dict get $figures ocm_settled_mv]}]
 }
 
-# 1 when the first amplify phase is within the limit of the settled value
+# 1 when within the limit
 proc preset::within {error_mv} {
     variable limit_mv
     if {![string is double -strict $error_mv]} {
@@ -123,7 +122,7 @@ proc preset::within {error_mv} {
     expr {abs($error_mv) <= $limit_mv}
 }
 
-# Netlists of a copy of the PGA's sources with a patch applied, written into a scratch folder
+# Netlists of a patched copy of the PGA's sources
 proc preset::patched {patch folder} {
     variable root
     if {![file readable $patch]} {
@@ -143,7 +142,7 @@ proc preset::patched {patch folder} {
     return [file join $folder out spice]
 }
 
-# Run the deck in its own folder on one thread and return the figures
+# Run the deck on one thread
 proc preset::run {spice code folder} {
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]

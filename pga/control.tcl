@@ -58,7 +58,7 @@ proc pga::control {} {
     set lines {}
 
     # Buffer the clock and PD; every flip-flop takes CLKB, so it changes at the falling edge of CLK.
-    # PDB sets or resets every flip-flop, about 35 gate inputs, so a fourfold inverter drives it.
+    # PDB drives about 35 set and reset inputs, hence the fourfold inverter.
     lappend lines [gate pga_inv CKI CLK CLKB]
     lappend lines [gate pga_inv CKO CLKB CK]
     lappend lines [gate pga_inv_x4 PDI PD PDB]
@@ -489,7 +489,7 @@ proc pga::control_bench {} {
         "CTR0 trim0 0 5f" "CTR1 trim1 0 5f" "CTR2 trim2 0 5f" "CTR3 trim3 0 5f" \
         "CCD0 code0 0 20f" "CCD1 code1 0 20f" "CCD2 code2 0 20f" "CPS cmfb_preset 0 100f" ""
     lappend lines "* Skip the evaluation of devices whose terminals have not moved; at tt, with the phase generator still in this bench, it cut the run from 119 to 91 s and moved no printed time by more than 0.003 ns" \
-        ".option bypass=1" "* Solve with KLU, which the runs of doc/ci_budget.md checked against the default solver at tt, ss and ff" ".option klu" ""
+        ".option bypass=1" "* KLU, checked against the default solver in doc/ci_budget.md" ".option klu" ""
     lappend lines ".control" "tran 1n ${end}n 0 10n" {*}[control_measure $cases $select] ".endc" ".end"
     return [join $lines \n]
 }

@@ -7,7 +7,7 @@ namespace eval pga {
     variable pfet sky130_fd_pr__pfet_01v8_lvt
     variable mim sky130_fd_pr__cap_mim_m3_1
 
-    # Length of every gate's pfets: at 0.35 um an off pfet_01v8_lvt of 1 um leaks 2.9 nA at tt and 27 C, at 0.5 um 0.31 nA
+    # Gate pfet length: an off 1 um pfet leaks 2.9 nA at 0.35 um, 0.31 nA at 0.5 um (tt, 27 C)
     variable gate_pl 0.5
 
     # Sampling groups and Cc groups, in units
@@ -185,8 +185,7 @@ proc pga::decoder {} {
     lappend lines [gate pga_inv GMI TB4 GMF]
     lappend lines [gate pga_inv GMBI T4 GMFB]
 
-    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM. Fourfold gates drive groups 3 to 5,
-    # whose switches are four to sixteen units wide, so that they follow phase 2 within a fraction of the non-overlap gap
+    # Feedback group g closes on the output in phase 2 up to code 5-g, else on VCM; fourfold drivers for groups 3 to 5
     lappend lines [gate pga_inv PF0I PH2B PF0]
     lappend lines [gate pga_inv PFB0I PH2 PFB0]
     foreach group {1 2 3 4 5} {
