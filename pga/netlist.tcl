@@ -589,6 +589,15 @@ proc pga::standby_bench {} {
 
 # Loop bench
 
+# Nets of an instance as a bench names them: lower case, VSS as node 0
+proc pga::bench_nets {nets} {
+    set bench [dict create]
+    dict for {port net} $nets {
+        dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
+    }
+    return $bench
+}
+
 # Bench lines that wire the top cell's analog instances and its gain decoder with the amplify-phase loop broken;
 # the control, the ROM stand-in and the phase generator are left out, and the bench drives their nets
 proc pga::broken_instances {extra} {
@@ -602,11 +611,7 @@ proc pga::broken_instances {extra} {
         if {$name in {control rom phases}} {
             continue
         }
-        set bench [dict create]
-        dict for {port net} $nets {
-            dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
-        }
-        lappend lines [inst $name $cell $bench]
+        lappend lines [inst $name $cell [bench_nets $nets]]
     }
     foreach {name cell nets} $extra {
         lappend lines [inst $name $cell $nets]

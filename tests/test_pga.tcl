@@ -40,14 +40,10 @@ proc pga_running_instances {} {
         if {$name in {control rom}} {
             continue
         }
-        set bench [dict create]
-        dict for {port net} $nets {
-            dict set bench $port [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
-        }
         if {$name eq "phases"} {
-            set last [pga::inst $name $cell $bench]
+            set last [pga::inst $name $cell [pga::bench_nets $nets]]
         } else {
-            lappend lines [pga::inst $name $cell $bench]
+            lappend lines [pga::inst $name $cell [pga::bench_nets $nets]]
         }
     }
     return [concat $lines [list $last]]
