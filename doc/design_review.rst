@@ -299,9 +299,9 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
      - * row powerdown_current on the standby bench of the joined top cell
        * rows control_gap_rise and control_gap_fall, and tests/phases_vs_hand.tcl
    * - 36
-     - With the longer pfets, a minimum inverter drove PDB into the set or reset input of every flip-flop of the control, about 35 gate inputs, and at ss some output took longer than the 5 ns after the rise of PD that control_presets_held allows (presets_held 0 in four of seven cases).
+     - With the longer pfets, a minimum inverter drove PDB into the set or reset input of every flip-flop of the control, about 35 gate inputs, and at ss some output took longer than the 5 ns after the rise of PD that control_presets_held allows (presets_held 0 in four of seven cases, `signoff sim signoff/pga.toml control --corner ss --schematic --samples 0` on 2026-12-25, on the working tree between commits e81928c and 0debfd3).
      - major
-     - PDB comes from a fourfold inverter; control_presets_held is met at tt, ss and ff.
+     - PDB comes from a fourfold inverter; control_presets_held is met at tt, ss and ff (same command at each corner, working tree that became commit 0debfd3, and the CI run of ddd0882).
      - * row control_presets_held and control_presets_held_mc
    * - 37
      - In a KLU trial on the control bench at ff with the gates of 0.35 um pfets, the release 99.9 ns after a falling CLK edge gave RUN 350 ns after the release instead of 400 ns, rising at a rising CLK edge while the CMFB preset was still high, with both solvers. The bench printed wake_sequence_ok = 0, which no row held.
@@ -317,7 +317,7 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
    * - 39
      - After the release of PD, VICM charges both sampling arrays' top plates, about 6.8 pF, from 0 V through the phase-1e switches with its 19 uA branch. At tt it reaches 0.81 V of its 0.90 V when the first sampling phase ends, 455 ns after the release (same run).
      - major
-     - Not fixed. A wake boost of four more VICM branches into four more copies of its diode brought it to 0.897 V 230 ns after the release, 24 mV over its level while the boost ran, in a scratch copy; it was not kept, because it did not help the preset of case 38.
+     - Not fixed. A wake boost of four more VICM branches into four more copies of its diode brought it to 0.897 V 230 ns after the release, 24 mV over its level while the boost ran, in a scratch copy of the top cell's netlist of 2026-12-25 run with the deck of analysis/preset.tcl cut to 800 ns; it was not kept, because it did not help the preset of case 38.
      - * ``unbuilt:pga:case:vicm_wake``
    * - 40
      - The servo test of tests/test_pga.tcl compares two decks with the same seed. Once its transient held the phase generator before the bias while the loop bench does not, every device after it drew another mismatch sample, and the gaps at code 0 came out 12.8 and 17.7 mV. With the sample of seed 1 as it now falls, the code-5 outputs part by only 4.8 mV, so a servo of gain 1 came within 5 mV too.
