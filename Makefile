@@ -20,7 +20,7 @@ PGA_CELLS := pga pga_decoder pga_bias pga_core pga_cmfb1 pga_cmfb2 pga_network p
 	pga_phases pga_inv_x4 pga_inv_x8 pga_nand2_x4 pga_nor2_x2 pga_control pga_romstub pga_dffsr pga_nand3 pga_xor2
 PGA_BENCHES := loop bias standby control phases
 PGA_PRIMITIVES := mirror_p042x4r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 \
-	switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4
+	mos_p4x035f2 mos_p4x035f3 mos_p4x035f4 switch_n07p56x2 switch_n07p56x3 switch_n07p56x4 mim_array_pga pair_n2x07f4
 PGA := $(PGA_CELLS:%=pga/spice/%.spice) $(PGA_BENCHES:%=benches/%.sp)
 PGA_SCH := $(PGA_CELLS:%=pga/xschem/%.sch) $(PGA_CELLS:%=pga/xschem/%.sym) $(PGA_PRIMITIVES:%=pga/xschem/%.sym) \
 	pga/xschem/servo.sym pga/xschem/xschemrc $(PGA_BENCHES:%=benches/%.sch)

@@ -332,7 +332,9 @@ proc pga::core {} {
     lappend lines {*}[fingers L2P 15 p OUTP CMFB2 VDD VDD 8 1.0]
     lappend lines {*}[fingers L2N 15 p OUTN CMFB2 VDD VDD 8 1.0]
 
-    # Cc groups with a switch at both plates, as wide as one unit's times the group; off groups rest at VCM
+    # Cc groups with a switch at both plates, as wide as one unit's times the group; off groups rest at VCM.
+    # At the first-stage side a pfet alone (4 um a unit), whose resistance spreads less over the corners than an nfet's
+    # at 0.66 to 0.73 V; at the output side, which swings, a CMOS switch (nfet 0.7 um, pfet 5.6 um a unit)
     set group 0
     foreach size $cc_groups {
         incr group
@@ -341,13 +343,12 @@ proc pga::core {} {
         } else {
             lassign [list CC$group CCB$group] en enb
         }
-        set cell [expr {$size == 1 ? "switch_n07p14" : "switch_n07p14x$size"}]
         foreach side {P N} {
             for {set u 1} {$u <= $size} {incr u} {
                 lappend lines "XCC$side${group}_$u CA$side$group CB$side$group $mim w=4.85 l=4.85"
             }
-            lappend lines [switch SA$side$group $cell V1$side CA$side$group $en $enb]
-            lappend lines [switch SB$side$group $cell CB$side$group OUT$side $en $enb]
+            lappend lines "XSA$side$group V1$side $enb CA$side$group VDD mos_p4x035f$size"
+            lappend lines [switch SB$side$group switch_n07p56x$size CB$side$group OUT$side $en $enb]
             if {$group > 1} {
                 lappend lines [switch HA$side$group switch_n05p1 CA$side$group VCM $enb $en]
                 lappend lines [switch HB$side$group switch_n05p1 CB$side$group VCM $enb $en]
@@ -649,12 +650,12 @@ proc pga::loop_bench {} {
     lappend lines "* Top-cell instances, the loop broken at both op-amp outputs and both CMFB control nets"
     lappend lines {*}[broken_instances [list netload pga_network $network_load]] ""
     lappend lines "* Output loads on the op-amp side" "CLP corep 0 1p" "CLN coren 0 1p" ""
-    lappend lines "* Starting guesses at the amplify-phase point of tt, without which Newton needs gmin stepping at ff" \
-        ".nodeset v(sp)=0.89 v(sn)=0.89 v(lsp)=0.89 v(lsn)=0.89 v(corep)=0.75 v(coren)=0.75 v(midp)=0.75 v(midn)=0.75" \
-        ".nodeset v(netp)=0.75 v(netn)=0.75 v(outp)=0.75 v(outn)=0.75 v(v1p)=0.67 v(v1n)=0.67 v(c1core)=0.61 v(c1cm)=0.61" \
-        ".nodeset v(c2core)=0.84 v(c2cm)=0.84 v(vicm)=0.89 v(vload)=0.87 v(vrep)=0.67 v(vbp2)=0.83 v(xbias.vbp1)=0.87" \
-        ".nodeset v(vbnc)=1.16 v(vbpc)=0.5 v(vbn)=0.61 v(xbias.rg)=0.58 v(xbias.ra)=0.41 v(xbias.rd)=0.81 v(xbias.sz)=0" \
-        ".nodeset v(xbias.rh)=0.78 v(xbias.rx)=0.06 v(xbias.rk)=0.25 v(xbias.su)=0.58 v(xbias.sy)=0.004 v(xbias.hs)=0.25 v(xbias.hp)=1.19 v(xbias.ha)=0.48 v(xbias.ncx)=0.54" ""
+    lappend lines "* Starting guesses at the amplify-phase point of ss, 1.425 V and -40 C, from which Newton also converges at tt, ss and ff" \
+        ".nodeset v(sp)=0.90 v(sn)=0.90 v(lsp)=0.90 v(lsn)=0.90 v(corep)=0.745 v(coren)=0.745 v(midp)=0.745 v(midn)=0.745" \
+        ".nodeset v(netp)=0.745 v(netn)=0.745 v(outp)=0.745 v(outn)=0.745 v(v1p)=0.725 v(v1n)=0.725 v(c1core)=0.66 v(c1cm)=0.66" \
+        ".nodeset v(c2core)=0.59 v(c2cm)=0.59 v(vicm)=0.90 v(vload)=0.61 v(vrep)=0.72 v(vbp2)=0.59 v(xbias.vbp1)=0.62" \
+        ".nodeset v(vbnc)=1.28 v(vbpc)=0.30 v(vbn)=0.66 v(xbias.rg)=0.37 v(xbias.ra)=0.50 v(xbias.rd)=0.83 v(xbias.sz)=0" \
+        ".nodeset v(xbias.rh)=0.52 v(xbias.rx)=0.05 v(xbias.rk)=0.20 v(xbias.su)=0.37 v(xbias.sy)=0.0004 v(xbias.hs)=0.21 v(xbias.hp)=1.16 v(xbias.ha)=0.52 v(xbias.ncx)=0.60" ""
     lappend lines "* Probes: series sources from the loop input (+) to the returning node, currents into the returning node" \
         "Vbp netp midp dc 0 ac 0" "Vbn netn midn dc 0 ac 0" "Ibp 0 midp dc 0 ac 0" "Ibn 0 midn dc 0 ac 0" \
         "Vb1 c1core c1cm dc 0 ac 0" "Ib1 0 c1cm dc 0 ac 0" "Vb2 c2core c2cm dc 0 ac 0" "Ib2 0 c2cm dc 0 ac 0" ""
@@ -668,8 +669,9 @@ proc pga::loop_bench {} {
         ".subckt servo node target" "Ebuf fin 0 node 0 1" "Rfil fin fout 1 noisy=0" "Cfil fout 0 1e3" \
         "Etar tin 0 target 0 1" "Rtar tin tout 1 noisy=0" "Ctar tout 0 1e3" \
         "Bsrv srv 0 V = v(fout) + 1e5*(v(tout) - v(fout))" "Rsrv srv node 10g noisy=0" ".ends servo" \
-        "* Each summing node follows its own side's output less VCM, so that an output common-mode error moves it as in the amplify phase" \
-        "BSP srvp 0 V = v(vicm) + v(beta)*(v(corep) - v(vcm))" "BSN srvn 0 V = v(vicm) + v(beta)*(v(coren) - v(vcm))" \
+        "* Each summing node follows its own side's output less VCM, so that an output common-mode error moves it as in the amplify phase;" \
+        "* the output term stops at 0.15 V, past every point that the guard accepts, so that the servos cannot hold the outputs at a rail" \
+        "BSP srvp 0 V = v(vicm) + v(beta)*max(-0.15, min(0.15, v(corep) - v(vcm)))" "BSN srvn 0 V = v(vicm) + v(beta)*max(-0.15, min(0.15, v(coren) - v(vcm)))" \
         "BS1 srv1 0 V = v(vbn) + (v(v1p) + v(v1n))/2 - v(vrep)" "BS2 srv2 0 V = v(vbp2) + (v(corep) + v(coren))/2 - v(vcm)" \
         "XSP sp srvp servo" "XSN sn srvn servo" "XLP lsp srvp servo" "XLN lsn srvn servo" "XS1 c1cm srv1 servo" "XS2 c2cm srv2 servo" ""
     lappend lines ".control" {*}[loop_control] ".endc" ".end"

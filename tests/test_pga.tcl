@@ -5,7 +5,7 @@ source [file join $::root pga netlist.tcl]
 # Deck header: the kit's mismatch models with one fixed seed, and every cell the top cell uses
 proc pga_header {title seed} {
     set lines [list "* $title" ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt_mm" ".option seed=$seed"]
-    foreach cell {mirror_p042x4r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 switch_n07p14x2 switch_n07p14x3 switch_n07p14x4 mim_array_pga pair_n2x07f4} {
+    foreach cell {mirror_p042x4r161248 mirror_n2x1r1222 mirror_p55x1r221 switch_n05p1 switch_n1p2 switch_n2p4 switch_n1p2u switch_n07p14 switch_n1p2x2 switch_n1p2x4 switch_n1p2x8 switch_n1p2x16 mos_p4x035f2 mos_p4x035f3 mos_p4x035f4 switch_n07p56x2 switch_n07p56x3 switch_n07p56x4 mim_array_pga pair_n2x07f4} {
         lappend lines ".include [file join $::root prims spice $cell.spice]"
     }
     foreach cell [dict keys [pga::cells]] {
