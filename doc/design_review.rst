@@ -360,5 +360,10 @@ Cases 28 to 33 were measured on the schematic of ef22757 with mismatch, at the c
      - minor
      - The case now holds round made-up values and says so, and the wake rows carry the review figures.
      - * tests/test_preset.tcl, signoff/pending
+   * - 48
+     - At ss, 1.425 V and -40 C the Cc switches' resistance rose about five times over tt, and the loop margin fell to 18 to 36 degrees.
+     - blocker
+     - First-stage plate: pfet alone; output plate: wider CMOS switch.
+     - * ``crossing_phase_margin`` of signoff/crossings/pga.toml
 
 A later change to the architecture gets the same review before design work on it starts. If you change the architecture, add the faults that its review finds to this table as new rows.

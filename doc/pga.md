@@ -15,7 +15,8 @@ These are the sizes that the hand analysis first proposed. The schematic keeps t
 | Load | pfet | 22 | 1.0 | 19 | 9.7 |
 | Second stage, each side | nfet | 20.5 | 0.35 | 290 at codes 4 and 5, 145 below | 9.9 and 13.4 |
 | Second-stage load, each side | pfet | 120 | 1.0 | 290 and 145 | 6.9 and 8.9 |
-| Cc series switch, for each Cc0/3 unit, at each plate | nfet and pfet | 0.7 and 1.4 | 0.35 | | |
+| Cc series switch at the first-stage plate, for each Cc0/3 unit | pfet | 4 | 0.35 | | |
+| Cc series switch at the output plate, for each Cc0/3 unit | nfet and pfet | 0.7 and 5.6 | 0.35 | | |
 
 The gm/Id column was read off the device sweeps of doc/devices.md at each device's current density (make doc/hand_analysis.md, on the device run of 2026-12-24).
 
@@ -107,7 +108,7 @@ Two of these predictions changed sides when the model of the second and third po
 
 The PGA's schematics are xschem files, one a cell in pga/xschem, and the loop bench is benches/loop.sch. pga/netlist.tcl builds each cell as a list of elements, and pga/schematic.tcl types each list out as a schematic and a symbol: every instance on a grid, with a label on each of its pins. xschem then writes the netlists that the benches and sign-off read (pga/spice, one file a cell, and benches/loop.sp), and the script requires each netlist to hold exactly the elements of its list. `make` runs both scripts whenever they change. You can open any cell in xschem with the rc file pga/xschem/xschemrc. The symbols of the PGA's own cells and of the primitives are netlisted without descending, so each cell's netlist holds its own subcircuit alone.
 
-The schematics place the primitive cells of prims/spice for the input pairs (pair_n2x07f4), the switches (switch_n05p1, switch_n1p2, switch_n2p4, switch_n1p2u, switch_n07p14) and the sampling arrays (mim_array_pga). The Cc units are single cap_mim_m3_1 devices, because the Cc array with switches at both plates is not drawn yet. Every repeated cell is its own instance, with no m=. The transistors use the kit's symbols, whose netlist lines carry the drain and source areas and perimeters of a single finger, so the junction capacitances are simulated. The primitive netlists of prims/spice carry no areas.
+The schematics place the primitive cells of prims/spice for the input pairs (pair_n2x07f4), the switches (switch_n05p1, switch_n1p2, switch_n2p4, switch_n1p2u, switch_n1p2x2 to switch_n1p2x16, switch_n07p56x2 to switch_n07p56x4), the pfets at the Cc groups' first-stage plates (mos_p4x035f2 to mos_p4x035f4) and the sampling arrays (mim_array_pga). The Cc units are single cap_mim_m3_1 devices, because the Cc array with switches at both plates is not drawn yet. Every repeated cell is its own instance, with no m=. The transistors use the kit's symbols, whose netlist lines carry the drain and source areas and perimeters of a single finger, so the junction capacitances are simulated. The primitive netlists of prims/spice carry no areas.
 
 | Cell | Contents |
 |---|---|
@@ -287,9 +288,9 @@ The same runs show a second wake problem. After the release VICM has to charge b
 
 The loop bench holds the PGA in its amplify phase and sets each code in turn. It wires the top cell's analog instances (bias, core, both CMFB cells, the sampling network) and the gain decoder itself, as the top cell does, but breaks the loop at both op-amp outputs and at both CMFB control nets. pga/netlist.tcl writes both from one list of connections. The bench holds no control, ROM stand-in or phase generator: its sources drive the phase nets (phase 2 high, phase 1 and 1e low), CMFB_PRESET low, the decoder's CODE[2:0] from the code it sets, and TRIM[3:0] from the word it names, 0x0045 at PROFILE 0 of the ROM stand-in, whose bits 3 to 6 give trim 8.
 
-DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times its own side's output less VCM, which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
+DC servos hold the nets that have no DC path. Each summing node is held at VICM plus beta of the code times its own side's output less VCM (up to 0.15 V, below), which is the DC image of the capacitor network, with beta = Cf/(Cf + Cs + 0.22 pF). Each CMFB control net is held at its reference bias plus the sensed common-mode error. Each servo drives its node through a noiseless 10 Gohm resistor from a high-gain integrator, so the leakage of the off switches cannot move the point, and the resistor alone is seen at signal frequencies.
 
-Newton starts from guesses (.nodeset) at the amplify-phase point of tt: the summing nodes, outputs and CMFB nets, and every bias net including the reference's inner nodes. Before the control joined the top cell, the bench also held the stand-in phase generator of the former logic cell, whose nodes needed guesses of their own. With the guesses of the former bias stand-in, every operating point at ss needed true gmin stepping and one run at ss took 431 s on one core; with these guesses ss converges directly and took 62 s, tt 61 s and ff 126 s, the three run at once (runs of 2026-12-24, `signoff sim signoff/pga.toml loop --corner CORNER --schematic --samples 0`, working tree of the commit that added the guesses). At ff the operating points of codes 3 and 5, and two of codes 2 and 4, still need dynamic gmin stepping; exact guesses on the core's or the decoder's nodes remove it, but those nodes change with the code, and one deck holds one set of guesses. Every printed margin, gain and crosscheck of the three runs agrees with the CI run of the former guesses (clean clone of commit 98145ab) within 0.05%, or within 0.0001 degree for the crosscheck gaps near zero; the largest change is a CMFB gain of 76.75 at ss that came out 76.78.
+Newton starts from guesses (.nodeset) at the amplify-phase point of slow transistors, 1.425 V and -40 C: the summing nodes, outputs and CMFB nets, and every bias net including the reference's inner nodes. From them the operating point of every code converges without gmin stepping at tt, ss and ff and at the four crossings (runs of 2026-12-25 on commit 22885db: `signoff sim signoff/pga.toml loop --corner tt,ss,ff --schematic --samples 0` and `signoff sim signoff/crossings/pga.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic --samples 0`). The bench has a second solution, with both outputs near 0.24 V and the summing nodes near 0.40 V, where the summing-node servos follow the low outputs and starve the input pairs; gmin stepping from guesses far from the point finds it at ss, 1.425 V and -40 C. So the output term of those servos stops at 0.15 V from VCM, past every point that the guard accepts (50 mV of common mode and half of 0.2 V of differential output), which removes that solution and leaves every accepted point as it was.
 
 Without the control, the ROM stand-in and the phase generator, one loop run at tt took 28.5 s on one core, against 39.9 s for the bench of commit e81928c, which held the stand-in logic (`taskset -c 3 signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`, both on 2026-12-25 with other runs on the machine, the new one on the working tree that became commit 0debfd3). At ff the same two decks, run with ngspice alone on one core each, took 142 s and 129 s. The start-up change of the bias reference (Bias generator) and the decoder's fourfold drivers (Joining the control) then brought the run at tt to 46.5 s, against 45.8 s for the deck of e81928c run beside it with ngspice on another core (2026-12-25, on the working tree that became commit d05432b), 1.02 times as long. Against the CI run of a clean clone of e81928c at tt, ss and ff, every margin of the bench of 0debfd3 moved by at most 0.04 degree, the open-loop gain by 0.0001 dB and the output common-mode error by 0.03 mV, and the CMFB loops' gains at 100 kHz by up to 0.18% (cmfb_out_low_gain 43.622 to 43.543 at ss, code 0). A copy of that deck at tt without the CMFB preset switches agreed with the former bench within 0.003 degree and 0.08%. So the preset switches, whose off state loads the sense and control nets, move those gains, and leaving out the control moves no figure. The start-up change and the fourfold drivers move cmfb_first_pm_deg at code 5 and tt by 0.12 degree more (104.07 to 104.19), through the off preset switch that couples the first stage's control net to VBN and through the drivers' lower impedance on the switch gates; every other figure of the run at tt stays within 0.02 degree and 0.14%.
 
