@@ -19,7 +19,7 @@ namespace eval hand {
         load_w number load_l number \
         second_current number second_low_factor number second_w number second_l number \
         second_load_w number second_load_l number \
-        switch_n_w number switch_p_w number switch_l number switch_level number \
+        switch_first_p_w number switch_output_n_w number switch_output_p_w number switch_l number \
         bias_current number \
         output_step number first_swing number output_swing number output_common_mode number \
         settle_tolerance number noise_low_hz number noise_high_hz number]
@@ -188,7 +188,7 @@ proc hand::worst {pairs mode} {
 
 # Index the records of analysis/devices.txt by kind, read through the device data's own reader
 proc hand::read_devices {path} {
-    set data [dict create corner {} point {} mismatch {} flicker {} mim {}]
+    set data [dict create corner {} point {} body {} mismatch {} flicker {} mim {}]
     set points [dict create]
     foreach line [devices::read $path] {
         set record [lassign $line kind]
@@ -290,29 +290,52 @@ proc hand::role_type {params role} {
         second $second second_load [dict get $flip $second]] $role]
 }
 
-# On-resistance of the Cc series switch of one Cc0/3 unit, nfet and pfet in parallel
-proc hand::switch_resistance {data params corner} {
-    set vdd [dict get $data corner $corner vdd]
-    set level [dict get $params switch_level]
-    set l [dict get $params switch_l]
-    set conductance 0
-    foreach {device drive width} [list nfet [expr {$vdd - $level}] [dict get $params switch_n_w] \
-                                       pfet $level [dict get $params switch_p_w]] {
-        set vth [dict get [hand::interpolate $data $device $l $corner 0.3 vov 0.0] vth]
-        set overdrive [expr {$drive - $vth}]
-
-        # Take the triode conductance at zero Vds as the saturation gm at the same overdrive (square law).
-        # The sweeps hold the source at the rail, so without body effect this reads low at the output common mode.
-        if {$overdrive > 0.4} {set overdrive 0.4}
-        if {$overdrive > 0} {
-            set point [hand::interpolate $data $device $l $corner 0.3 vov $overdrive]
-            set conductance [expr {$conductance + [dict get $point gm_id] * [dict get $point id_um] * $width}]
+# Threshold of a device with its source vsb from the body, linear between the sweep's own (at vsb 0) and the body records
+proc hand::threshold {data device l corner vsb} {
+    set known [list [list 0.0 [dict get [hand::interpolate $data $device $l $corner 0.3 vov 0.0] vth]]]
+    foreach record [dict get $data body] {
+        if {[dict get $record device] eq $device && abs([dict get $record l] - $l) < 1e-6 && [dict get $record corner] eq $corner} {
+            lappend known [list [dict get $record vsb] [dict get $record vth]]
         }
     }
-    if {$conductance <= 0} {
-        error "switch: the Cc switch does not conduct at corner $corner"
+    set known [lsort -real -index 0 $known]
+    foreach low [lrange $known 0 end-1] high [lrange $known 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$vsb >= $x0 && $vsb <= $x1 && $x1 > $x0} {
+            return [expr {$y0 + ($vsb - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
     }
-    return [expr {1.0 / $conductance}]
+    error "devices: Vsb = $vsb lies outside the body records of $device at L $l, corner $corner"
+}
+
+# On-resistance of one Cc0/3 unit's two series switches: a pfet at the first-stage plate, a CMOS switch at the output plate
+proc hand::switch_resistance {data params corner first_level} {
+    set vdd [dict get $data corner $corner vdd]
+    set l [dict get $params switch_l]
+    set resistance 0
+    foreach {level devices} [list $first_level [list pfet [dict get $params switch_first_p_w]] \
+                                  [dict get $params output_common_mode] [list nfet [dict get $params switch_output_n_w] \
+                                                                              pfet [dict get $params switch_output_p_w]]] {
+        set conductance 0
+        foreach {device width} $devices {
+            set drive [expr {$device eq "nfet" ? $vdd - $level : $level}]
+            set vsb [expr {$device eq "nfet" ? $level : $vdd - $level}]
+            set overdrive [expr {$drive - [hand::threshold $data $device $l $corner $vsb]}]
+
+            # Take the triode conductance at zero Vds as the saturation gm at the same overdrive (square law); below the sweep it is off
+            if {$overdrive > 0.4} {set overdrive 0.4}
+            if {$overdrive >= -0.1} {
+                set point [hand::interpolate $data $device $l $corner 0.3 vov $overdrive]
+                set conductance [expr {$conductance + [dict get $point gm_id] * [dict get $point id_um] * $width}]
+            }
+        }
+        if {$conductance <= 0} {
+            error "switch: the Cc switch at [format %.3f $level] V does not conduct at corner $corner"
+        }
+        set resistance [expr {$resistance + 1.0 / $conductance}]
+    }
+    return $resistance
 }
 
 # Loop and step response
@@ -611,7 +634,7 @@ proc hand::evaluate {data params corner code {fault ""} {quick 0}} {
     set two_pole [dict create beta $beta a0 $a0 t1 [expr {$a0 / $omega1}] b [expr {1.0 / $omega2}] c 0.0 tz 0.0]
 
     # Full model: both stage nodes and the Cc branch with its series switches as nulling resistance
-    set nulling [expr {2 * [hand::switch_resistance $data $params $corner] / $cc_count}]
+    set nulling [expr {[hand::switch_resistance $data $params $corner [dict get $second vgs]] / $cc_count}]
     set nodes [hand::three_node $gm1 $gm2 [expr {$gm1 / $gain1}] [expr {$gm2 / $gain2}] $first_cap $load_cap $cc $nulling]
     set model [dict merge [dict create beta $beta a0 $a0] [dict filter $nodes key t1 b c tz]]
     set tz [dict get $nodes tz]
@@ -666,7 +689,7 @@ proc hand::evaluate {data params corner code {fault ""} {quick 0}} {
         gm1 $gm1 gm2 $gm2 cc $cc cc_thirds $cc_count units_on $on second_current $second_current \
         second_gm_id [dict get $second gm_id] \
         omega1 $omega1 beta_omega1 [expr {$beta * $omega1}] omega2 $omega2 pole_ratio [expr {$omega2 / ($beta * $omega1)}] \
-        load_cap $load_cap first_cap $first_cap nulling $nulling \
+        load_cap $load_cap first_cap $first_cap first_level [dict get $second vgs] nulling $nulling \
         zero [expr {$tz == 0 ? "inf" : 1.0 / $tz}] \
         second_pole [dict get $nodes second] third [dict get $nodes third] pair_q [dict get $nodes q] model $model \
         gain1 $gain1 gain2 $gain2 gain1_db [expr {20 * log10($gain1)}] gain2_db [expr {20 * log10($gain2)}] \
@@ -1044,7 +1067,7 @@ proc hand::report {analysis params} {
         set history "As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives [hand::number [expr {[dict get $results tt 5 third] * $mhz}]] and [hand::number [expr {[dict get $results ss_low_rc 5 third] * $mhz}]] MHz, and phase margins of 59.6 and 53.8 degrees, against [hand::number [dict get $results tt 5 margin]] and [hand::number [dict get $results ss_low_rc 5 margin]] degrees now."
     }
     lappend lines "$history The loop bench measures 75.4 and 74.9 degrees on the schematic (\`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0\` and \`signoff sim signoff/crossings/pga.toml loop --corner ss_low_rc --schematic --samples 0\`, at commit ef22757). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the third pole would leave." ""
-    lappend lines "R comes from the device sweeps, which have no body effect, so it is lower than the resistance of the switches at the output common mode. The model also leaves out the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes, whose phase lag offsets much of that error at the crossover." ""
+    lappend lines "R is the on-resistance of one unit's two series switches divided by the units in place. At the first-stage plate a pfet alone sits at the second-stage gate voltage of the code, and at the output plate an nfet and a pfet in parallel sit at the output common mode. Each device's threshold is raised by the body effect of its source voltage (doc/devices.md, Body effect), and its conductance is the saturation gm of the sweeps at the same overdrive. tests/test_cc_switch.tcl holds R of one three-unit group within a factor of 1.5 of an ngspice run of the group's cells at the first-stage level of code 0, at tt and at ss_cold. Near the threshold, as at ss_cold, R reads lower than that run. The model leaves out the capacitance of the switches, the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes." ""
 
     lappend lines "## Figures by code" ""
     lappend lines "The phase margin is given three ways: from equation (7), by direct evaluation of the two-pole loop gain with the finite DC gain, and by direct evaluation of the full model above, with the Miller zero moved by the Cc switch resistance. The zero is written with its sign (negative in the left half-plane). Noise is differential at the output, integrated from [hand::number [dict get $params noise_low_hz]] Hz to [hand::number [dict get $params noise_high_hz]] Hz. The formula (4/3) nf kT/(beta Cc) is printed beside the integrated thermal noise as a second calculation." ""

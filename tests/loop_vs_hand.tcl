@@ -50,7 +50,8 @@ test "five values instead of six fail" {bench_margin {1 2 3 4 5} 1} -error "valu
 test "margins 10 degrees apart agree, in either order" {list [margins_close 70 60] [margins_close 60 70]} -result {1 1}
 test "margins just over 10 degrees apart disagree, in either order" {list [margins_close 70.01 60] [margins_close 60 70.01]} -result {0 0}
 
-# At code 5 a factor of 2 in the third pole moves the hand margin at tt by 4.1 degrees (pole doubled) or 7.5 (halved), so 3 degrees
+# At code 5 a factor of 2 in the second and third poles, a complex pair at tt, moves the hand margin there by 11.7 degrees
+# (pair doubled) or 19.3 (halved), so 3 degrees. With real poles, a factor of 2 in the third pole alone moved it by 4.1 or 7.5.
 proc margins_close_code5 {bench hand} {expr {abs($bench - $hand) <= 3}}
 
 test "code-5 margins 3 degrees apart agree, in either order" {list [margins_close_code5 75 72] [margins_close_code5 72 75]} -result {1 1}
@@ -69,16 +70,36 @@ proc third_moved {entry factor} {
 set params [hand::read_params [file join $::root analysis pga.params]]
 set data [hand::read_devices [file join $::root analysis devices.txt]]
 set code5 [hand::evaluate $data $params tt 5]
+set complex "the hand model gives a complex pair at code 5 at tt, whose third pole cannot be moved alone"
 test "the moved model keeps the margin when the factor is 1" {
     format %.3f [expr {[lindex [hand::margin [third_moved $code5 1.0]] 1] - [dict get $code5 margin]}]
-} -result 0.000
+} -result 0.000 -miss $complex
 test "a factor of 2 either way in the third pole at code 5 moves the hand margin past 3 degrees" {
     set halved [lindex [hand::margin [third_moved $code5 0.5]] 1]
     set doubled [lindex [hand::margin [third_moved $code5 2.0]] 1]
     puts "test: hand margin at code 5, tt: [format %.2f [dict get $code5 margin]] deg, [format %.2f $halved] with the third pole halved, [format %.2f $doubled] doubled"
     list [margins_close_code5 $halved [dict get $code5 margin]] [margins_close_code5 $doubled [dict get $code5 margin]]
-} -result {0 0}
+} -result {0 0} -miss $complex
 test "a complex pair cannot have its third pole moved" {third_moved [dict replace $code5 pair_q 0.6] 2.0} -error "third_moved: the second and third poles are a complex pair"
+
+# Hand model of one code with its complex pair moved by a factor, its Q, the zero and the dominant pole kept
+proc pair_moved {entry factor} {
+    if {[dict get $entry pair_q] eq ""} {
+        error "pair_moved: the second and third poles are real"
+    }
+    set model [dict get $entry model]
+    return [dict replace $model b [expr {[dict get $model b] / $factor}] c [expr {[dict get $model c] / ($factor * $factor)}]]
+}
+test "the model with its pair moved keeps the margin when the factor is 1" {
+    format %.3f [expr {[lindex [hand::margin [pair_moved $code5 1.0]] 1] - [dict get $code5 margin]}]
+} -result 0.000
+test "a factor of 2 either way in the complex pair at code 5 moves the hand margin past 3 degrees" {
+    set halved [lindex [hand::margin [pair_moved $code5 0.5]] 1]
+    set doubled [lindex [hand::margin [pair_moved $code5 2.0]] 1]
+    puts "test: hand margin at code 5, tt: [format %.2f [dict get $code5 margin]] deg, [format %.2f $halved] with the pair halved, [format %.2f $doubled] doubled"
+    list [margins_close_code5 $halved [dict get $code5 margin]] [margins_close_code5 $doubled [dict get $code5 margin]]
+} -result {0 0}
+test "a real pair cannot be moved as a complex one" {pair_moved [dict replace $code5 pair_q ""] 2.0} -error "pair_moved: the second and third poles are real"
 
 # The sign-off run of the PGA at tt against the hand analysis at codes 1 and 5
 set table [file join $::root build signoff pga spec loop tt run.log]

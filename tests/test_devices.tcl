@@ -146,13 +146,31 @@ test "the flicker fit fails on white noise alone" {
 
 # Generated data
 set device_records [devices::read $data_file]
+# Body records: 2 devices x 4 lengths x 2 source-body voltages at each of 7 corners, 112
 test "analysis/devices.txt holds every record" {
     set counts [dict create]
     foreach item $device_records {
         dict incr counts [lindex $item 0]
     }
     set counts
-} -result {corner 7 point 2352 mismatch 6 flicker 4 mim 7}
+} -result {corner 7 point 2352 body 112 mismatch 6 flicker 4 mim 7}
+
+# With 2 phi_F near 0.8 V the square-root law gives (sqrt(1.8) - sqrt(1.3)) / (sqrt(1.3) - sqrt(0.8)) = 0.82
+test "the threshold rises less from 0.5 to 1 V of Vsb than from 0 to 0.5 V, as the square-root law has it" {
+    set ratios {}
+    foreach device {nfet pfet} {
+        foreach corner {tt ss ff ss_cold ff_hot_low ss_low_rc ff_high_rc} {
+            foreach l {0.35 0.5 0.7 1.0} {
+                set rail [dict get [data_record point device $device l $l corner $corner vds 0.3 vov 0] vth]
+                set half [dict get [data_record body device $device l $l corner $corner vsb 0.5] vth]
+                set whole [dict get [data_record body device $device l $l corner $corner vsb 1.0] vth]
+                lappend ratios [expr {($whole - $half) / ($half - $rail)}]
+            }
+        }
+    }
+    puts "test: rise from 0.5 to 1 V over the rise from 0 to 0.5 V, [format %.3f [tcl::mathfunc::min {*}$ratios]] to [format %.3f [tcl::mathfunc::max {*}$ratios]]"
+    expr {[tcl::mathfunc::min {*}$ratios] > 0.6 && [tcl::mathfunc::max {*}$ratios] < 1.0}
+} -result 1
 test "the corners are those of the operating range" {
     lmap name {tt ss ff ss_cold ff_hot_low ss_low_rc ff_high_rc} {
         set values [data_record corner name $name]

@@ -4,8 +4,9 @@ source [file join $::root analysis hand.tcl]
 set cases [file join $::root tests cases]
 set good [hand::read_params [file join $cases hand_good.params]]
 
-# Write a device table of constant gm/Id 10, gm/gds 50, 1 fF/um and Vdsat 0.1 V, which hand values can follow
-proc flat_devices {} {
+# Write a device table of constant gm/Id 10, gm/gds 50, 1 fF/um and Vdsat 0.1 V, which hand values can follow,
+# with a threshold of 0.4 V that rises by a given amount per V of source-body voltage
+proc flat_devices {{rise 0.0}} {
     set lines [list "# flat device table for the hand-analysis tests" \
         "corner name tt process tt vdd 1.5 temp 27 cap typ" \
         "mim corner tt cap_area 2e-15 cap_perim 1e-16"]
@@ -16,11 +17,14 @@ proc flat_devices {} {
                     lappend lines "point device $device l $l corner tt vds $vds vov $vov vgs [expr {0.4 + $vov}] id_um $density gm_id 10 gm_gds 50 ft_ghz 10 cgg_um 1e-15 cgd_um 3e-16 vdsat 0.1 vth 0.4"
                 }
             }
+            foreach vsb {0.5 1.0} {
+                lappend lines "body device $device l $l corner tt vsb $vsb vth [expr {0.4 + $rise * $vsb}]"
+            }
         }
         lappend lines "mismatch device $device l 0.5 w 4 corner tt id 1e-6 sigma_mv 5 samples 30 seed_first 1"
         lappend lines "flicker device $device l 0.5 w 12 corner tt id 1e-5 kv 1e-10"
     }
-    return [scratch_file hand/flat_devices.txt [join $lines \n]]
+    return [scratch_file hand/flat_devices_$rise.txt [join $lines \n]]
 }
 set flat [hand::read_devices [flat_devices]]
 
@@ -72,6 +76,32 @@ test "a density between two points is interpolated on a log scale" {
     format %.4f [dict get [hand::interpolate $flat nfet 0.5 tt 0.3 id_um [expr {sqrt(10) * 1e-6}]] vov]
 } -result 0.1500
 
+# Threshold with the source above the body, from a bent body table written in both orders: 0.4, 0.5 and 0.55 V at 0, 0.5 and 1 V
+proc bent_devices {name order} {
+    set lines [list "corner name tt process tt vdd 1.5 temp 27 cap typ"]
+    foreach vov {-0.1 0.4} {
+        lappend lines "point device pfet l 0.35 corner tt vds 0.3 vov $vov vgs [expr {0.4 + $vov}] id_um 1e-6 gm_id 10 gm_gds 50 ft_ghz 10 cgg_um 1e-15 cgd_um 3e-16 vdsat 0.1 vth 0.4"
+    }
+    foreach vsb $order {
+        lappend lines "body device pfet l 0.35 corner tt vsb $vsb vth [dict get {0.5 0.5 1.0 0.55} $vsb]"
+    }
+    hand::read_devices [scratch_file hand/$name.txt [join $lines \n]]
+}
+test "the threshold is interpolated on the segment of its Vsb, in either order of the records" {
+    lmap table [list [bent_devices bent {0.5 1.0}] [bent_devices bent_reversed {1.0 0.5}]] {
+        lmap vsb {0.25 0.75} {format %.4f [hand::threshold $table pfet 0.35 tt $vsb]}
+    }
+} -result {{0.4500 0.5250} {0.4500 0.5250}}
+test "a Vsb just past the last body record fails" {
+    hand::threshold [bent_devices bent {0.5 1.0}] pfet 0.35 tt 1.01
+} -error "devices: Vsb = 1.01 lies outside the body records of pfet at L 0.35, corner tt"
+test "a garbled body record fails through the device reader" {
+    hand::read_devices [scratch_file hand/garbled_body.txt "corner name tt process tt vdd 1.5 temp 27 cap typ\nbody device pfet l 0.35 corner tt vsb 0.5 vth 0.5V\n"]
+} -error "devices: * line 2 has '0.5V' for vth, which is not a number"
+test "a first-stage pfet 0.69 V under its threshold conducts nothing and fails" {
+    hand::evaluate [hand::read_devices [flat_devices 1.0]] $good tt 5
+} -error "switch: the Cc switch at 0.605 V does not conduct at corner tt"
+
 # Feedback factor, gm1 and Cc at code 5: beta = 100 / (3200 + 6 x 12 fF + 30 fF)
 set code5 [hand::evaluate $flat $good tt 5]
 set code0 [hand::evaluate $flat $good tt 0]
@@ -100,16 +130,24 @@ test "a right-half-plane zero lowers the margin by its phase at the crossover" {
     expr {abs($margin - $hand_margin) < 0.01 && $margin < [lindex [hand::margin [dict replace $model tz -2e-10]] 1] - 10}
 } -result 1
 
-# Second and third poles of the full model at code 5, with switches of 0.02 and 0.04 um on the flat table:
-# one unit's pair is 1 / (10 x 1e-3 x 0.02 + 10 x 1e-4 x 0.04) = 4167 ohm, so R = 2 x 4167 / 3 = 2778 ohm,
+# Second and third poles of the full model at code 5 on a flat table whose thresholds rise by 0.2 V per V of Vsb,
+# with a pfet of 60 um at the first-stage plate and an nfet of 1 um and a pfet of 2 um at the output plate.
+# The first-stage plate sits at the second-stage Vgs, 0.6 + 0.1 log10(180 / 16 / 10) = 0.6051 V, 0.8949 V below VDD,
+# so the pfet has a Vth of 0.5790 V and 26.1 mV of overdrive: 1e-7 + 0.261 x 9e-7 A/um, or 3.35 uS/um at a gm/Id of 10.
+# At the output plate (0.75 V) both devices have 0.75 V of drive against a Vth of 0.55 V, so 10 x 1e-5 A/um, 100 uS/um.
+# One unit's pair is 1 / (60 x 3.35 uS) + 1 / (3 x 100 uS) = 4971 + 3333 ohm, so R = 8304 / 3 = 2768 ohm,
 # C1 = 16 + 200 fF, C2 = 1000 + 150 + 60 + 100 x 3202 / 3302 fF, Cc = 150 fF and gm2 = 1.8 mS.
 # Without the stage conductances the pair is C1 C2 R Cc s^2 + (C1 C2 + Cc (C1 + C2)) s + Cc gm2.
 proc poles_agree {a b} {expr {abs($a / $b - 1) < 0.01}}
-set switched [hand::evaluate $flat [dict replace $good switch_n_w 0.02 switch_p_w 0.04 first_node_cap 200e-15] tt 5]
+set raised [hand::read_devices [flat_devices 0.2]]
+set switched [hand::evaluate $raised [dict replace $good switch_first_p_w 60 switch_output_n_w 1 switch_output_p_w 2 first_node_cap 200e-15] tt 5]
 set worked [apply {{} {
     set c1 216e-15
     set c2 [expr {1.21e-12 + 100e-15 * 3202 / 3302}]
-    set r [expr {2 / (3 * 2.4e-4)}]
+    set level [expr {0.6 + 0.1 * log10(180.0 / 16 / 10)}]
+    set overdrive [expr {$level - (0.4 + 0.2 * (1.5 - $level))}]
+    set first [expr {10 * (1e-7 + $overdrive / 0.1 * 9e-7) * 60}]
+    set r [expr {(1 / $first + 1 / (10 * 1e-5 * 3)) / 3}]
     set cc 150e-15
     set a [expr {$c1 * $c2 * $r * $cc}]
     set b [expr {$c1 * $c2 + $cc * ($c1 + $c2)}]
@@ -117,10 +155,10 @@ set worked [apply {{} {
     return [list $r [expr {($b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}] $c1]
 }}]
 lassign $worked worked_resistance worked_third worked_c1
-test "the nulling resistance at code 5 is two unit switches over three units" {poles_agree [dict get $switched nulling] $worked_resistance} -result 1
-test "the third pole at code 5 is the larger root of the worked pair, 593 MHz" {
+test "the nulling resistance at code 5 is one unit's pair of switches over three units" {poles_agree [dict get $switched nulling] $worked_resistance} -result 1
+test "the third pole at code 5 is the larger root of the worked pair, 595 MHz" {
     list [poles_agree [dict get $switched third] $worked_third] [format %.0f [expr {$worked_third / (2 * acos(-1)) * 1e-6}]]
-} -result {1 593}
+} -result {1 595}
 test "a third pole off by a factor of 2 either way fails the 1% agreement" {
     list [poles_agree [expr {2 * [dict get $switched third]}] $worked_third] [poles_agree [expr {[dict get $switched third] / 2}] $worked_third]
 } -result {0 0}

@@ -29,10 +29,10 @@ Each row gives the worst value over every code and corner that it covers. Settli
 
 | Budget | Limit | Worst | Where | Met |
 |---|---|---|---|---|
-| Phase margin, with the zero and switch (deg) | at least 60 | 63.0 | code 1 at ff | yes |
-| Linear settling to 0.1% (ns) | at most 30 | 24.4 | code 4 at ss | yes |
+| Phase margin, with the zero and switch (deg) | at least 60 | 67.5 | code 1 at ff_hot_low | yes |
+| Linear settling to 0.1% (ns) | at most 30 | 29.8 | code 3 at ss_cold | yes |
 | Slewing (ns) | at most 8 | 6.54 | code 0 at ff_high_rc | yes |
-| Slewing and settling (ns) | at most 40 | 24.4 | code 4 at ss | yes |
+| Slewing and settling (ns) | at most 40 | 30.3 | code 3 at ss_cold | yes |
 | beta*omega1/(2 pi) (MHz) | at least 40 | 42.3 | code 0 at ss | yes |
 | omega2/(beta*omega1) | at least 2 | 1.63 | code 1 at ss_low_rc | no |
 | Open-loop DC gain (dB) | at least 76 | 81.0 | code 4 at ff_hot_low | yes |
@@ -56,9 +56,9 @@ d3 = C1 C2 R Cc / (G1 G2)
 
 C1 and C2 are the first-stage node and the output load, and G1 and G2 the output conductances of the two stages. The dominant pole is split off, and the second and third poles are the roots of the remaining quadratic. Without G1 and G2 that quadratic is C1 C2 R Cc s^2 + (C1 C2 + Cc (C1 + C2)) s + Cc gm2, so R raises the second pole as well as adding the third. Where the two roots are complex, the tables give their magnitude and Q. The settling time and the integrated noise use the same model.
 
-As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives 318 and 211 MHz, and phase margins of 59.6 and 53.8 degrees, against 75.4 and 73.6 degrees now. The loop bench measures 75.4 and 74.9 degrees on the schematic (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` and `signoff sim signoff/crossings/pga.toml loop --corner ss_low_rc --schematic --samples 0`, at commit ef22757). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the third pole would leave.
+As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives 219 and 238 MHz, and phase margins of 59.6 and 53.8 degrees, against 76.6 and 73.3 degrees now. The loop bench measures 75.4 and 74.9 degrees on the schematic (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` and `signoff sim signoff/crossings/pga.toml loop --corner ss_low_rc --schematic --samples 0`, at commit ef22757). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the third pole would leave.
 
-R comes from the device sweeps, which have no body effect, so it is lower than the resistance of the switches at the output common mode. The model also leaves out the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes, whose phase lag offsets much of that error at the crossover.
+R is the on-resistance of one unit's two series switches divided by the units in place. At the first-stage plate a pfet alone sits at the second-stage gate voltage of the code, and at the output plate an nfet and a pfet in parallel sit at the output common mode. Each device's threshold is raised by the body effect of its source voltage (doc/devices.md, Body effect), and its conductance is the saturation gm of the sweeps at the same overdrive. tests/test_cc_switch.tcl holds R of one three-unit group within a factor of 1.5 of an ngspice run of the group's cells at the first-stage level of code 0, at tt and at ss_cold. Near the threshold, as at ss_cold, R reads lower than that run. The model leaves out the capacitance of the switches, the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes.
 
 ## Figures by code
 
@@ -79,28 +79,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 129 | 117 | 147 | 147 | 117 | 112 | 154 |
 | omega2/(beta*omega1) | 2.45 | 2.76 | 2.14 | 2.41 | 2.47 | 2.14 | 2.77 |
-| Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
-| Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
-| Second pole, full model/(2 pi) (MHz) | 149 | 141 | 166 | 191 | 139 | 133 | 175 |
-| Third pole, full model/(2 pi) (MHz) | 1206 | 812 | 1813 | 720 | 945 | 867 | 1711 |
+| Nulling resistance (ohm) | 1062 | 1205 | 915 | 3809 | 846 | 1205 | 915 |
+| Zero/(2 pi) (MHz) | -371 | -292 | -478 | -59.4 | -745 | -366 | -382 |
+| Second pole, full model/(2 pi) (MHz) | 162 | 149 | 183 | 194 | 138 | 139 | 196 |
+| Third pole, full model/(2 pi) (MHz) | 736 | 628 | 882 | 194 (pair, Q 0.77) | 989 | 675 | 819 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
 | Crossover, equation (6) (MHz) | 49.2 | 40.1 | 63.2 | 56.9 | 44.5 | 48.0 | 52.8 |
 | Phase margin, equation (7) (deg) | 69.1 | 71.1 | 66.8 | 68.9 | 69.2 | 66.7 | 71.1 |
 | Phase margin, two-pole loop (deg) | 69.1 | 71.1 | 66.8 | 68.9 | 69.2 | 66.7 | 71.1 |
-| Phase margin, with zero and switch (deg) | 72.2 | 76.5 | 68.1 | 78.4 | 73.6 | 71.8 | 72.5 |
+| Phase margin, with zero and switch (deg) | 76.8 | 79.1 | 74.3 | 91.8 | 73.2 | 74.3 | 79.1 |
 | Slew rate, differential (V/us) | 47.5 | 42.6 | 53.4 | 47.5 | 47.5 | 53.4 | 42.6 |
 | Slewing (ns) | 5.4 | 5.63 | 5.18 | 5.81 | 5.08 | 4.45 | 6.54 |
-| Linear settling (ns) | 13.8 | 15.3 | 11.5 | 11.3 | 10.8 | 15.2 | 8.68 |
-| Slewing and settling (ns) | 19.2 | 21.0 | 16.7 | 17.1 | 15.8 | 19.6 | 15.2 |
+| Linear settling (ns) | 12.1 | 17.7 | 7.5 | 24.4 | 14.5 | 10.0 | 12.9 |
+| Slewing and settling (ns) | 17.5 | 23.3 | 12.7 | 30.2 | 19.6 | 14.5 | 19.4 |
 | Static gain error (dB) | -0.0004 | -0.000567 | -0.000266 | -0.000235 | -0.000704 | -0.000576 | -0.000262 |
 | Output offset sigma (mV) | 4.46 | 4.45 | 4.48 | 4.51 | 4.42 | 4.51 | 4.41 |
-| Thermal noise (mVrms) | 0.109 | 0.111 | 0.103 | 0.0957 | 0.117 | 0.126 | 0.0908 |
+| Thermal noise (mVrms) | 0.107 | 0.111 | 0.1 | 0.137 | 0.117 | 0.125 | 0.0888 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.11 | 0.115 | 0.103 | 0.0987 | 0.12 | 0.129 | 0.0915 |
-| Flicker noise (mVrms) | 0.0177 | 0.0176 | 0.0181 | 0.018 | 0.0175 | 0.0179 | 0.0176 |
+| Flicker noise (mVrms) | 0.0177 | 0.0175 | 0.018 | 0.0181 | 0.0175 | 0.0179 | 0.0175 |
 | Sampled kT/C (mVrms) | 0.0526 | 0.0542 | 0.0494 | 0.0464 | 0.0575 | 0.0612 | 0.0438 |
-| Total noise (mVrms) | 0.122 | 0.125 | 0.115 | 0.108 | 0.131 | 0.141 | 0.102 |
+| Total noise (mVrms) | 0.121 | 0.125 | 0.113 | 0.146 | 0.131 | 0.14 | 0.101 |
 | Supply current (mA) | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 | 0.469 |
 
 ### Code 1 (6 dB)
@@ -118,28 +118,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 94.9 | 83.0 | 113 | 109 | 86.3 | 85.1 | 110 |
 | omega2/(beta*omega1) | 1.8 | 1.96 | 1.64 | 1.78 | 1.81 | 1.63 | 1.97 |
-| Nulling resistance (ohm) | 702 | 980 | 491 | 1044 | 879 | 980 | 491 |
-| Zero/(2 pi) (MHz) | -1130 | -463 | -5097 | -340 | -663 | -580 | -4068 |
-| Second pole, full model/(2 pi) (MHz) | 107 | 95.5 | 124 | 131 | 98.4 | 97.7 | 121 |
-| Third pole, full model/(2 pi) (MHz) | 1207 | 826 | 1802 | 752 | 953 | 875 | 1701 |
+| Nulling resistance (ohm) | 1062 | 1205 | 915 | 3809 | 846 | 1205 | 915 |
+| Zero/(2 pi) (MHz) | -371 | -292 | -478 | -59.4 | -745 | -366 | -382 |
+| Second pole, full model/(2 pi) (MHz) | 112 | 98.4 | 133 | 165 | 97.9 | 101 | 130 |
+| Third pole, full model/(2 pi) (MHz) | 758 | 651 | 903 | 165 (pair, Q 0.67) | 994 | 691 | 850 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
 | Crossover, equation (6) (MHz) | 47.1 | 38.4 | 60.6 | 54.5 | 42.7 | 46.0 | 50.6 |
 | Phase margin, equation (7) (deg) | 63.6 | 65.2 | 61.7 | 63.4 | 63.7 | 61.6 | 65.2 |
 | Phase margin, two-pole loop (deg) | 63.6 | 65.2 | 61.7 | 63.4 | 63.7 | 61.6 | 65.2 |
-| Phase margin, with zero and switch (deg) | 66.5 | 70.3 | 63.0 | 72.3 | 67.9 | 66.5 | 66.6 |
+| Phase margin, with zero and switch (deg) | 70.9 | 72.8 | 68.8 | 91.2 | 67.5 | 68.8 | 72.9 |
 | Slew rate, differential (V/us) | 93.4 | 85.2 | 99.1 | 93.3 | 93.4 | 99.1 | 85.2 |
 | Slewing (ns) | 1.26 | 0.936 | 1.72 | 1.68 | 0.938 | 0.991 | 1.84 |
-| Linear settling (ns) | 16.5 | 20.9 | 17.4 | 14.5 | 18.6 | 21.7 | 15.2 |
-| Slewing and settling (ns) | 17.8 | 21.9 | 19.1 | 16.2 | 19.5 | 22.7 | 17.0 |
+| Linear settling (ns) | 17.0 | 20.9 | 13.0 | 26.5 | 18.5 | 17.4 | 15.3 |
+| Slewing and settling (ns) | 18.3 | 21.9 | 14.7 | 28.2 | 19.5 | 18.4 | 17.2 |
 | Static gain error (dB) | -0.000799 | -0.00113 | -0.000533 | -0.000471 | -0.00141 | -0.00115 | -0.000525 |
 | Output offset sigma (mV) | 6.3 | 6.29 | 6.34 | 6.38 | 6.25 | 6.38 | 6.24 |
-| Thermal noise (mVrms) | 0.153 | 0.157 | 0.145 | 0.134 | 0.165 | 0.177 | 0.128 |
+| Thermal noise (mVrms) | 0.151 | 0.156 | 0.141 | 0.175 | 0.165 | 0.176 | 0.125 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.156 | 0.162 | 0.146 | 0.14 | 0.169 | 0.183 | 0.129 |
-| Flicker noise (mVrms) | 0.0252 | 0.0249 | 0.0257 | 0.0255 | 0.0248 | 0.0254 | 0.025 |
+| Flicker noise (mVrms) | 0.0251 | 0.0249 | 0.0255 | 0.0256 | 0.0248 | 0.0254 | 0.0249 |
 | Sampled kT/C (mVrms) | 0.105 | 0.108 | 0.0988 | 0.0928 | 0.115 | 0.122 | 0.0876 |
-| Total noise (mVrms) | 0.188 | 0.192 | 0.177 | 0.165 | 0.202 | 0.217 | 0.157 |
+| Total noise (mVrms) | 0.185 | 0.192 | 0.174 | 0.2 | 0.203 | 0.216 | 0.154 |
 | Supply current (mA) | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 | 0.507 |
 
 ### Code 2 (12 dB)
@@ -157,28 +157,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 98.2 | 86.8 | 115 | 112 | 89.3 | 87.0 | 115 |
 | omega2/(beta*omega1) | 1.87 | 2.05 | 1.67 | 1.84 | 1.88 | 1.66 | 2.06 |
-| Nulling resistance (ohm) | 936 | 1306 | 655 | 1392 | 1172 | 1306 | 655 |
-| Zero/(2 pi) (MHz) | -647 | -334 | -1436 | -284 | -447 | -419 | -1146 |
-| Second pole, full model/(2 pi) (MHz) | 114 | 104 | 130 | 145 | 106 | 104 | 130 |
-| Third pole, full model/(2 pi) (MHz) | 953 | 640 | 1443 | 573 | 748 | 691 | 1342 |
+| Nulling resistance (ohm) | 1416 | 1606 | 1220 | 5078 | 1128 | 1606 | 1220 |
+| Zero/(2 pi) (MHz) | -298 | -235 | -386 | -57.4 | -483 | -294 | -308 |
+| Second pole, full model/(2 pi) (MHz) | 123 | 109 | 143 | 151 | 105 | 108 | 145 |
+| Third pole, full model/(2 pi) (MHz) | 584 | 497 | 704 | 151 (pair, Q 0.75) | 782 | 539 | 648 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
 | Crossover, equation (6) (MHz) | 47.4 | 38.7 | 60.8 | 54.9 | 42.9 | 46.2 | 51.0 |
 | Phase margin, equation (7) (deg) | 64.2 | 66.0 | 62.1 | 64.0 | 64.4 | 62.0 | 66.1 |
 | Phase margin, two-pole loop (deg) | 64.3 | 66.0 | 62.1 | 64.0 | 64.4 | 62.1 | 66.1 |
-| Phase margin, with zero and switch (deg) | 68.9 | 72.9 | 65.1 | 74.5 | 70.3 | 68.5 | 69.3 |
+| Phase margin, with zero and switch (deg) | 73.2 | 75.4 | 70.8 | 82.4 | 69.9 | 70.8 | 75.4 |
 | Slew rate, differential (V/us) | 109 | 104 | 115 | 109 | 109 | 115 | 104 |
 | Slewing (ns) | 0.643 | 0.102 | 1.17 | 1.06 | 0.322 | 0.437 | 1.01 |
-| Linear settling (ns) | 16.9 | 20.9 | 16.7 | 13.7 | 18.9 | 17.4 | 15.5 |
-| Slewing and settling (ns) | 17.5 | 21.0 | 17.9 | 14.7 | 19.3 | 17.9 | 16.5 |
+| Linear settling (ns) | 16.8 | 18.9 | 13.1 | 28.1 | 18.9 | 17.6 | 10.3 |
+| Slewing and settling (ns) | 17.5 | 19.0 | 14.2 | 29.1 | 19.2 | 18.1 | 11.3 |
 | Static gain error (dB) | -0.0016 | -0.00227 | -0.00107 | -0.000942 | -0.00282 | -0.0023 | -0.00105 |
 | Output offset sigma (mV) | 10.3 | 10.3 | 10.4 | 10.4 | 10.2 | 10.4 | 10.2 |
-| Thermal noise (mVrms) | 0.248 | 0.255 | 0.234 | 0.22 | 0.267 | 0.288 | 0.207 |
+| Thermal noise (mVrms) | 0.246 | 0.255 | 0.23 | 0.296 | 0.267 | 0.287 | 0.204 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.255 | 0.265 | 0.238 | 0.228 | 0.276 | 0.298 | 0.211 |
-| Flicker noise (mVrms) | 0.041 | 0.0406 | 0.0419 | 0.0416 | 0.0404 | 0.0414 | 0.0407 |
+| Flicker noise (mVrms) | 0.0409 | 0.0405 | 0.0417 | 0.0419 | 0.0404 | 0.0414 | 0.0405 |
 | Sampled kT/C (mVrms) | 0.211 | 0.217 | 0.198 | 0.186 | 0.23 | 0.245 | 0.175 |
-| Total noise (mVrms) | 0.328 | 0.337 | 0.309 | 0.291 | 0.355 | 0.38 | 0.274 |
+| Total noise (mVrms) | 0.326 | 0.337 | 0.306 | 0.352 | 0.355 | 0.379 | 0.272 |
 | Supply current (mA) | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 | 0.545 |
 
 ### Code 3 (18 dB)
@@ -196,28 +196,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 98.5 | 88.7 | 113 | 113 | 89.6 | 85.5 | 117 |
 | omega2/(beta*omega1) | 1.87 | 2.1 | 1.64 | 1.85 | 1.88 | 1.64 | 2.11 |
-| Nulling resistance (ohm) | 1404 | 1959 | 983 | 2088 | 1758 | 1959 | 983 |
-| Zero/(2 pi) (MHz) | -453 | -261 | -835 | -244 | -337 | -327 | -667 |
-| Second pole, full model/(2 pi) (MHz) | 120 | 116 | 132 | 167 | 113 | 108 | 139 |
-| Third pole, full model/(2 pi) (MHz) | 697 | 450 | 1082 | 383 | 541 | 506 | 979 |
+| Nulling resistance (ohm) | 2125 | 2410 | 1830 | 7617 | 1691 | 2410 | 1830 |
+| Zero/(2 pi) (MHz) | -249 | -197 | -323 | -55.6 | -358 | -246 | -258 |
+| Second pole, full model/(2 pi) (MHz) | 136 | 127 | 153 | 133 | 112 | 116 | 168 |
+| Third pole, full model/(2 pi) (MHz) | 405 | 334 | 502 | 133 (pair, Q 0.85) | 568 | 385 | 435 |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 32.0 | 31.7 | 32.3 | 32.1 | 31.9 | 31.7 | 32.3 |
 | Open-loop DC gain (dB) | 87.3 | 84.2 | 90.9 | 91.9 | 82.4 | 84.2 | 90.9 |
 | Crossover, equation (6) (MHz) | 47.4 | 38.8 | 60.6 | 54.9 | 42.9 | 46.0 | 51.1 |
 | Phase margin, equation (7) (deg) | 64.3 | 66.4 | 61.8 | 64.1 | 64.4 | 61.7 | 66.5 |
 | Phase margin, two-pole loop (deg) | 64.3 | 66.4 | 61.8 | 64.1 | 64.4 | 61.7 | 66.5 |
-| Phase margin, with zero and switch (deg) | 70.7 | 75.1 | 66.5 | 76.0 | 72.0 | 69.8 | 71.4 |
+| Phase margin, with zero and switch (deg) | 74.8 | 77.4 | 71.8 | 69.0 | 71.7 | 71.9 | 77.4 |
 | Slew rate, differential (V/us) | 132 | 127 | 138 | 132 | 132 | 138 | 127 |
 | Slewing (ns) | 0 | 0 | 0.594 | 0.414 | 0 | 0 | 0.289 |
-| Linear settling (ns) | 17.2 | 18.0 | 16.4 | 10.9 | 19.0 | 17.7 | 15.7 |
-| Slewing and settling (ns) | 17.2 | 18.0 | 17.0 | 11.3 | 19.0 | 17.7 | 16.0 |
+| Linear settling (ns) | 15.5 | 18.2 | 13.0 | 29.8 | 19.1 | 17.6 | 13.6 |
+| Slewing and settling (ns) | 15.5 | 18.2 | 13.6 | 30.3 | 19.1 | 17.6 | 13.9 |
 | Static gain error (dB) | -0.0032 | -0.00454 | -0.00213 | -0.00188 | -0.00563 | -0.00461 | -0.0021 |
 | Output offset sigma (mV) | 17.8 | 17.8 | 17.9 | 18.1 | 17.7 | 18.0 | 17.7 |
-| Thermal noise (mVrms) | 0.427 | 0.442 | 0.401 | 0.383 | 0.46 | 0.497 | 0.356 |
+| Thermal noise (mVrms) | 0.427 | 0.443 | 0.398 | 0.529 | 0.46 | 0.497 | 0.355 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.442 | 0.458 | 0.413 | 0.395 | 0.478 | 0.517 | 0.366 |
-| Flicker noise (mVrms) | 0.0709 | 0.0702 | 0.0724 | 0.072 | 0.0699 | 0.0717 | 0.0704 |
+| Flicker noise (mVrms) | 0.0707 | 0.0701 | 0.0721 | 0.073 | 0.0699 | 0.0716 | 0.0701 |
 | Sampled kT/C (mVrms) | 0.421 | 0.434 | 0.395 | 0.371 | 0.46 | 0.489 | 0.351 |
-| Total noise (mVrms) | 0.604 | 0.623 | 0.568 | 0.538 | 0.654 | 0.701 | 0.504 |
+| Total noise (mVrms) | 0.604 | 0.624 | 0.566 | 0.651 | 0.654 | 0.701 | 0.504 |
 | Supply current (mA) | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 | 0.583 |
 
 ### Code 4 (24 dB)
@@ -235,28 +235,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 132 | 120 | 150 | 152 | 120 | 111 | 163 |
 | omega2/(beta*omega1) | 2.51 | 2.85 | 2.18 | 2.49 | 2.53 | 2.13 | 2.92 |
-| Nulling resistance (ohm) | 2247 | 3135 | 1572 | 3341 | 2813 | 3135 | 1572 |
-| Zero/(2 pi) (MHz) | -336 | -209 | -561 | -210 | -263 | -262 | -448 |
-| Second pole, full model/(2 pi) (MHz) | 206 | 232 | 201 | 258 | 252 | 207 | 235 |
-| Third pole, full model/(2 pi) (MHz) | 419 | 232 (pair, Q 0.54) | 739 | 258 (pair, Q 0.61) | 252 (pair, Q 0.50) | 270 | 611 |
+| Nulling resistance (ohm) | 2628 | 3032 | 2233 | 6733 | 2436 | 3032 | 2233 |
+| Zero/(2 pi) (MHz) | -280 | -217 | -370 | -99.1 | -311 | -272 | -295 |
+| Second pole, full model/(2 pi) (MHz) | 272 | 236 | 254 | 182 | 187 | 192 | 318 |
+| Third pole, full model/(2 pi) (MHz) | 272 (pair, Q 0.51) | 236 (pair, Q 0.53) | 410 | 182 (pair, Q 0.84) | 391 | 301 | 318 (pair, Q 0.53) |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
 | Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
 | Crossover, equation (6) (MHz) | 49.3 | 40.2 | 63.4 | 57.1 | 44.6 | 48.0 | 53.0 |
 | Phase margin, equation (7) (deg) | 69.5 | 71.6 | 67.1 | 69.4 | 69.7 | 66.7 | 72.0 |
 | Phase margin, two-pole loop (deg) | 69.6 | 71.6 | 67.2 | 69.4 | 69.8 | 66.7 | 72.0 |
-| Phase margin, with zero and switch (deg) | 78.4 | 82.8 | 74.3 | 84.1 | 79.9 | 77.4 | 79.3 |
+| Phase margin, with zero and switch (deg) | 79.8 | 82.5 | 77.0 | 96.6 | 78.6 | 77.1 | 82.4 |
 | Slew rate, differential (V/us) | 310 | 302 | 318 | 310 | 310 | 318 | 302 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 16.6 | 24.4 | 11.1 | 17.9 | 19.8 | 16.1 | 16.1 |
-| Slewing and settling (ns) | 16.6 | 24.4 | 11.1 | 17.9 | 19.8 | 16.1 | 16.1 |
+| Linear settling (ns) | 17.8 | 24.1 | 11.8 | 24.3 | 18.6 | 15.7 | 18.1 |
+| Slewing and settling (ns) | 17.8 | 24.1 | 11.8 | 24.3 | 18.6 | 15.7 | 18.1 |
 | Static gain error (dB) | -0.0073 | -0.0107 | -0.00468 | -0.00414 | -0.0132 | -0.0109 | -0.00461 |
 | Output offset sigma (mV) | 31.9 | 31.8 | 32.1 | 32.3 | 31.6 | 32.3 | 31.6 |
-| Thermal noise (mVrms) | 0.764 | 0.799 | 0.712 | 0.706 | 0.826 | 0.891 | 0.634 |
+| Thermal noise (mVrms) | 0.767 | 0.798 | 0.716 | 0.826 | 0.823 | 0.89 | 0.641 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 0.791 | 0.82 | 0.738 | 0.706 | 0.855 | 0.924 | 0.655 |
-| Flicker noise (mVrms) | 0.126 | 0.125 | 0.129 | 0.128 | 0.124 | 0.128 | 0.125 |
+| Flicker noise (mVrms) | 0.126 | 0.125 | 0.129 | 0.129 | 0.124 | 0.128 | 0.125 |
 | Sampled kT/C (mVrms) | 0.842 | 0.868 | 0.791 | 0.743 | 0.92 | 0.979 | 0.701 |
-| Total noise (mVrms) | 1.14 | 1.19 | 1.07 | 1.03 | 1.24 | 1.33 | 0.954 |
+| Total noise (mVrms) | 1.15 | 1.19 | 1.07 | 1.12 | 1.24 | 1.33 | 0.958 |
 | Supply current (mA) | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 | 0.906 |
 
 ### Code 5 (30 dB)
@@ -274,28 +274,28 @@ The phase margin is given three ways: from equation (7), by direct evaluation of
 | beta*omega1/(2 pi) (MHz) | 52.6 | 42.3 | 68.8 | 61.0 | 47.6 | 52.3 | 55.8 |
 | omega2/(2 pi) (MHz) | 107 | 99.4 | 119 | 123 | 97.4 | 88.3 | 134 |
 | omega2/(beta*omega1) | 2.03 | 2.35 | 1.73 | 2.02 | 2.05 | 1.69 | 2.41 |
-| Nulling resistance (ohm) | 3745 | 5225 | 2620 | 5568 | 4688 | 5225 | 2620 |
-| Zero/(2 pi) (MHz) | -313 | -197 | -513 | -202 | -247 | -247 | -410 |
-| Second pole, full model/(2 pi) (MHz) | 176 | 188 | 162 | 208 | 203 | 172 | 206 |
-| Third pole, full model/(2 pi) (MHz) | 318 | 188 (pair, Q 0.56) | 590 | 208 (pair, Q 0.62) | 203 (pair, Q 0.51) | 211 | 454 |
+| Nulling resistance (ohm) | 4379 | 5054 | 3721 | 11221 | 4059 | 5054 | 3721 |
+| Zero/(2 pi) (MHz) | -264 | -205 | -348 | -97.2 | -289 | -256 | -278 |
+| Second pole, full model/(2 pi) (MHz) | 219 | 191 | 207 | 146 | 161 | 158 | 256 |
+| Third pole, full model/(2 pi) (MHz) | 219 (pair, Q 0.52) | 191 (pair, Q 0.55) | 327 | 146 (pair, Q 0.85) | 297 | 238 | 256 (pair, Q 0.55) |
 | First-stage gain (dB) | 55.3 | 52.5 | 58.6 | 59.8 | 50.5 | 52.5 | 58.6 |
 | Second-stage gain (dB) | 30.9 | 30.3 | 31.5 | 31.3 | 30.5 | 30.3 | 31.5 |
 | Open-loop DC gain (dB) | 86.2 | 82.8 | 90.1 | 91.1 | 81.0 | 82.8 | 90.1 |
 | Crossover, equation (6) (MHz) | 48.0 | 39.4 | 61.2 | 55.6 | 43.5 | 46.3 | 52.0 |
 | Phase margin, equation (7) (deg) | 65.8 | 68.4 | 62.8 | 65.7 | 66.0 | 62.3 | 68.8 |
 | Phase margin, two-pole loop (deg) | 65.9 | 68.5 | 62.9 | 65.7 | 66.2 | 62.5 | 68.9 |
-| Phase margin, with zero and switch (deg) | 75.4 | 80.2 | 70.7 | 80.1 | 76.9 | 73.6 | 76.9 |
+| Phase margin, with zero and switch (deg) | 76.6 | 79.9 | 73.0 | 88.5 | 75.8 | 73.3 | 79.7 |
 | Slew rate, differential (V/us) | 346 | 340 | 352 | 346 | 346 | 352 | 340 |
 | Slewing (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Linear settling (ns) | 13.5 | 23.4 | 13.4 | 17.1 | 17.7 | 14.8 | 14.5 |
-| Slewing and settling (ns) | 13.5 | 23.4 | 13.4 | 17.1 | 17.7 | 14.8 | 14.5 |
+| Linear settling (ns) | 15.8 | 23.1 | 12.1 | 24.0 | 15.6 | 15.8 | 17.2 |
+| Slewing and settling (ns) | 15.8 | 23.1 | 12.1 | 24.0 | 15.6 | 15.8 | 17.2 |
 | Static gain error (dB) | -0.0146 | -0.0214 | -0.00936 | -0.00829 | -0.0264 | -0.0217 | -0.00921 |
 | Output offset sigma (mV) | 58.2 | 58.1 | 58.6 | 59.0 | 57.7 | 58.9 | 57.7 |
-| Thermal noise (mVrms) | 1.38 | 1.45 | 1.29 | 1.28 | 1.49 | 1.61 | 1.15 |
+| Thermal noise (mVrms) | 1.39 | 1.44 | 1.3 | 1.46 | 1.49 | 1.61 | 1.16 |
 | (4/3) nf kT/(beta Cc) (mVrms) | 1.44 | 1.5 | 1.35 | 1.29 | 1.56 | 1.69 | 1.2 |
-| Flicker noise (mVrms) | 0.23 | 0.228 | 0.235 | 0.235 | 0.227 | 0.233 | 0.229 |
+| Flicker noise (mVrms) | 0.23 | 0.228 | 0.235 | 0.236 | 0.227 | 0.233 | 0.229 |
 | Sampled kT/C (mVrms) | 1.68 | 1.74 | 1.58 | 1.49 | 1.84 | 1.96 | 1.4 |
-| Total noise (mVrms) | 2.19 | 2.27 | 2.05 | 1.97 | 2.38 | 2.54 | 1.83 |
+| Total noise (mVrms) | 2.2 | 2.27 | 2.06 | 2.1 | 2.38 | 2.54 | 1.84 |
 | Supply current (mA) | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 | 0.944 |
 
 ## Headroom
@@ -339,13 +339,13 @@ The specification range (second table) holds the corner only to the specificatio
 
 | Corner | Least scale | Missed below it | Greatest scale | Missed above it |
 |---|---|---|---|---|
-| tt | 0.486 | slewing and settling at code 1 | 1.581 | supply current at code 5 |
-| ss | 0.462 | slewing and settling at code 0 | 1.440 | open-loop gain at code 4 |
+| tt | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
+| ss | 0.475 | slewing and settling at code 0 | 1.440 | open-loop gain at code 4 |
 | ff | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
-| ss_cold | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
-| ff_hot_low | 0.529 | slewing and settling at code 1 | 1.293 | open-loop gain at code 4 |
-| ss_low_rc | 0.514 | slewing and settling at code 1 | 1.440 | open-loop gain at code 4 |
-| ff_high_rc | 0.433 | slewing and settling at code 1 | 1.581 | supply current at code 5 |
+| ss_cold | 0.720 | slewing and settling at code 0 | 1.581 | supply current at code 5 |
+| ff_hot_low | 0.522 | slewing and settling at code 1 | 1.293 | open-loop gain at code 4 |
+| ss_low_rc | 0.412 | slewing and settling at code 0 | 1.440 | open-loop gain at code 4 |
+| ff_high_rc | 0.400 | none down to 0.4 | 1.581 | supply current at code 5 |
 
 ## Comparison with the paper
 
@@ -379,8 +379,8 @@ Each fault of the specification is worked through the same model at tt, ss and f
 
 | Fault | Row | Limit | Without the fault | With the fault | Where | Predicted to fail |
 |---|---|---|---|---|---|---|
-| cc_unit_dropped | phase_margin | at least 55 | 68.1 | 67.1 | code 0 at ff | no |
-| gm2_mirror_half | settling | at most 40 | 24.4 | 38.3 | code 1 at tt | no |
-| gm2_mirror_half | phase_margin | at least 55 | 63.0 | 49.2 | code 1 at ff | yes |
+| cc_unit_dropped | phase_margin | at least 55 | 74.3 | 73.6 | code 0 at ff | no |
+| gm2_mirror_half | settling | at most 40 | 24.1 | 35.9 | code 1 at ss | no |
+| gm2_mirror_half | phase_margin | at least 55 | 68.8 | 58.2 | code 1 at ff | no |
 | unit6_stuck_off | output_noise | at most 4 | 2.27 | 2.27 | code 5 at ss | no |
-| unit2_stuck_off | settling | at most 40 | 24.4 | 42.3 | code 1 at ss | yes |
+| unit2_stuck_off | settling | at most 40 | 24.1 | 44.1 | code 1 at ss | yes |
