@@ -29,7 +29,7 @@ The gm/Id column was read off the device sweeps of doc/devices.md at each device
 | Bias, references, replica and logic | 100 uA |
 | Supply current at code 5 | 0.908 mA in the first proposal, 0.944 mA as built (make doc/hand_analysis.md on commit 1d3ab87) |
 
-The Cc switches of every group are sized in proportion to the group, so the nulling resistance of a code is the resistance of one unit's pair of switches divided by the units in place. At code 1 this resistance (about 700 ohm at tt, against a 1/gm2 of 515 ohm) moves the Miller zero into the left half-plane, above 1 GHz. At code 5 the resistance is 5.3 times larger, and the zero lands in the left half-plane near the third pole that the resistance adds (about 320 MHz at tt). The always-on group of three units has its own pair of switches, held on, so that every group sees the same resistance per unit.
+The Cc switches of every group are sized in proportion to the group, so the nulling resistance of a code is the resistance of one unit's pair of switches divided by the units in place. At the first-stage plate the switch is a pfet alone: that plate sits at the second stage's gate voltage, 0.66 to 0.73 V, where an nfet with its source there has little overdrive at slow corners and cold, and a pfet's resistance spreads less over the corners. The output plate swings with the output, so its switch keeps an nfet beside a wider pfet. By the hand analysis, at code 1 the resistance is 1062 ohm at tt against a 1/gm2 of 526 ohm, which puts the Miller zero in the left half-plane at 371 MHz, and 3809 ohm at ss, 1.425 V and -40 C. At code 5 it is 4379 ohm at tt, and the second and third poles form a pair near 219 MHz (make doc/hand_analysis.md on commit 95aef81). The always-on group of three units has its own pair of switches, held on, so that every group sees the same resistance per unit.
 
 ## Input type
 
@@ -55,14 +55,14 @@ The tightest first-stage point is the tail side at ff_hot_low (0.234 V), where t
 
 ## What the sizing meets
 
-analysis/pga.params now follows the built schematic (see Schematic below), so the hand analysis describes it rather than the first proposal. The table gives the worst case of each budget over every gain code and all seven corners (make doc/hand_analysis.md on commit 1d3ab87, on the device run of 2026-12-24).
+analysis/pga.params now follows the built schematic (see Schematic below), so the hand analysis describes it rather than the first proposal. The table gives the worst case of each budget over every gain code and all seven corners (make doc/hand_analysis.md on commit 95aef81, on the device run of 2026-12-25).
 
 | Budget | Target | Worst by the hand analysis | Where |
 |---|---|---|---|
-| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 63.0 deg | code 1 at ff |
-| Linear settling to 0.1% | within 30 ns | 24.4 ns | code 4 at ss |
-| Slewing and settling | within 40 ns | 24.4 ns | code 4 at ss |
-| Slewing | at most 8 ns | 6.5 ns | code 0 at ff_high_rc |
+| Phase margin, with the Miller zero and the Cc switches | at least 60 deg | 67.5 deg | code 1 at ff_hot_low |
+| Linear settling to 0.1% | within 30 ns | 29.8 ns | code 3 at ss_cold |
+| Slewing and settling | within 40 ns | 30.3 ns | code 3 at ss_cold |
+| Slewing | at most 8 ns | 6.54 ns | code 0 at ff_high_rc |
 | Loop crossover beta*omega1/(2 pi) | at least 40 MHz | 42.3 MHz | code 0 at ss |
 | omega2/(beta*omega1) | at least 2 | 1.63, not met | code 1 at ss_low_rc |
 | Open-loop DC gain | at least 76 dB | 81.0 dB | code 4 at ff_hot_low |
@@ -71,7 +71,7 @@ analysis/pga.params now follows the built schematic (see Schematic below), so th
 
 The first proposal met every budget, with omega2/(beta*omega1) of 2.07 and a phase margin of 65.7 degrees at worst. The built schematic adds the CMFB caps to both stage outputs, counted as 250 fF on each output and 200 fF on each first-stage node. For a differential signal both sense caps of a CMFB meet at its control net, which stays still, so each cap loads its node fully. The first-stage CMFB caps were raised from 25 fF to 100 fF after the design review (case 22 of doc/design_review.rst), because with 25 fF the common-mode loops cycled at ff and code 0. With those loads the hand analysis misses one budget: omega2/(beta*omega1) falls to 1.63 at code 1 at the ss_low_rc crossing. That ratio is taken from equation (4) of the source paper, which understates the second pole once the Cc switch resistance is counted, so it is a conservative figure. The case stays on signoff/pending.
 
-The phase margins of the table come from a model that solves both stage nodes with the Cc branch and its switch resistance. An earlier model took the second pole from equation (4) and added a third pole at the switch resistance times the first-stage node capacitance, which assumes that Cc is much larger than that node. At code 5 Cc (150 fF) is smaller than the node (246 fF), and that model gave 53.8 degrees at ss_low_rc, where the loop bench gives 74.9. doc/hand_analysis.md (Second and third poles) compares the two models with the loop bench, and tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, less than the shift that a factor of 2 in the third pole gives.
+The phase margins of the table come from a model that solves both stage nodes with the Cc branch and its switch resistance. An earlier model took the second pole from equation (4) and added a third pole at the switch resistance times the first-stage node capacitance, which assumes that Cc is much larger than that node. At code 5 Cc (150 fF) is smaller than the node (246 fF), and that model put the margin at ss_low_rc far under the loop bench. The switch resistance of each plate is taken at that plate's level, the first-stage plate at the second stage's gate voltage and the output plate at VCM, with each device's threshold raised for its source-body voltage (doc/devices.md, Body effect); tests/test_cc_switch.tcl holds it within a factor of 1.5 of the x3 cells simulated at tt and at ss, 1.425 V and -40 C. The model leaves out the switches' own capacitance. tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, less than the shift that a factor of 2 in the second and third poles gives; since the switches of commit 22885db that case is a listed miss, the hand model reading 76.6 degrees against the bench's 70.1.
 
 Four figures differ from the budgets of the architecture, which assumed other device data:
 - The second stage needs 285 uA per side, not about 180 uA. With 180 uA, omega2 at code 1 falls to 1.5 to 1.8 times beta*omega1.
@@ -81,11 +81,11 @@ Four figures differ from the budgets of the architecture, which assumed other de
 
 ## Bias current range
 
-doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the specification's limits still hold. The budget range does not exist yet, because omega2/(beta*omega1) misses its budget of 2 at code 1 at every corner. The specification range, which analysis/bias_range.txt carries to the bias bench, exists at every corner (`make` on commit 1d3ab87, with 146 uA for bias, references and logic):
+doc/hand_analysis.md gives, for each corner, the range of a common scale on every bias current over which the specification's limits still hold. The budget range does not exist yet, because omega2/(beta*omega1) misses its budget of 2 at code 1 at every corner. The specification range, which analysis/bias_range.txt carries to the bias bench, exists at every corner (`make` on commit 95aef81, with 146 uA for bias, references and logic):
 
 | Corner | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
-| Least scale | 0.486 | 0.462 | 0.400 | 0.400 | 0.529 | 0.514 | 0.433 |
+| Least scale | 0.400 | 0.475 | 0.400 | 0.720 | 0.522 | 0.412 | 0.400 |
 | Greatest scale | 1.581 | 1.440 | 1.581 | 1.581 | 1.293 | 1.440 | 1.581 |
 
 The bias generator must hold its trim-8 output inside this range at every corner and in every mismatch sample.
@@ -96,13 +96,13 @@ The hand analysis predicts each fault of the specification at tt, ss and ff.
 
 | Fault | Row | Predicted effect | Predicted to fail |
 |---|---|---|---|
-| One Cc unit dropped at 0 dB | phase_margin | 68.1 to 67.1 deg at ff, code 0 | no |
-| gm2 mirror at half size | settling | 24.4 to 38.3 ns at tt, code 1 | no, within 2 ns of the limit |
-| gm2 mirror at half size | phase_margin | 63.0 to 49.2 deg at ff, code 1 | yes |
+| One Cc unit dropped at 0 dB | phase_margin | 74.3 to 73.6 deg at ff, code 0 | no |
+| gm2 mirror at half size | settling | 24.1 to 35.9 ns at ss, code 1 | no, within 5 ns of the limit |
+| gm2 mirror at half size | phase_margin | 68.8 to 58.2 deg at ff, code 1 | no |
 | Unit 6 stuck off | output_noise | 2.27 mVrms at ss, unchanged to three digits | no |
-| Unit 2 stuck off | settling | 24.4 to 42.3 ns at ss, code 1 | yes, within 3 ns of the limit |
+| Unit 2 stuck off | settling | 24.1 to 44.1 ns at ss, code 1 | yes, within 5 ns of the limit |
 
-Two of these predictions changed sides when the model of the second and third poles was corrected: the gm2 fault is no longer predicted to fail settling, and the unit-2 fault now is. Both sit within a few nanoseconds of the 40 ns limit, so only the step bench can settle them. The loop bench measures the Cc fault at ff: the margin falls from 64.17 to 62.57 degrees at code 0 and from 61.64 to 60.02 at code 1, and with the whole group of four units left out to 58.66 and 56.38 degrees, all above 55 (`signoff sim signoff/pga.toml loop --corner ff --schematic --samples 0` on copies of ef22757). The design does not fail this fault, and it is not weakened to do so.
+Neither row of the gm2 fault is predicted to fail, and the unit-2 fault sits within a few nanoseconds of the 40 ns limit, so only the step bench can settle them (make doc/hand_analysis.md on commit 95aef81). The loop bench measures the Cc fault at ff: the margin falls from 64.17 to 62.57 degrees at code 0 and from 61.64 to 60.02 at code 1, and with the whole group of four units left out to 58.66 and 56.38 degrees, all above 55 (`signoff sim signoff/pga.toml loop --corner ff --schematic --samples 0` on copies of ef22757). The design does not fail this fault, and it is not weakened to do so.
 
 ## Schematic
 
@@ -319,6 +319,20 @@ The figures below come from `signoff run signoff/pga.toml` on the schematic, in 
 | output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.4 | -18.9 to 22.8 |
 
 tests/loop_vs_hand.tcl holds the phase margin at tt within 10 degrees of the hand analysis at code 1 and within 3 degrees at code 5 (doc/design_review.rst, case 31).
+
+The crossings of the operating range run the same bench with `signoff sim signoff/crossings/pga.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic --samples 0` (run of 2026-12-25 on commit 22885db, whose circuit is the present one). They are not part of CI. The row crossing_phase_margin of signoff/crossings/pga.toml holds the margin at ss_cold to 55 degrees; the other rows apply there as at every corner.
+
+| Row | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| phase_margin and crossing_phase_margin (deg) | at least 55 | 82.3 | 63.3 | 60.5 | 65.3 |
+| cmfb_first_margin (deg) | at least 55 | 89.0 | 91.6 | 91.5 | 90.7 |
+| cmfb_out_margin (deg) | at least 55 | 83.6 | 93.3 | 88.3 | 91.5 |
+| open_loop_gain (dB) | at least 76 | 94.1 | 71.5, missed | 79.0 | 93.6 |
+| output_cm_error (mV) | -50 to 50 | -7.6 to -5.1 | 0.9 to 4.0 | -3.4 to -0.1 | 2.0 to 4.3 |
+
+The open-loop gain at ff_hot_low misses at every code and stands on signoff/pending under open_loop_gain.
+
+With the primitives' extracted netlists from `signoff run signoff/prims.toml` put in place of their schematics in copies of the same decks, the least phase margin over the codes was 57.9 degrees at tt, 62.0 at ss, 56.0 at ff and 76.8 at ss_cold, each at code 1 except ss_cold (code 0), against 56.9 at ff for the switches before commit 22885db in the same kind of copy (scratch runs of 2026-12-25 on commit 22885db). The PGA cells themselves have no layout yet.
 
 ## Output common mode in mismatch
 
