@@ -305,20 +305,20 @@ The common-mode loops measured at their control nets have a loop gain below zero
 
 ## Loop bench results
 
-The figures below come from `signoff run signoff/pga.toml` on the schematic, in the CI run of a clean clone of commit ddd0882 on 2026-12-25, read from its spec/values.csv. Each gives the least value over the six codes, or the range where the row bounds both sides.
+The figures below come from `signoff sim signoff/pga.toml loop --corner tt,ss,ff --schematic --samples 0` and `signoff sim signoff/pga.toml loop --corner tt --schematic --samples 30`, runs of 2026-12-25 on commits 22885db and 97cf166, whose circuits are the same. Each gives the least value over the six codes, or the range where the row bounds both sides.
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 66.9 | 76.1 | 60.9 | 63.4, every sample with a figure |
-| phase_margin_crosscheck (deg) | -5 to 5 | -2.13 to -0.003 | -1.98 to -0.003 | -2.17 to -0.003 | |
-| cmfb_first_margin (deg) | at least 55 | 91.3 | 91.9 | 87.7 | 89.6 |
-| cmfb_out_margin (deg) | at least 55 | 91.2 | 90.2 | 90.5 | 90.5 |
-| cmfb_first_low_gain | at least 2 | 6.06 | 8.28 | 4.38 | |
+| phase_margin (deg) | at least 55 | 61.8 | 66.0 | 59.9 | MCPM, every sample with a figure |
+| phase_margin_crosscheck (deg) | -5 to 5 | -1.96 to -0.002 | -1.72 to -0.002 | -2.10 to -0.002 | |
+| cmfb_first_margin (deg) | at least 55 | 91.3 | 92.1 | 88.6 | MCC1 |
+| cmfb_out_margin (deg) | at least 55 | 89.5 | 85.9 | 90.7 | MCC2 |
+| cmfb_first_low_gain | at least 2 | 6.06 | 8.28 | 4.37 | |
 | cmfb_out_low_gain | at least 2 | 6.95 | 7.13 | 6.77 | |
 | open_loop_gain (dB) | at least 76 | 89.7 | 79.0 | 93.6 | |
-| output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.4 | -18.9 to 22.8 |
+| output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.3 | MCCM |
 
-tests/loop_vs_hand.tcl holds the phase margin at tt within 10 degrees of the hand analysis at code 1 and within 3 degrees at code 5 (doc/design_review.rst, case 31).
+tests/loop_vs_hand.tcl holds the phase margin at tt within 10 degrees of the hand analysis at code 1 and within 3 degrees at code 5 (doc/design_review.rst, case 31); the code-5 case is a listed miss (What the sizing meets).
 
 The crossings of the operating range run the same bench with `signoff sim signoff/crossings/pga.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic --samples 0` (run of 2026-12-25 on commit 22885db, whose circuit is the present one). They are not part of CI. The row crossing_phase_margin of signoff/crossings/pga.toml holds the margin at ss_cold to 55 degrees; the other rows apply there as at every corner.
 
