@@ -352,7 +352,7 @@ proc devices::sweep_deck {corner} {
             }
         }
 
-        # Add a device with its source above the body at each length, for the threshold alone
+        # Threshold devices, source above the body
         foreach vsb $bodies body_index {1 2} {
             foreach l $lengths length_index {1 2 3 4} {
                 set tag ${letter}b$body_index$length_index

@@ -332,9 +332,8 @@ proc pga::core {} {
     lappend lines {*}[fingers L2P 15 p OUTP CMFB2 VDD VDD 8 1.0]
     lappend lines {*}[fingers L2N 15 p OUTN CMFB2 VDD VDD 8 1.0]
 
-    # Cc groups with a switch at both plates, as wide as one unit's times the group; off groups rest at VCM.
-    # At the first-stage side a pfet alone (4 um a unit), whose resistance spreads less over the corners than an nfet's
-    # at 0.66 to 0.73 V; at the output side, which swings, a CMOS switch (nfet 0.7 um, pfet 5.6 um a unit)
+    # Cc groups switched at both plates, off groups at VCM; a pfet alone at 0.66 to 0.73 V spreads least over corners,
+    # the output plate swings and keeps an nfet
     set group 0
     foreach size $cc_groups {
         incr group

@@ -309,14 +309,14 @@ The figures below come from `signoff sim signoff/pga.toml loop --corner tt,ss,ff
 
 | Row | Limit | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| phase_margin (deg) | at least 55 | 61.8 | 66.0 | 59.9 | MCPM, every sample with a figure |
+| phase_margin (deg) | at least 55 | 61.8 | 66.0 | 59.9 | 59.9, every sample with a figure |
 | phase_margin_crosscheck (deg) | -5 to 5 | -1.96 to -0.002 | -1.72 to -0.002 | -2.10 to -0.002 | |
-| cmfb_first_margin (deg) | at least 55 | 91.3 | 92.1 | 88.6 | MCC1 |
-| cmfb_out_margin (deg) | at least 55 | 89.5 | 85.9 | 90.7 | MCC2 |
+| cmfb_first_margin (deg) | at least 55 | 91.3 | 92.1 | 88.6 | 89.6 |
+| cmfb_out_margin (deg) | at least 55 | 89.5 | 85.9 | 90.7 | 89.2 |
 | cmfb_first_low_gain | at least 2 | 6.06 | 8.28 | 4.37 | |
 | cmfb_out_low_gain | at least 2 | 6.95 | 7.13 | 6.77 | |
 | open_loop_gain (dB) | at least 76 | 89.7 | 79.0 | 93.6 | |
-| output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.3 | MCCM |
+| output_cm_error (mV) | -50 to 50 | -0.5 to 2.3 | -3.4 to -0.1 | 2.0 to 4.3 | -18.9 to 22.8 |
 
 tests/loop_vs_hand.tcl holds the phase margin at tt within 10 degrees of the hand analysis at code 1 and within 3 degrees at code 5 (doc/design_review.rst, case 31); the code-5 case is a listed miss (What the sizing meets).
 
