@@ -56,7 +56,7 @@ d3 = C1 C2 R Cc / (G1 G2)
 
 C1 and C2 are the first-stage node and the output load, and G1 and G2 the output conductances of the two stages. The dominant pole is split off, and the second and third poles are the roots of the remaining quadratic. Without G1 and G2 that quadratic is C1 C2 R Cc s^2 + (C1 C2 + Cc (C1 + C2)) s + Cc gm2, so R raises the second pole as well as adding the third. Where the two roots are complex, the tables give their magnitude and Q. The settling time and the integrated noise use the same model.
 
-As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives 219 and 238 MHz, and phase margins of 59.6 and 53.8 degrees, against 76.6 and 73.3 degrees now. The loop bench measures 75.4 and 74.9 degrees on the schematic (`signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0` and `signoff sim signoff/crossings/pga.toml loop --corner ss_low_rc --schematic --samples 0`, at commit ef22757). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the third pole would leave.
+As first written, the analysis kept omega2 of equation (4) and put the third pole at 1/(R C1). At code 5 that gave a third pole of 173 MHz at tt and 124 MHz at ss_low_rc, where the full model gives 219 and 238 MHz, and phase margins of 59.6 and 53.8 degrees, against 76.6 and 73.3 degrees now. The loop bench measures 70.1 and 68.0 degrees at code 5 at tt and ss_low_rc on the schematic (`signoff sim signoff/pga.toml loop --corner tt,ss,ff --schematic --samples 0` and `signoff sim signoff/crossings/pga.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic --samples 0`, at commit 22885db). tests/loop_vs_hand.tcl holds the margin at code 5 at tt within 3 degrees of the loop bench, a band that a factor of 2 in the second and third poles would leave; that case is a listed miss, the model reading about 6.5 degrees high there.
 
 R is the on-resistance of one unit's two series switches divided by the units in place. At the first-stage plate a pfet alone sits at the second-stage gate voltage of the code, and at the output plate an nfet and a pfet in parallel sit at the output common mode. Each device's threshold is raised by the body effect of its source voltage (doc/devices.md, Body effect), and its conductance is the saturation gm of the sweeps at the same overdrive. tests/test_cc_switch.tcl holds R of one three-unit group within a factor of 1.5 of an ngspice run of the group's cells at the first-stage level of code 0, at tt and at ss_cold. Near the threshold, as at ss_cold, R reads lower than that run. The model leaves out the capacitance of the switches, the sampling switches in the feedback path, the series switches of the CMFB sense capacitors and the cascode nodes.
 
