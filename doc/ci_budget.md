@@ -74,3 +74,5 @@ These are schematic runs. The loop bench has not run on an extracted netlist, be
 The ROM configuration does not exist yet, and the PGA has no extracted netlist. Their benches will be timed on the extracted netlists as soon as those exist, and their rows added here. Until then the item is held on signoff/pending as unbuilt:ci_budget_pga. The plan estimated 100 to 130 core-minutes for all PGA benches, which on 2 cores would take 50 to 65 minutes, so each new bench must be timed early and shortened where it does not fit.
 
 With the Cc switches of commit 22885db and the loop bench's guesses at the point of ss, 1.425 V and -40 C, one loop run at tt took 167 s on one core, against 147 s for the bench of commit d8c0ac8 run at the same time on another core (`taskset -c N /usr/bin/time signoff sim signoff/pga.toml loop --corner tt --schematic --samples 0`, 2026-12-25, on the working tree of commit ac4ecfa and a clone of d8c0ac8, with two other ngspice runs on the machine), 1.14 times as long. This machine ran the deck of d8c0ac8 about three times slower than the 46.5 s above. No operating point of that bench needs gmin stepping at tt, ss, ff or the four crossings any more.
+
+A run of `bash .ci/run` on a clean clone of commit c66ed2e, made on 2026-12-25 with 8 cores and an empty HOME, took 4016 s in all (67 minutes), with 281 minutes of user and 3.8 minutes of system CPU time (read by /usr/bin/time -v), and ended with status 0: 568 own tests with three listed misses, `signoff run signoff/pga.toml` in SIGNOFF OPEN (spec check 1755 s, faults 516 s), signoff/prims.toml in SIGNOFF PASS, and the comparisons with the hand analysis (64 cases, one listed miss). That is over the 60 minutes and the 170 minutes of CPU, on a machine that ran the loop bench three times slower than the figures above; it stands on signoff/pending (unbuilt:ci_budget_pga). It was not repeated on 2 cores.
