@@ -290,7 +290,7 @@ proc hand::role_type {params role} {
         second $second second_load [dict get $flip $second]] $role]
 }
 
-# Threshold of a device with its source vsb from the body, linear between the sweep's own (at vsb 0) and the body records
+# Threshold at a source-body voltage, interpolated
 proc hand::threshold {data device l corner vsb} {
     set known [list [list 0.0 [dict get [hand::interpolate $data $device $l $corner 0.3 vov 0.0] vth]]]
     foreach record [dict get $data body] {
@@ -309,7 +309,7 @@ proc hand::threshold {data device l corner vsb} {
     error "devices: Vsb = $vsb lies outside the body records of $device at L $l, corner $corner"
 }
 
-# On-resistance of one Cc0/3 unit's two series switches: a pfet at the first-stage plate, a CMOS switch at the output plate
+# On-resistance of one Cc0/3 unit's switch pair
 proc hand::switch_resistance {data params corner first_level} {
     set vdd [dict get $data corner $corner vdd]
     set l [dict get $params switch_l]
